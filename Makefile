@@ -1,0 +1,39 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl sim figures test pytest signoff gmid clean
+
+all: rtl
+
+rtl:
+	$(MAKE) -C rtl
+
+# TYPICAL RUN WITH FIGURES
+sim: rtl
+	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner tt
+	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt
+	$(SIGNOFF) sim signoff/hayloft.toml power --corner tt
+	$(MAKE) figures
+
+figures:
+	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures
+
+# CI
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# GENERATED TABLES
+gmid:
+	$(PYTHON) -m hayloft.gmid
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+hayloft-lna short EN low pulses after ready
+
+.include $ROOT/cells/lna_analog.spice
+.include $ROOT/build/rtl/lna_wake_seq.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vsense1 vdda vdd1 0
+vsense2 vdda vdd2 0
+vsense3 vdda vdd3 0
+vddd vddd 0 {vddd}
+
+* ENABLE WITH A 0.3 NS AND A 5 NS LOW PULSE AFTER READY
+ven en_source 0 pwl(0 0 100n 0 100.2n {vddd}
++ 2.5u {vddd} 2.50005u 0 2.50025u 0 2.5003u {vddd}
++ 2.8u {vddd} 2.80005u 0 2.80495u 0 2.805u {vddd})
+ren en_source en 100
+vclk clock_source 0 pulse(0 {vddd} 5n 0.5n 0.5n 15.125n 31.25n)
+rclk clock_source clk 50
+
+* RF PORTS, QUIET
+rsource rfin_source rfin 50
+vquiet rfin_source 0 0
+rload rfout 0 50
+
+xlna rfin rfout en mute_req ena bias_ok vdda vddd vdd1 vdd2 vdd3 0 lna_analog
+xseq clk ena bias_ok mute_req ready vddd 0 lna_wake_seq
+cready ready 0 5f
+
+.tran 10p 3.3u
+.save v(en) v(ready) i(vsense1) i(vsense2) i(vsense3)
+
+.control
+set num_threads=1
+run
+wrdata glitch_wave.txt v(en) v(ready) i(vsense1) i(vsense2) i(vsense3)
+.endc
+.end

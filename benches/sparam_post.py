@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hayloft import rf  # noqa: E402
+
+BAND = (0.8e9, 2.5e9)
+STABILITY_BAND = (0.1e9, 10e9)
+SPOTS = (0.8e9, 1.6e9, 2.5e9)
+GROUPS = ("xinput", "xcancel", "xcombine", "xl1", "xoutput", "xbias", "xctrl")
+
+
+def device_totals(names):
+    """Per-device output noise columns, leaving out the components listed under each device."""
+    present = set(names)
+    totals = []
+    for name in names:
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        parent = max(name.rsplit(".", 1)[0], name.rsplit("_", 1)[0], key=len)
+        if parent in present:
+            continue
+        totals.append(name)
+    return totals
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # S-PARAMETERS
+    ports = ["v(rfin)", "v(rfout)"]
+    probes = ["v(xlna.x)", "v(xlna.y)", "v(xlna.w)"]
+    frequency, drive1 = rf.read_wrdata(run / "port1.txt", ports + probes)
+    frequency2, drive2 = rf.read_wrdata(run / "port2.txt", ports)
+    if not np.array_equal(frequency, frequency2):
+        raise rf.DataError("the two port runs have different sweeps")
+    network = rf.sparameters(frequency, [drive1[p] for p in ports], [drive2[p] for p in ports])
+    s21_db = rf.db20(network.s[:, 1, 0])
+    s11_db = rf.db20(network.s[:, 0, 0])
+    mu = rf.mu_factor(network)
+
+    # NOISE
+    names, noise = rf.read_table(run / "noise.txt")
+    column = {name: index for index, name in enumerate(names)}
+    for needed in ("inoise_spectrum", "onoise_spectrum"):
+        if needed not in column:
+            raise rf.DataError(f"noise.txt has no {needed}")
+    noise_frequency = noise[:, 0]
+    nf_db = rf.noise_figure_db(noise[:, column["inoise_spectrum"]])
+    output_total = noise[:, column["onoise_spectrum"]]
+    gain_squared = output_total / noise[:, column["inoise_spectrum"]]
+    source_at_output = 4 * rf.BOLTZMANN * rf.T0 * rf.Z0 * gain_squared
+
+    figures = {
+        "s21_min_db": rf.band_worst(frequency, s21_db, *BAND, "min"),
+        "s11_max_db": rf.band_worst(frequency, s11_db, *BAND, "max"),
+        "nf_max_db": rf.band_worst(noise_frequency, nf_db, *BAND, "max"),
+        "mu_min": rf.band_worst(frequency, mu, *STABILITY_BAND, "min"),
+        "s21_2g4_db": rf.value_at(frequency, s21_db, 2.4e9),
+        "nf_2g5_db": rf.value_at(noise_frequency, nf_db, 2.5e9),
+        "s22_max_db": rf.band_worst(frequency, rf.db20(network.s[:, 1, 1]), *BAND, "max"),
+    }
+
+    # NOISE SHARES
+    totals = device_totals(names)
+    for group in GROUPS:
+        members = [name for name in totals if f".{group}." in name]
+        if not members:
+            raise rf.DataError(f"no noise sources found in {group}")
+        density = sum(noise[:, column[name]] for name in members)
+        for spot in SPOTS:
+            label = f"{spot / 1e9:g}".replace(".", "p")
+            share = rf.value_at(noise_frequency, density / output_total, spot)
+            factor = rf.value_at(noise_frequency, density / source_at_output, spot)
+            figures[f"noise_share_{group[1:]}_{label}g"] = share
+            figures[f"noise_factor_{group[1:]}_{label}g"] = factor
+
+    # PHASES AT 2.5 GHZ
+    x = rf.value_at(frequency, drive1["v(xlna.x)"], 2.5e9)
+    figures["phase_y_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, drive1["v(xlna.y)"], 2.5e9) / x)
+    figures["phase_w_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, drive1["v(xlna.w)"], 2.5e9) / x)
+
+    # CANCELLATION RESIDUAL
+    inject_frequency, both = rf.read_wrdata(run / "inject.txt", ["v(xlna.out)"])
+    inject_frequency2, grounded = rf.read_wrdata(run / "inject_wgnd.txt", ["v(xlna.out)"])
+    if not np.array_equal(inject_frequency, inject_frequency2):
+        raise rf.DataError("the two injection runs have different sweeps")
+    residual = np.abs(both["v(xlna.out)"]) / np.abs(grounded["v(xlna.out)"])
+    for spot in SPOTS:
+        label = f"{spot / 1e9:g}".replace(".", "p")
+        figures[f"cancel_residual_{label}g"] = rf.value_at(inject_frequency, residual, spot)
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise rf.DataError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (rf.DataError, OSError, ValueError) as error:
+        print(f"sparam_post: {error}", file=sys.stderr)
+        sys.exit(1)
