@@ -27,7 +27,7 @@ cready ready 0 5f
 
 * Averaged over 32 whole clock periods after 1 us of settling. A step above 0.05 ns
 * under-integrates the clock gate's charge spikes and reads about 20% low.
-.tran 0.05n 2u 0 0.05n
+.tran 0.04n 2u 0 0.04n
 .save i(vdda) i(vddd)
 
 .control

@@ -26,7 +26,10 @@ xlna rfin rfout en mute_req ena bias_ok vdda vddd vdd1 vdd2 vdd3 0 lna_analog
 xseq clk ena bias_ok mute_req ready vddd 0 lna_wake_seq
 cready ready 0 5f
 
-.tran 10p 1.0025m 0 1u
+* The ramp needs a large maximum step, under which the default truncation tolerance lets
+* the flip-flops miscount once the clock runs. A tolerance of 1 keeps the count exact.
+.option trtol=1
+.tran 0.1n 1.0025m 0 1u
 .save v(clk) v(ready) i(vsense1) i(vsense2) i(vsense3)
 
 .control

@@ -33,6 +33,15 @@ set wr_singlescale
 set wr_vecnames
 set sqrnoise
 
+* STAGE CURRENTS
+op
+let stage1_ma = i(vdd1) * 1e3
+let stage2_ma = i(vdd2) * 1e3
+let stage3_ma = i(vdd3) * 1e3
+echo "stage1_ma = $&stage1_ma"
+echo "stage2_ma = $&stage2_ma"
+echo "stage3_ma = $&stage3_ma"
+
 * PORT 1 DRIVEN
 alter vport1 acmag = 1
 ac dec 100 1e8 1e10

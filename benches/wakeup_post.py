@@ -15,8 +15,8 @@ def stage_settling(time, ready_time, currents, final_window):
     """Prints each stage's current error at ready against its final value, and returns the worst."""
     errors = {}
     for stage, current in enumerate(currents, start=1):
-        final = -transient.window_mean(time, current, *final_window)
-        at_ready = -transient.window_mean(time, current, ready_time - CLOCK_PERIOD, ready_time)
+        final = transient.window_mean(time, current, *final_window)
+        at_ready = transient.window_mean(time, current, ready_time - CLOCK_PERIOD, ready_time)
         errors[f"stage{stage}"] = transient.settling_error_pct(at_ready, final)
         print(f"stage{stage}_final_ma = {final * 1e3:.4f}")
         print(f"stage{stage}_settle_error_pct = {errors[f'stage{stage}']:.4f}")
@@ -72,9 +72,9 @@ def glitch(run, vddd):
     # over the 100 ns before them.
     worst = {}
     for stage, current in enumerate(currents, start=1):
-        before = -transient.window_mean(time, current, t_first_pulse - 100e-9, t_first_pulse)
+        before = transient.window_mean(time, current, t_first_pulse - 100e-9, t_first_pulse)
         errors = [
-            transient.settling_error_pct(-transient.window_mean(time, current, start, start + 10e-9), before)
+            transient.settling_error_pct(transient.window_mean(time, current, start, start + 10e-9), before)
             for start in [t_first_pulse + 10e-9 * k for k in range(int((time[-1] - t_first_pulse) / 10e-9))]
         ]
         if not errors:

@@ -13,7 +13,7 @@ xrb2n G2N VBN1 VSS sky130_fd_pr__res_high_po_0p35 l=30 ; 31 k, tau 42 ns with xc
 * FEEDBACK AND INPUT DC
 xrf1 Y F1 sky130_fd_pr__res_generic_po w=1 l=15    ; RF1 = 770 ohm, sets R_in with g12 = 24 mS and R_Y of about 1 k
 xcf1 F1 X sky130_fd_pr__cap_mim_m3_1 w=50 l=50     ; CF1 = 5 pF, 40 ohm at 0.8 GHz against RF1
-xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=40 ; 41 k holds X at 0 V, F of 0.001
+xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=4 ; 4.9 k holds X at 0 V, 180 ns with the 37 pF at X behind a 22 pF source block, F of 0.01
 
 * POWER-DOWN SWITCHES
 xmsw2n G2N PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, leakage only

@@ -23,94 +23,94 @@ Findings
      - major
      - S21 of 11 dB at ss_hot on the schematic, from G of 120 mS with R_out of 75 ohm and the coupling dividers counted.
      - sparam at ss_hot, s21_min_db of 11 dB or more before layout starts
-     - STATUS_R1
+     - Run. 14.59 dB at ss_hot and 13.97 dB at ss_cold on the schematic.
    * - R2
      - The noise sum had no RF2 term, and 2.0 mA in the cancelling pair left F_M3M4 at 1.0 to 1.2, so NF reached 4.9 to 5.8 dB after extraction.
      - major
      - Current split of 1.3, 3.0, 1.2 and 0.3 mA. F_M3M4 of 0.6 or less at ss_hot, F_RF2 budgeted, R_out allowed 60 to 90 ohm.
      - sparam printing each stage's noise share at 0.8, 1.6 and 2.5 GHz
-     - STATUS_R2
+     - Run. At ss_hot the cancelling pair's F is 0.86 at 0.8 GHz against 0.6, and NF is 3.68 dB against the schematic budget of 3.5 dB (listed).
    * - R3
      - The cancellation condition used the loaded gain to W (2.5 to 3) instead of the short-circuit gain (about 9), so gm5 came out 2.2 to 2.7 times too small and half the matching pair's noise remained.
      - major
      - A_Wsc is taken with OUT at AC ground, and cancellation is judged on the short-circuit output current.
      - sparam .noise printing the matching pair's share of output noise
-     - STATUS_R3
+     - Run. The matching pair's share of output noise at tt is 0.15, 0.24 and 0.38 at 0.8, 1.6 and 2.5 GHz, so its noise is only partly cancelled (listed).
    * - R4
      - With a complex source admittance at 2.5 GHz and the pole of Y near 2 GHz, path A lagged path B by 20 to 36 degrees and S21 drooped 1.5 to 4 dB.
      - major
      - Poles at Y and W of 2.5 GHz or more at ss_hot, with the two paths within 10 degrees at 2.5 GHz.
      - sparam printing the phases of v(Y)/v(X) and v(W)/v(X) at 2.5 GHz
-     - STATUS_R4
+     - Run. The paths are 22 degrees apart at tt and 18 degrees at ss_hot against 10 (listed).
    * - R5
      - C_X had no budget. At 1.7 to 2.0 pF, S11 sat about 0.1 dB inside the -7 dB limit after extraction.
      - major
      - C_X of 1.3 pF or less at ss_hot, PMOS halves at lower gm/ID, L1 tuning out C_X.
      - sparam s11_max_db at ss_hot and ff_cold
-     - STATUS_R5
+     - Run on the schematic only. S11 is -8.65 dB at ss_hot against the -10 dB budget, with C_X of 0.6 to 0.8 pF at tt. The extracted run waits for the drawn core (listed).
    * - R6
      - A source resistor set to 290 K by its instance temperature reads 317 K in ngspice, and one left at the circuit temperature reads a true 5.8 dB as 5.0 dB at 105 C.
      - major
      - Noiseless source and load resistors, and F = 1 + S_in/(4 k T0 Rs) with T0 = 290 K.
      - attenuator known-answer test at 27, -40 and 105 C (tests/test_rf.py)
-     - STATUS_R6
+     - Run. Passes at all three temperatures.
    * - R7
      - The power-down bench read VDDA only, while a clocked sequencer draws about 8 uA from VDDD at ff_hot.
      - major
      - Clock gate enabled by ENA, the sequencer simulated as kit cells on transistors, and VDDA plus VDDD summed with CLK running.
      - powerdown at ff_hot with CLK toggling
-     - STATUS_R7
+     - Run. 0.42 uA at ff_hot with CLK at 32 MHz, VDDD and VDDA summed.
    * - R8
      - Gate-bias time constants were unbounded. With 15 kohm and 15 pF the current was still 3.6% off at ready at ss_cold.
      - major
      - Rb (Cc + Cgate) of 100 ns or less at nominal values for every gate.
      - system at ss_cold and ss_hot (settle_error_pct), and the table of gate time constants in the design notes
-     - STATUS_R8
+     - Run. 0.71% at ss_cold and 0.40% at ss_hot. Every gate's tau is 39 to 76 ns (Design notes, Gate bias time constants).
    * - R9
      - With VDDA ramping over 10 us, ready rose at 1.56 us with every stage current near zero, because the count used clock edges alone.
      - minor
      - The bias cell raises BIAS_OK once started, and the sequencer counts only after ENA and BIAS_OK are both synchronised.
      - system at ss_cold with VDDA ramping over 2 us from the EN edge
-     - STATUS_R9
+     - Run as the ramp bench at every corner, with the power-on reset holding ENA low. Worst error at ready 0.0025%.
    * - R10
      - Final bias currents read during a -30 dBm tone were raised 6 to 10% by rectification.
      - minor
      - Final currents are read before the tones, and each tone is -45 dBm.
      - settling known-answer test on an RC step with and without an added sine (tests/test_transient.py)
-     - STATUS_R10
+     - Run. Passes.
    * - R11
      - A 0.3 ns low pulse on EN after ready disturbed every gate bias by 40 to 80 mV but was too short to reset the sequencer, so ready stayed high.
      - minor
      - EN is filtered once in lna_ctrl, and the filtered ENA drives both the power-down buffers and the sequencer's reset.
      - system cases with 0.3 ns and 5 ns EN low pulses after ready
-     - STATUS_R11
+     - Run as the glitch bench at every corner. Ready never falls and no stage current moves by 0.0001%.
    * - R12
      - Bias references of about 67 uA gave sigma(I)/I of 7.4% and sigma(S21) of about 0.43 dB at ss_cold, against a budget of 0.2 dB.
      - minor
      - sigma(S21) of 0.45 dB or less, with a mean of 10 dB or more at ss_cold.
      - mismatch_s21 with 50 samples, printing each stage's current per sample
-     - STATUS_R12
+     - Run. Worst of 50 is 11.77 dB with a mean of 14.12 dB and sigma of 0.92 dB against 0.45 dB (listed). Stage currents per sample are printed.
    * - R13
      - The two supplies were said to differ by less than 0.3 V, but each spans 1.62 to 1.98 V on its own.
      - minor
      - Wording corrected. The buffers must take VDDD levels 0.36 V apart in either direction.
      - crossing run outside CI, VDDD at 1.62 V with VDDA at 1.98 V and the reverse
-     - STATUS_R13
+     - Run on lna_ctrl alone at tt, ff_hot and ss_cold, both directions. Correct levels and nA-level static current. The run with the sequencer is listed under crossings.
    * - S1
      - EN tied to VDDD with both supplies rising together in 1 ms: the filtered ENA follows the ramp, so the sequencer is never reset and can start with ready high.
      - major
      - A power-on reset in lna_ctrl holds ENA low until both supplies can run the logic.
-     - STATUS_S1_RUN
-     - STATUS_S1
+     - poweron bench, EN tied to VDDD and both supplies ramping over 1 ms, at every corner
+     - Run. Ready comes 41 clock cycles after the clock starts, with the bias settled. An earlier reset flag with a PMOS pull-up let ENA follow VDDA between 0.4 and 0.9 V during this ramp (Design failures, Bias cell and control).
    * - S2
      - The phase budget of R4 compares signal paths. For the matching pair's noise, v(Y)/v(X) is 1 + RF1 Y_S, which does not hold Y's pole, so the budget can pass with no cancellation at 2.4 GHz.
      - major
      - Cancellation is budgeted and measured as a residual: the output due to a current injected at Y, over the same with W held at AC ground.
      - sparam printing the cancellation residual at 0.8, 1.6 and 2.5 GHz
-     - STATUS_S2
+     - Run. 0.30, 0.51 and 0.79 at tt, about 0.1 wanted (listed).
    * - S3
      - With a DC block ahead of RFIN, only the X resistor discharges the step that CF1 couples from Y at wake-up, and X still moves at ready.
      - minor
      - The X resistor times every capacitance at X, with a 22 pF block, is 200 ns or less.
      - system bench with a 22 pF block in series with the source
-     - STATUS_S3
+     - Run. With a 41 kohm X resistor the stage 2 current was 2.34% off at ready at tt. With 4.9 kohm (180 ns) it is 0.12%.

@@ -20,3 +20,18 @@ Bias cell and control
 - **Power-down current of 1.06 uA at ff_hot.** PMOS of L = 0.15 um that are off in power-down leak about 0.1 uA per um there (PDB driver, MUTE gate, BIAS_OK inverter). Every such PMOS now has L = 0.25 um (10 pA per um), and the bias and control cells draw 1.8 nA.
 - **A 5 ns EN pulse disturbed ENA.** The reset stack took the raw EN as a gate, so a 5 ns low pulse raised the flag to 0.58 V and ENA dipped 65 mV. The detector and stack are now gated by the filtered enable.
 - **A failed measure hid a start-up case.** The worst-case pick silently used the remaining cases when one measure failed. A failed measure now leaves a ratio of 0, which fails the row.
+
+Signal path
+-----------
+
+- **Scratch S21 2.3 dB above signoff's.** Scratch decks ran without ``ngbehavior=hsa``, under which a many-finger NMOS at L = 0.15 um carries 25 uA/um at VBNk instead of 34 uA/um. The gm/ID sweep and every scratch deck now use the same ``.spiceinit`` as signoff, and the NMOS were resized.
+- **NF of 5.4 dB and no cancellation.** With RF1 of 200 ohm, 1 + RF1/Rs was too small and the cancelling path was over-weighted, so the residual exceeded 1. RF1 became 770 ohm and RF2 760 ohm.
+- **mu of 1.13 at 0.1 GHz.** With CF2 of 2 pF and CO of 7 pF, S22 approached 0 dB at the low end. CF2 became 5 pF and CO 9.8 pF, and mu is 1.22 or more.
+- **Phase trim that made cancellation worse.** A capacitor at W brought the two paths within 4 degrees but raised the residual at 0.8 GHz from 0.18 to 0.30, because the cancelling path was under-weighted there. The capacitor was removed.
+- **Bias 2.34% off at ready.** The first system run at tt missed the 2% settling limit in stage 2. With the 22 pF source block, the 41 kohm X resistor and the 37 pF at X recovered with 1.5 us from the step that CF1 couples from Y at wake-up. The X resistor became 4.9 kohm (180 ns), and the error is 0.12%.
+
+Testbenches
+-----------
+
+- **Timestep too small at a clock edge.** The system and powerdown benches stopped at a clock edge with "timestep too small" on the clock source, with a print step of 10 ps (system) and a maximum step of 0.05 ns (powerdown). The print step became 0.1 ns and the maximum step 0.04 ns.
+- **Sequencer miscounted in the power-on bench.** With a 1 us maximum step for the 1 ms ramp, the counter skipped and repeated states once the clock ran, and ready never rose at tt. An idle pulse source meant to force breakpoints changed nothing. The bench sets ``trtol=1``, and the count is exact.

@@ -1,0 +1,56 @@
+# hayloft-lna
+
+hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY130 for a multi-band industrial sensor radio. One single-ended 50 ohm input covers 0.8 to 2.5 GHz, which holds the 868/915 MHz and 2.4 GHz bands. Three current-reuse stages with dual resistive feedback cancel the input stage's noise at the output. A constant-gm bias cell, a power-down with output mute and a SystemVerilog wake-up sequencer let the radio duty-cycle the amplifier.
+
+```
+ RFIN --L1--+-- X --[matching pair M1P/M2N]-- Y --------> M5P --+
+            |    \___RF1, CF1 (Y to X)___/                       |
+            |                                                    +-- OUT --CO--+-- RFOUT
+            +-- X --[cancelling pair M3P/M4N]-- W ---------> M6N --+            |
+                                                \___RF2, CF2 (OUT to W)___/  mute shunt
+ EN --> lna_ctrl (power-on reset, EN filter) --> ENA, PD, PDB, MUTE
+ lna_bias (constant-gm) --> VBN1..3, BIAS_OK
+ CLK --> lna_wake_seq (clock gate, synchronisers, counter) --> MUTE_REQ, READY
+```
+
+## Results
+
+Every figure below is from `signoff run signoff/hayloft.toml` on the schematic, with estimated wire loads, at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). No layout is drawn yet, so no figure is extracted. The worst corner is named.
+
+| Row | Limit | Worst figure | Corner | Netlist |
+|---|---|---|---|---|
+| S21, 0.8 to 2.5 GHz | 9 dB or more | 13.97 dB | ss_cold | schematic |
+| NF, 0.8 to 2.5 GHz | 5.0 dB or less | 3.68 dB | ss_hot | schematic |
+| S11, 0.8 to 2.5 GHz | -7 dB or less | -8.65 dB | ss_hot | schematic |
+| mu, 0.1 to 10 GHz | above 1 | 1.216 | ff_cold | schematic |
+| S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 11.77 dB | ss_cold | schematic |
+| Two-tone gain after ready, whole circuit | 9 dB or more | 13.74 dB (15.42 dB at tt) | ss_cold | schematic |
+| Wake-up, enable to ready | 2 us or less | 1.50 us | ss_cold | schematic |
+| Stage bias error at ready | 2% or less | 0.71% | ss_cold | schematic |
+| Bias start-up, current ratio | 0.98 to 1.02 | 0.9998 | ss_cold | schematic |
+| Power-down current, VDDA and VDDD | 5 uA or less | 0.42 uA | ff_hot | schematic |
+| Active power at 1.8 V | 12 mW or less | 10.02 mW | tt | schematic |
+| NF at tt (stretch) | 3.5 dB or less | 3.11 dB | tt | schematic |
+
+The model, the sequencer's own bench and its OpenROAD flow, the drawn core and the datasheet are not built yet. signoff/pending lists them with every other open item, and `signoff run` ends SIGNOFF OPEN until they are done. The figures at tt are plotted in doc/figures/sparam_tt.png, which `make sim` writes.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the sequencer, runs the sparam, system and power benches at tt and prints their figures, then plots doc/figures/sparam_tt.png |
+| `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ |
+
+`signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Yosys with read_slang, Icarus Verilog and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `.ci/run` installs the Python packages and runs the whole check. The kit is sky130A under `$PDK_ROOT`.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and lna_analog, which ties them together |
+| rtl/ | the wake-up sequencer and its synthesis to kit standard cells (build/rtl) |
+| benches/ | ngspice testbenches and their post scripts |
+| hayloft/ | measurement code (S-parameters, mu, noise figure, settling, tones) and the gm/ID tables with their generator (`make gmid`) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest suite, test inputs (cases) and planted faults |
+| doc/ | design notes, design review, failures and plots |
