@@ -34,6 +34,8 @@ cready ready 0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
 wrdata poweron_wave.txt v(clk) v(ready) i(vsense1) i(vsense2) i(vsense3)
 .endc

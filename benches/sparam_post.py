@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hayloft import rf  # noqa: E402
+from hayloft import rf, wrdata  # noqa: E402
 
 BAND = (0.8e9, 2.5e9)
 STABILITY_BAND = (0.1e9, 10e9)
@@ -35,21 +35,21 @@ def main():
     # S-PARAMETERS
     ports = ["v(rfin)", "v(rfout)"]
     probes = ["v(xlna.x)", "v(xlna.y)", "v(xlna.w)"]
-    frequency, drive1 = rf.read_wrdata(run / "port1.txt", ports + probes)
-    frequency2, drive2 = rf.read_wrdata(run / "port2.txt", ports)
+    frequency, drive1 = wrdata.read_wrdata(run / "port1.txt", ports + probes)
+    frequency2, drive2 = wrdata.read_wrdata(run / "port2.txt", ports)
     if not np.array_equal(frequency, frequency2):
-        raise rf.DataError("the two port runs have different sweeps")
+        raise wrdata.DataError("the two port runs have different sweeps")
     network = rf.sparameters(frequency, [drive1[p] for p in ports], [drive2[p] for p in ports])
     s21_db = rf.db20(network.s[:, 1, 0])
     s11_db = rf.db20(network.s[:, 0, 0])
     mu = rf.mu_factor(network)
 
     # NOISE
-    names, noise = rf.read_table(run / "noise.txt")
+    names, noise = wrdata.read_table(run / "noise.txt")
     column = {name: index for index, name in enumerate(names)}
     for needed in ("inoise_spectrum", "onoise_spectrum"):
         if needed not in column:
-            raise rf.DataError(f"noise.txt has no {needed}")
+            raise wrdata.DataError(f"noise.txt has no {needed}")
     noise_frequency = noise[:, 0]
     nf_db = rf.noise_figure_db(noise[:, column["inoise_spectrum"]])
     output_total = noise[:, column["onoise_spectrum"]]
@@ -71,7 +71,7 @@ def main():
     for group in GROUPS:
         members = [name for name in totals if f".{group}." in name]
         if not members:
-            raise rf.DataError(f"no noise sources found in {group}")
+            raise wrdata.DataError(f"no noise sources found in {group}")
         density = sum(noise[:, column[name]] for name in members)
         for spot in SPOTS:
             label = f"{spot / 1e9:g}".replace(".", "p")
@@ -86,10 +86,10 @@ def main():
     figures["phase_w_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, drive1["v(xlna.w)"], 2.5e9) / x)
 
     # CANCELLATION RESIDUAL
-    inject_frequency, both = rf.read_wrdata(run / "inject.txt", ["v(xlna.out)"])
-    inject_frequency2, grounded = rf.read_wrdata(run / "inject_wgnd.txt", ["v(xlna.out)"])
+    inject_frequency, both = wrdata.read_wrdata(run / "inject.txt", ["v(xlna.out)"])
+    inject_frequency2, grounded = wrdata.read_wrdata(run / "inject_wgnd.txt", ["v(xlna.out)"])
     if not np.array_equal(inject_frequency, inject_frequency2):
-        raise rf.DataError("the two injection runs have different sweeps")
+        raise wrdata.DataError("the two injection runs have different sweeps")
     residual = np.abs(both["v(xlna.out)"]) / np.abs(grounded["v(xlna.out)"])
     for spot in SPOTS:
         label = f"{spot / 1e9:g}".replace(".", "p")
@@ -97,7 +97,7 @@ def main():
 
     for name, value in figures.items():
         if not np.isfinite(value):
-            raise rf.DataError(f"{name} is not finite")
+            raise wrdata.DataError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
     return 0
 
@@ -105,6 +105,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (rf.DataError, OSError, ValueError) as error:
+    except (wrdata.DataError, OSError, ValueError) as error:
         print(f"sparam_post: {error}", file=sys.stderr)
         sys.exit(1)

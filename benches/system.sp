@@ -42,6 +42,8 @@ cready ready 0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
 wrdata system_wave.txt v(en) v(ready) i(vsense1) i(vsense2) i(vsense3) v(rf_emf) v(rfout)
 .endc

@@ -5,10 +5,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hayloft import transient  # noqa: E402
+from hayloft import transient, wrdata  # noqa: E402
 
 CLOCK_PERIOD = 31.25e-9
+CURRENTS = ["i(vsense1)", "i(vsense2)", "i(vsense3)"]
 TONES = {"0g9": 0.9e9, "2g4": 2.4e9}
+
+
+def waveforms(path, names):
+    """Time and the named real vectors of a transient wrdata file, in the order given."""
+    time, vectors = wrdata.read_wrdata(path, [f"{name}|real" for name in names])
+    return time, [vectors[name] for name in names]
 
 
 def stage_settling(time, ready_time, currents, final_window):
@@ -26,7 +33,7 @@ def stage_settling(time, ready_time, currents, final_window):
 # BENCHES
 
 def system(run, vddd):
-    time, (enable, ready, *currents, emf, output) = transient.read_wrdata(run / "system_wave.txt", 7)
+    time, (enable, ready, *currents, emf, output) = waveforms(run / "system_wave.txt", ["v(en)", "v(ready)", *CURRENTS, "v(rf_emf)", "v(rfout)"])
     t_enable = transient.crossing(time, enable, vddd / 2)
     t_ready = transient.crossing(time, ready, vddd / 2, after=t_enable)
     print(f"ready_us = {(t_ready - t_enable) * 1e6:.4f}")
@@ -45,7 +52,7 @@ def system(run, vddd):
 
 
 def poweron(run, vddd):
-    time, (clock, ready, *currents) = transient.read_wrdata(run / "poweron_wave.txt", 5)
+    time, (clock, ready, *currents) = waveforms(run / "poweron_wave.txt", ["v(clk)", "v(ready)", *CURRENTS])
     t_clock = transient.crossing(time, clock, vddd / 2)
     t_ready = transient.crossing(time, ready, vddd / 2)
     print(f"ready_cycles = {(t_ready - t_clock) / CLOCK_PERIOD:.3f}")
@@ -54,7 +61,7 @@ def poweron(run, vddd):
 
 
 def ramp(run, vddd):
-    time, (enable, ready, *currents) = transient.read_wrdata(run / "ramp_wave.txt", 5)
+    time, (enable, ready, *currents) = waveforms(run / "ramp_wave.txt", ["v(en)", "v(ready)", *CURRENTS])
     t_enable = transient.crossing(time, enable, vddd / 2)
     t_ready = transient.crossing(time, ready, vddd / 2, after=t_enable)
     print(f"ready_us = {(t_ready - t_enable) * 1e6:.4f}")
@@ -63,7 +70,7 @@ def ramp(run, vddd):
 
 
 def glitch(run, vddd):
-    time, (enable, ready, *currents) = transient.read_wrdata(run / "glitch_wave.txt", 5)
+    time, (enable, ready, *currents) = waveforms(run / "glitch_wave.txt", ["v(en)", "v(ready)", *CURRENTS])
     t_ready = transient.crossing(time, ready, vddd / 2)
     t_first_pulse = transient.crossing(time, enable, vddd / 2, rising=False, after=t_ready)
     print(f"ready_falls = {transient.count_crossings(time, ready, vddd / 2, rising=False, after=t_ready)}")
@@ -78,7 +85,7 @@ def glitch(run, vddd):
             for start in [t_first_pulse + 10e-9 * k for k in range(int((time[-1] - t_first_pulse) / 10e-9))]
         ]
         if not errors:
-            raise transient.MeasureError("no window after the pulses")
+            raise wrdata.DataError("no window after the pulses")
         worst[f"stage{stage}"] = max(errors)
         print(f"stage{stage}_disturb_pct = {worst[f'stage{stage}']:.4f}")
     print(f"disturb_pct = {transient.worst(worst)[1]:.4f}")
@@ -94,7 +101,7 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         BENCHES[args.bench](run, float(os.environ["SIGNOFF_VDDD"]))
-    except (transient.MeasureError, KeyError, ValueError) as error:
+    except (wrdata.DataError, KeyError, ValueError) as error:
         print(f"wakeup_post {args.bench}: {error}", file=sys.stderr)
         sys.exit(1)
 

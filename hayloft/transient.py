@@ -2,9 +2,7 @@ import math
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
+from hayloft.wrdata import DataError
 
 
 # INPUT CHECKS
@@ -13,32 +11,14 @@ def _checked(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or values.shape != time.shape:
-        raise MeasureError("time and values must be one-dimensional and of equal length")
+        raise DataError("time and values must be one-dimensional and of equal length")
     if time.size < 2:
-        raise MeasureError("a waveform needs at least two points")
+        raise DataError("a waveform needs at least two points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("waveform holds a NaN or an infinite value")
+        raise DataError("waveform holds a NaN or an infinite value")
     if np.any(np.diff(time) < 0):
-        raise MeasureError("time must not decrease")
+        raise DataError("time must not decrease")
     return time, values
-
-
-def read_wrdata(path, columns):
-    """Reads an ngspice wrdata file of `columns` vectors into (time, [values, ...])."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise MeasureError(f"{path}: expected {2 * columns} columns and two rows or more, got {data.shape}")
-    time = data[:, 0]
-    for k in range(1, columns):
-        if not np.allclose(data[:, 2 * k], time, rtol=0, atol=1e-15):
-            raise MeasureError(f"{path}: columns do not share one time axis")
-    series = [data[:, 2 * k + 1] for k in range(columns)]
-    for values in series:
-        _checked(time, values)
-    return time, series
 
 
 # EDGES
@@ -65,7 +45,7 @@ def crossing(time, values, level, rising=True, after=None):
     hits = _crossing_indices(time, values, level, rising, after)
     if hits.size == 0:
         sense = "rising" if rising else "falling"
-        raise MeasureError(f"no {sense} crossing of {level}")
+        raise DataError(f"no {sense} crossing of {level}")
     k = hits[0]
     fraction = (level - values[k]) / (values[k + 1] - values[k])
     return time[k] + fraction * (time[k + 1] - time[k])
@@ -77,7 +57,7 @@ def window_mean(time, values, start, stop):
     """Time-weighted mean of the waveform over [start, stop]."""
     time, values = _checked(time, values)
     if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError(f"window {start}..{stop} lies outside the waveform {time[0]}..{time[-1]}")
+        raise DataError(f"window {start}..{stop} lies outside the waveform {time[0]}..{time[-1]}")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     samples = np.interp(grid, time, values)
     return float(np.trapezoid(samples, grid) / (stop - start))
@@ -85,14 +65,14 @@ def window_mean(time, values, start, stop):
 
 def settling_error_pct(value, final):
     if final == 0 or not math.isfinite(final) or not math.isfinite(value):
-        raise MeasureError("settling needs a finite, non-zero final value")
+        raise DataError("settling needs a finite, non-zero final value")
     return 100.0 * abs(value - final) / abs(final)
 
 
 def worst(errors):
     """Largest of several settling errors, by name; returns (name, error)."""
     if not errors:
-        raise MeasureError("no settling errors given")
+        raise DataError("no settling errors given")
     name = max(errors, key=lambda key: errors[key])
     return name, errors[name]
 
@@ -104,9 +84,9 @@ def tone_phasor(time, values, frequency, start, stop, points_per_cycle=64):
     time, values = _checked(time, values)
     cycles = (stop - start) * frequency
     if cycles < 1 or abs(cycles - round(cycles)) > 1e-6 * cycles:
-        raise MeasureError(f"window of {stop - start} s does not hold whole cycles of {frequency} Hz")
+        raise DataError(f"window of {stop - start} s does not hold whole cycles of {frequency} Hz")
     if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError(f"window {start}..{stop} lies outside the waveform {time[0]}..{time[-1]}")
+        raise DataError(f"window {start}..{stop} lies outside the waveform {time[0]}..{time[-1]}")
     count = int(round(cycles)) * points_per_cycle
     grid = start + (stop - start) * np.arange(count) / count
     samples = np.interp(grid, time, values)
@@ -116,5 +96,5 @@ def tone_phasor(time, values, frequency, start, stop, points_per_cycle=64):
 def gain_db(output, source_emf):
     """Transducer gain from a source EMF into a matched load: 20 log10(2 |Vout| / |Vs|)."""
     if abs(source_emf) == 0 or abs(output) == 0:
-        raise MeasureError("gain needs a non-zero source and output")
+        raise DataError("gain needs a non-zero source and output")
     return 20.0 * math.log10(2.0 * abs(output) / abs(source_emf))

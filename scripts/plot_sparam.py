@@ -9,16 +9,16 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hayloft import rf  # noqa: E402
+from hayloft import rf, wrdata  # noqa: E402
 
 
 def main(run, out):
     run, out = Path(run), Path(out)
     ports = ["v(rfin)", "v(rfout)"]
-    frequency, drive1 = rf.read_wrdata(run / "port1.txt", ports + ["v(xlna.x)", "v(xlna.y)", "v(xlna.w)"])
-    _, drive2 = rf.read_wrdata(run / "port2.txt", ports)
+    frequency, drive1 = wrdata.read_wrdata(run / "port1.txt", ports + ["v(xlna.x)", "v(xlna.y)", "v(xlna.w)"])
+    _, drive2 = wrdata.read_wrdata(run / "port2.txt", ports)
     network = rf.sparameters(frequency, [drive1[p] for p in ports], [drive2[p] for p in ports])
-    names, noise = rf.read_table(run / "noise.txt")
+    names, noise = wrdata.read_table(run / "noise.txt")
     noise_frequency = noise[:, 0]
     nf_db = rf.noise_figure_db(noise[:, names.index("inoise_spectrum")])
 
@@ -55,5 +55,5 @@ if __name__ == "__main__":
         sys.exit("usage: plot_sparam.py RUN_FOLDER OUTPUT_FOLDER")
     try:
         main(*sys.argv[1:])
-    except rf.DataError as error:
+    except wrdata.DataError as error:
         sys.exit(f"plot_sparam: {error}")

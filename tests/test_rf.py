@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hayloft import rf
+from hayloft import rf, wrdata
 
 FREQUENCY = np.linspace(0.5e9, 3e9, 11)
 
@@ -184,7 +184,7 @@ def write(path, text):
 
 def test_read_wrdata_complex(tmp_path):
     path = write(tmp_path / "port1.txt", HEADER + " 1e9 0.5 0.0 1.0 -2.0\n 2e9 0.4 0.1 0.9 -1.5\n")
-    scale, vectors = rf.read_wrdata(path, ["v(rfin)", "v(rfout)"])
+    scale, vectors = wrdata.read_wrdata(path, ["v(rfin)", "v(rfout)"])
     assert list(scale) == [1e9, 2e9]
     assert vectors["v(rfout)"][0] == complex(1.0, -2.0)
     assert vectors["v(rfin)"][1] == complex(0.4, 0.1)
@@ -192,45 +192,45 @@ def test_read_wrdata_complex(tmp_path):
 
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(rf.DataError):
-        rf.read_wrdata(tmp_path / "absent.txt", ["v(rfin)", "v(rfout)"])
+        wrdata.read_wrdata(tmp_path / "absent.txt", ["v(rfin)", "v(rfout)"])
 
 
 def test_read_wrdata_empty_file(tmp_path):
     with pytest.raises(rf.DataError):
-        rf.read_wrdata(write(tmp_path / "empty.txt", ""), ["v(rfin)", "v(rfout)"])
+        wrdata.read_wrdata(write(tmp_path / "empty.txt", ""), ["v(rfin)", "v(rfout)"])
 
 
 def test_read_wrdata_garbled_line(tmp_path):
     path = write(tmp_path / "bad.txt", HEADER + " 1e9 0.5 0.0 1.0 -2.0\n 2e9 0.4 oops 0.9 -1.5\n")
     with pytest.raises(rf.DataError):
-        rf.read_wrdata(path, ["v(rfin)", "v(rfout)"])
+        wrdata.read_wrdata(path, ["v(rfin)", "v(rfout)"])
 
 
 def test_read_wrdata_wrong_column_count(tmp_path):
     path = write(tmp_path / "short.txt", HEADER + " 1e9 0.5 0.0 1.0 -2.0\n 2e9 0.4 0.1 0.9\n")
     with pytest.raises(rf.DataError):
-        rf.read_wrdata(path, ["v(rfin)", "v(rfout)"])
+        wrdata.read_wrdata(path, ["v(rfin)", "v(rfout)"])
 
 
 def test_read_wrdata_nan(tmp_path):
     path = write(tmp_path / "nan.txt", HEADER + " 1e9 0.5 0.0 nan -2.0\n 2e9 0.4 0.1 0.9 -1.5\n")
     with pytest.raises(rf.DataError):
-        rf.read_wrdata(path, ["v(rfin)", "v(rfout)"])
+        wrdata.read_wrdata(path, ["v(rfin)", "v(rfout)"])
 
 
 def test_read_wrdata_wrong_vectors(tmp_path):
     path = write(tmp_path / "port1.txt", HEADER + " 1e9 0.5 0.0 1.0 -2.0\n 2e9 0.4 0.1 0.9 -1.5\n")
     with pytest.raises(rf.DataError):
-        rf.read_wrdata(path, ["v(rfout)", "v(rfin)"])
+        wrdata.read_wrdata(path, ["v(rfout)", "v(rfin)"])
 
 
 def test_read_table_drops_the_repeated_scale(tmp_path):
     path = write(tmp_path / "noise.txt", " frequency frequency inoise_spectrum\n 1e9 1e9 2e-18\n 2e9 2e9 3e-18\n")
-    names, data = rf.read_table(path)
+    names, data = wrdata.read_table(path)
     assert names == ["frequency", "inoise_spectrum"]
     assert data[:, 1].tolist() == [2e-18, 3e-18]
 
 
 def test_read_table_garbled(tmp_path):
     with pytest.raises(rf.DataError):
-        rf.read_table(write(tmp_path / "noise.txt", " frequency inoise_spectrum\n 1e9 2e-18\n 2e9\n"))
+        wrdata.read_table(write(tmp_path / "noise.txt", " frequency inoise_spectrum\n 1e9 2e-18\n 2e9\n"))

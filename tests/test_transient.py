@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hayloft import transient
-from hayloft.transient import MeasureError
+from hayloft import transient, wrdata
+from hayloft.wrdata import DataError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -44,14 +44,14 @@ def test_settling_error_catches_factor_of_two():
 
 
 def test_settling_error_rejects_zero_final():
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.settling_error_pct(1.0, 0.0)
 
 
 def test_worst_in_both_orders():
     assert transient.worst({"stage1": 0.4, "stage2": 1.7}) == ("stage2", 1.7)
     assert transient.worst({"stage2": 1.7, "stage1": 0.4}) == ("stage2", 1.7)
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.worst({})
 
 
@@ -70,7 +70,7 @@ def test_crossing_after_and_missing():
     values = (np.arange(11) % 4 >= 2).astype(float)
     assert transient.crossing(time, values, 0.5) == pytest.approx(1.5)
     assert transient.crossing(time, values, 0.5, after=2.0) == pytest.approx(5.5)
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.crossing(time, values, 2.0)
 
 
@@ -103,38 +103,40 @@ def test_two_tone_gain():
 def test_tone_window_must_hold_whole_cycles():
     time = np.linspace(0, 20e-9, 4001)
     values = np.sin(2 * np.pi * 0.9e9 * time)
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.tone_phasor(time, values, 0.9e9, 0.0, 10.5e-9)
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.tone_phasor(time, values, 0.9e9, 10e-9, 30e-9)
 
 
 # GARBLED INPUT
 
 def test_nan_and_short_waveforms_fail():
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.crossing([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], 0.5)
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.window_mean([0.0], [1.0], 0.0, 1.0)
-    with pytest.raises(MeasureError):
+    with pytest.raises(DataError):
         transient.crossing([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
 
 
-def test_read_wrdata(tmp_path):
+def test_read_real_vectors(tmp_path):
     good = CASES / "wrdata_two_vectors.txt"
-    time, (first, second) = transient.read_wrdata(good, 2)
+    time, vectors = wrdata.read_wrdata(good, ["v(en)|real", "v(ready)|real"])
     assert time.tolist() == [0.0, 1e-9, 2e-9]
-    assert first.tolist() == [0.0, 0.5, 1.0]
-    assert second.tolist() == [1.8, 1.8, 0.0]
-    with pytest.raises(MeasureError):
-        transient.read_wrdata(good, 3)
-    with pytest.raises(MeasureError):
-        transient.read_wrdata(tmp_path / "missing.txt", 2)
+    assert vectors["v(en)"].tolist() == [0.0, 0.5, 1.0]
+    assert vectors["v(ready)"].tolist() == [1.8, 1.8, 0.0]
+    with pytest.raises(DataError):
+        wrdata.read_wrdata(good, ["v(ready)|real", "v(en)|real"])
+    with pytest.raises(DataError):
+        wrdata.read_wrdata(good, ["v(en)|real"])
+    with pytest.raises(DataError):
+        wrdata.read_wrdata(tmp_path / "missing.txt", ["v(en)|real", "v(ready)|real"])
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 0 0 1.8\n1e-9 oops 1e-9 1.8\n")
-    with pytest.raises(MeasureError):
-        transient.read_wrdata(garbled, 2)
+    garbled.write_text(" time v(en) v(ready)\n 0 0 1.8\n 1e-9 oops 1.8\n")
+    with pytest.raises(DataError):
+        wrdata.read_wrdata(garbled, ["v(en)|real", "v(ready)|real"])
     empty = tmp_path / "empty.txt"
     empty.write_text("")
-    with pytest.raises(MeasureError):
-        transient.read_wrdata(empty, 2)
+    with pytest.raises(DataError):
+        wrdata.read_wrdata(empty, ["v(en)|real", "v(ready)|real"])

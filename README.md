@@ -32,6 +32,8 @@ Every figure below is from `signoff run signoff/hayloft.toml` on the schematic, 
 | Active power at 1.8 V | 12 mW or less | 10.02 mW | tt | schematic |
 | NF at tt (stretch) | 3.5 dB or less | 3.11 dB | tt | schematic |
 
+The project adds rows for cases from the design review, all met at every corner on the schematic: short EN pulses after ready (ready never falls and no stage current moves), VDDA ramping over 2 us from the EN edge (0.0025% bias error at ready), and a 1 ms power-on ramp with EN tied to VDDD (ready 41 clock cycles after the clock starts, bias settled).
+
 The model, the sequencer's own bench and its OpenROAD flow, the drawn core and the datasheet are not built yet. signoff/pending lists them with every other open item, and `signoff run` ends SIGNOFF OPEN until they are done. The figures at tt are plotted in doc/figures/sparam_tt.png, which `make sim` writes.
 
 ## Use
