@@ -32,15 +32,19 @@ def stage_settling(time, ready_time, currents, final_window):
 
 # BENCHES
 
-def system(run, vddd):
-    time, (enable, ready, *currents, emf, output) = waveforms(run / "system_wave.txt", ["v(en)", "v(ready)", *CURRENTS, "v(rf_emf)", "v(rfout)"])
+def enable_to_ready(time, enable, ready, currents, vddd, final_window):
     t_enable = transient.crossing(time, enable, vddd / 2)
     t_ready = transient.crossing(time, ready, vddd / 2, after=t_enable)
     print(f"ready_us = {(t_ready - t_enable) * 1e6:.4f}")
+    print(f"settle_error_pct = {stage_settling(time, t_ready, currents, final_window):.4f}")
+
+
+def system(run, vddd):
+    names = ["v(en)", "v(ready)", *CURRENTS, "v(rf_emf)", "v(rfout)"]
+    time, (enable, ready, *currents, emf, output) = waveforms(run / "system_wave.txt", names)
 
     # Final currents are taken before the tones start, so rectified RF cannot move them.
-    error = stage_settling(time, t_ready, currents, (3.2e-6, 3.4e-6))
-    print(f"settle_error_pct = {error:.4f}")
+    enable_to_ready(time, enable, ready, currents, vddd, (3.2e-6, 3.4e-6))
 
     gains = []
     for name, frequency in TONES.items():
@@ -62,11 +66,7 @@ def poweron(run, vddd):
 
 def ramp(run, vddd):
     time, (enable, ready, *currents) = waveforms(run / "ramp_wave.txt", ["v(en)", "v(ready)", *CURRENTS])
-    t_enable = transient.crossing(time, enable, vddd / 2)
-    t_ready = transient.crossing(time, ready, vddd / 2, after=t_enable)
-    print(f"ready_us = {(t_ready - t_enable) * 1e6:.4f}")
-    error = stage_settling(time, t_ready, currents, (time[-1] - 200e-9, time[-1]))
-    print(f"settle_error_pct = {error:.4f}")
+    enable_to_ready(time, enable, ready, currents, vddd, (time[-1] - 200e-9, time[-1]))
 
 
 def glitch(run, vddd):
