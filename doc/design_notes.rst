@@ -117,7 +117,7 @@ The sparam bench splits the output noise by block. At tt the contributions to th
      - 0.084
      - 0.084
 
-The cancelling pair dominates at the low end, as planned. The matching pair's share rises with frequency because its noise is only partly cancelled. The residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.30, 0.51 and 0.79 at 0.8, 1.6 and 2.5 GHz, where the plan wants about 0.1. The ratios v(Y)/v(X) and v(W)/v(X) are also 22 degrees apart at 2.5 GHz against a budget of 10. Closing both is open work.
+The cancelling pair dominates at the low end. The matching pair's share rises with frequency because its noise is only partly cancelled. The residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.30, 0.51 and 0.79 at 0.8, 1.6 and 2.5 GHz against a budget of about 0.1. The ratios v(Y)/v(X) and v(W)/v(X) are also 22 degrees apart at 2.5 GHz against a budget of 10. Closing both is open work.
 
 Bias and control
 ----------------

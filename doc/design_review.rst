@@ -29,7 +29,7 @@ Findings
      - major
      - Current split of 1.3, 3.0, 1.2 and 0.3 mA. F_M3M4 of 0.6 or less at ss_hot, F_RF2 budgeted, R_out allowed 60 to 90 ohm.
      - sparam printing each stage's noise share at 0.8, 1.6 and 2.5 GHz
-     - Run. At ss_hot the cancelling pair's F is 0.86 at 0.8 GHz against 0.6, and NF is 3.68 dB against the schematic budget of 3.5 dB (listed).
+     - Run. At ss_hot the cancelling pair's F is 0.87 at 0.8 GHz against 0.6, and NF is 3.68 dB against the schematic budget of 3.5 dB (listed).
    * - R3
      - The cancellation condition used the loaded gain to W (2.5 to 3) instead of the short-circuit gain (about 9), so gm5 came out 2.2 to 2.7 times too small and half the matching pair's noise remained.
      - major
@@ -89,7 +89,7 @@ Findings
      - minor
      - sigma(S21) of 0.45 dB or less, with a mean of 10 dB or more at ss_cold.
      - mismatch_s21 with 50 samples, printing each stage's current per sample
-     - Run. Worst of 50 is 11.77 dB with a mean of 14.12 dB and sigma of 0.92 dB against 0.45 dB (listed). Stage currents per sample are printed.
+     - Run. Worst of 50 is 11.77 dB with a mean of 14.12 dB and sigma of 0.92 dB against 0.45 dB (listed). The stage currents printed per sample spread with sigma/mean of 15 to 16%, because each 2 um by 0.15 um VBN diode is small against its stage.
    * - R13
      - The two supplies were said to differ by less than 0.3 V, but each spans 1.62 to 1.98 V on its own.
      - minor
