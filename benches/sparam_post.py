@@ -33,13 +33,8 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # S-PARAMETERS
-    ports = ["v(rfin)", "v(rfout)"]
-    probes = ["v(xlna.x)", "v(xlna.y)", "v(xlna.w)"]
-    frequency, drive1 = wrdata.read_wrdata(run / "port1.txt", ports + probes)
-    frequency2, drive2 = wrdata.read_wrdata(run / "port2.txt", ports)
-    if not np.array_equal(frequency, frequency2):
-        raise wrdata.DataError("the two port runs have different sweeps")
-    network = rf.sparameters(frequency, [drive1[p] for p in ports], [drive2[p] for p in ports])
+    network, probes = rf.read_two_port(run)
+    frequency = network.f
     s21_db = rf.db20(network.s[:, 1, 0])
     s11_db = rf.db20(network.s[:, 0, 0])
     mu = rf.mu_factor(network)
@@ -81,9 +76,9 @@ def main():
             figures[f"noise_factor_{group[1:]}_{label}g"] = factor
 
     # PHASES AT 2.5 GHZ
-    x = rf.value_at(frequency, drive1["v(xlna.x)"], 2.5e9)
-    figures["phase_y_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, drive1["v(xlna.y)"], 2.5e9) / x)
-    figures["phase_w_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, drive1["v(xlna.w)"], 2.5e9) / x)
+    x = rf.value_at(frequency, probes["v(xlna.x)"], 2.5e9)
+    figures["phase_y_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, probes["v(xlna.y)"], 2.5e9) / x)
+    figures["phase_w_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, probes["v(xlna.w)"], 2.5e9) / x)
 
     # CANCELLATION RESIDUAL
     inject_frequency, both = wrdata.read_wrdata(run / "inject.txt", ["v(xlna.out)"])

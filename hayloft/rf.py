@@ -1,13 +1,17 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import skrf
 
+from hayloft import wrdata
 from hayloft.wrdata import DataError
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 Z0 = 50.0
+PORTS = ("v(rfin)", "v(rfout)")
+PROBES = ("v(xlna.x)", "v(xlna.y)", "v(xlna.w)")  # written by the sparam bench with the port 1 run
 
 
 # S-PARAMETERS
@@ -27,6 +31,17 @@ def sparameters(frequency, drive1, drive2, z0=Z0, source=1.0):
         matrix[:, column, column] = reflected
         matrix[:, 1 - column, column] = transmitted
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=matrix, z0=z0)
+
+
+def read_two_port(run, probes=PROBES):
+    """Network from the port runs of a sparam bench's folder, and the probes of its port 1 run."""
+    run = Path(run)
+    frequency, drive1 = wrdata.read_wrdata(run / "port1.txt", [*PORTS, *probes])
+    frequency2, drive2 = wrdata.read_wrdata(run / "port2.txt", list(PORTS))
+    if not np.array_equal(frequency, frequency2):
+        raise DataError("the two port runs have different sweeps")
+    network = sparameters(frequency, [drive1[p] for p in PORTS], [drive2[p] for p in PORTS])
+    return network, {probe: drive1[probe] for probe in probes}
 
 
 def mu_factor(s):

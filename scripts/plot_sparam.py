@@ -14,10 +14,8 @@ from hayloft import rf, wrdata  # noqa: E402
 
 def main(run, out):
     run, out = Path(run), Path(out)
-    ports = ["v(rfin)", "v(rfout)"]
-    frequency, drive1 = wrdata.read_wrdata(run / "port1.txt", ports + ["v(xlna.x)", "v(xlna.y)", "v(xlna.w)"])
-    _, drive2 = wrdata.read_wrdata(run / "port2.txt", ports)
-    network = rf.sparameters(frequency, [drive1[p] for p in ports], [drive2[p] for p in ports])
+    network, _ = rf.read_two_port(run)
+    frequency = network.f
     names, noise = wrdata.read_table(run / "noise.txt")
     noise_frequency = noise[:, 0]
     nf_db = rf.noise_figure_db(noise[:, names.index("inoise_spectrum")])

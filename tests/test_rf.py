@@ -234,3 +234,19 @@ def test_read_table_drops_the_repeated_scale(tmp_path):
 def test_read_table_garbled(tmp_path):
     with pytest.raises(rf.DataError):
         wrdata.read_table(write(tmp_path / "noise.txt", " frequency inoise_spectrum\n 1e9 2e-18\n 2e9\n"))
+
+
+def test_read_two_port(tmp_path):
+    # A matched 6 dB pad: each driven port sits at half the EMF and the far port at 0.5/2.
+    half, far = 0.5, 0.25
+    write(tmp_path / "port1.txt", " frequency v(rfin) v(rfin) v(rfout) v(rfout) v(x) v(x)\n"
+          f" 1e9 {half} 0 {far} 0 0.1 0.2\n 2e9 {half} 0 {far} 0 0.3 0.4\n")
+    write(tmp_path / "port2.txt", HEADER + f" 1e9 {far} 0 {half} 0\n 2e9 {far} 0 {half} 0\n")
+    network, probes = rf.read_two_port(tmp_path, ["v(x)"])
+    assert np.allclose(network.s[:, 1, 0], 0.5)
+    assert np.allclose(network.s[:, 0, 0], 0.0)
+    assert probes["v(x)"].tolist() == [complex(0.1, 0.2), complex(0.3, 0.4)]
+
+    write(tmp_path / "port2.txt", HEADER + f" 1e9 {far} 0 {half} 0\n 3e9 {far} 0 {half} 0\n")
+    with pytest.raises(rf.DataError):
+        rf.read_two_port(tmp_path, ["v(x)"])
