@@ -2,27 +2,34 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim figures test pytest signoff gmid clean
+.PHONY: all setup rtl sim figures test pytest signoff gmid clean
 
 all: rtl
+
+# PYTHON PACKAGES
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 rtl:
 	$(MAKE) -C rtl
 
 # TYPICAL RUN WITH FIGURES
-sim: rtl
+sim: setup rtl
 	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner tt
 	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt
 	$(SIGNOFF) sim signoff/hayloft.toml power --corner tt
 	$(MAKE) figures
 
-figures:
+figures: setup
 	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures
 
 # CI
-test: rtl pytest signoff
+test: setup rtl pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q
 
 signoff:

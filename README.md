@@ -13,6 +13,31 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
  CLK --> lna_wake_seq (clock gate, synchronisers, counter) --> MUTE_REQ, READY
 ```
 
+## Signal interface
+
+| Pin | Direction | Domain | Level | Function |
+|---|---|---|---|---|
+| RFIN | input | VDDA | AC coupled, 0 V DC | RF input, 50 ohm, 0.8 to 2.5 GHz, through the off-core input inductor |
+| RFOUT | output | VDDA | AC coupled, 0 V DC | RF output into 50 ohm, shunted to VSS while muted |
+| EN | input | VDDD | CMOS, VDDD levels | high enables the amplifier, low powers it down, mutes RFOUT and resets the sequencer; pulses shorter than about 20 ns are filtered |
+| CLK | input | VDDD | CMOS, 32 MHz | sequencer clock, gated off in power-down |
+| READY | output | VDDD | CMOS | high once the bias has settled and the mute is released, 40 clock cycles after the bias cell has started |
+| VDDA | supply | | 1.62 to 1.98 V | amplifier, bias cell and control |
+| VDDD | supply | | 1.62 to 1.98 V | sequencer and EN levels, independent of VDDA |
+| VSS | ground | | 0 V | common ground and substrate |
+
+## Key parameters
+
+| Parameter | Value |
+|---|---|
+| Band | 0.8 to 2.5 GHz, one single-ended input |
+| Source and load | 50 ohm |
+| Supplies | VDDA and VDDD, each 1.62 to 1.98 V |
+| Temperature | -40 to 105 C |
+| Input inductor | 2.7 nH, Q of 10 at 2.4 GHz, off the drawn core |
+| Bias | constant-gm reference with start-up and power-down |
+| Wake-up clock | 32 MHz, ready 40 cycles after the bias has started |
+
 ## Results
 
 Every figure below is from `signoff run signoff/hayloft.toml` on the schematic, with estimated wire loads, at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). No layout is drawn yet, so no figure is extracted. The worst corner is named.
@@ -43,7 +68,7 @@ The model, the sequencer's own bench and its OpenROAD flow, the drawn core and t
 | `make sim` | builds the sequencer, runs the sparam, system and power benches at tt and prints their figures, then plots doc/figures/sparam_tt.png |
 | `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ |
 
-`signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Yosys with read_slang, Icarus Verilog and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `.ci/run` installs the Python packages and runs the whole check. The kit is sky130A under `$PDK_ROOT`.
+`signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Yosys with read_slang, Icarus Verilog and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `make sim` and `make test` first install the pinned Python packages of requirements.txt (`make setup`), and `.ci/run` runs the same step before the whole check. The kit is sky130A under `$PDK_ROOT`.
 
 ## Contents
 
