@@ -1,0 +1,72 @@
+.subckt lna_core VDD1 VDD2 VDD3 VSS X Y W OUT VBN1 VBN2 VBN3 PD PDB
+
+* Sizes follow the table at the top of layout/lna_core.py. M1P and M3P share one nwell,
+* tied to VDD1, so the bulk of M3P and of its gate switch is VDD1 here too. Every MIM is
+* written top plate first, with its met3 bottom plate on the lower-impedance node.
+
+* MATCHING PAIR
+xm1p Y G1P VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=100 ad=31.16 as=31.16 pd=239.2 ps=239.2 ; 1.3 mA, gm/ID 8.9, 11.5 mS, L = 0.18 for gm/gds of 17
+xm2n Y G2N VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=60 ad=9.58 as=9.58 pd=83.16 ps=83.16 ; 1.3 mA at 21.8 uA/um from VBN1 (0.87 x the L = 0.15 density), gm/ID 9.4
+
+* MATCHING PAIR GATE COUPLING AND BIAS
+xcc1p_1 G1P X sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 2.1 pF in four units, 9 x Cgg of xm1p
+xcc1p_2 G1P X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc1p_3 G1P X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc1p_4 G1P X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc2n G2N X sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.3 pF, 15 x Cgg of xm2n
+xrb1p G1P Y VSS sky130_fd_pr__res_high_po_0p35 l=30 ; 31 k, tau 71 ns with xcc1p and xm1p
+xrb2n G2N VBN1 VSS sky130_fd_pr__res_high_po_0p35 l=30 ; 31 k, tau 42 ns with xcc2n and xm2n
+
+* FEEDBACK AND INPUT DC
+xrf1 Y F1 sky130_fd_pr__res_generic_po w=1 l=15 ; RF1 = 770 ohm, sets R_in with g12 = 24 mS and R_Y of about 1 k
+xcf1_1 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; CF1 = 5 pF in four units, 40 ohm at 0.8 GHz against RF1
+xcf1_2 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf1_3 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf1_4 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=4 ; 4.9 k holds X at 0 V, 180 ns with the 37 pF at X behind a 22 pF source block, F of 0.01
+
+* CANCELLING PAIR
+xm3p W G3P VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=160 ad=48 as=50.32 pd=368 ps=386.3 ; 3.0 mA, gm/ID 7.7, 22 mS, below the NMOS to hold C_X
+xm4n W G4N VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=120 ad=18 as=19.16 pd=156 ps=166.3 ; L = 0.18 to share the array with xm2n, so it draws less than 25 uA/um from VBN2
+
+* CANCELLING PAIR GATE COUPLING AND BIAS
+xcc3p_1 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 8 x Cgg of xm3p
+xcc3p_2 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc3p_3 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc3p_4 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc4n_1 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, keeps the divider above 0.9 with Miller
+xcc4n_2 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc4n_3 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc4n_4 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrb3p G3P W VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 76 ns with xcc3p and xm3p
+xrb4n G4N VBN2 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc4n and xm4n
+
+* COMBINING PAIR
+xm5p OUT G5P VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=60 ad=18 as=19.16 pd=138 ps=147.2 ; 1.2 mA, gm/ID 7.3, 9 mS, kept small for the pole at Y
+xm6n OUT G6N VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=48 ad=7.2 as=7.78 pd=62.4 ps=67.56 ; 1.2 mA at 25 uA/um from VBN3, gm/ID 9.5, 11.6 mS
+
+* COMBINING PAIR GATE COUPLING AND BIAS
+xcc5p_1 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 25 x Cgg of xm5p
+xcc5p_2 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc5p_3 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc5p_4 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc6n G6N W sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 30 x Cgg of xm6n
+xrb5p G5P OUT VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc5p and xm5p
+xrb6n G6N VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 39 ns with xcc6n and xm6n
+
+* OUTPUT FEEDBACK
+xrf2 OUT F2 sky130_fd_pr__res_generic_po w=0.5 l=7 ; RF2 = 760 ohm, trades R_out against the weight of path B
+xcf2_1 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; CF2 = 5 pF in four units, keeps RF2 working down to 0.1 GHz for mu
+xcf2_2 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf2_3 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf2_4 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* POWER-DOWN SWITCHES
+xmsw2n G2N PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.3234 as=0.3234 pd=2.38 ps=2.38 ; minimum, leakage only
+xmsw4n G4N PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.3234 as=0.3234 pd=2.38 ps=2.38 ; minimum, leakage only
+xmsw6n G6N PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.3234 as=0.3234 pd=2.38 ps=2.38 ; minimum, leakage only
+xmsw1p G1P PDB VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.6468 as=0.6468 pd=3.22 ps=3.22 ; small, leakage only
+xmsw3p G3P PDB VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.6468 as=0.6468 pd=3.22 ps=3.22 ; small, leakage only
+xmsw5p G5P PDB VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.6468 as=0.6468 pd=3.22 ps=3.22 ; small, leakage only
+
+.ends lna_core
