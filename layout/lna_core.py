@@ -187,11 +187,11 @@ def column_contacts(canvas, x, width, m1_top):
     first = (width - ((count - 1) * 0.36 + 0.17)) / 2
     for index in range(count):
         mcon(canvas, x, first + index * 0.36 + 0.085)
-    canvas.box("m1", x - 0.13, 0, x + 0.13, m1_top)
+    canvas.box("m1", x - 0.13, 0, x + 0.16, m1_top)  # via1 needs 0.085 on one side
 
 
 def rail_vias(canvas, x, low, high):
-    count = max(1, int((high - low - 0.11 - 0.15) / 0.32 + 1e-9) + 1)
+    count = max(1, int((high - low - 0.32) / 0.32 + 1e-9) + 1)
     first = (low + high - (count - 1) * 0.32) / 2
     for index in range(count):
         via1(canvas, x, first + index * 0.32)
@@ -213,7 +213,7 @@ def draw_segment(canvas, x0, y0, fingers, width, length, pitch, nets, dummy):
     local.box("poly", first - 0.165, bar[0], last + 0.165, bar[1])
     local.box("npc", first - 0.185, width + 0.24, last + 0.185, width + 0.61)
     local.box("li", first - 0.165, width + 0.34, last + 0.165, width + 0.51)
-    local.box("m1", first - 0.165, width + 0.28, last + 0.165, width + 0.57)
+    local.box("m1", first - 0.165, width + 0.28, last + 0.165, width + 0.60)
     for index in range(fingers):
         centre = (index + 0.5) * pitch
         local.licon(centre, width + 0.425)
@@ -228,19 +228,19 @@ def draw_segment(canvas, x0, y0, fingers, width, length, pitch, nets, dummy):
         rails = {"source": (0, middle - 0.07), "drain": (middle + 0.07, width)}
     for index in range(fingers + 1):
         x = index * pitch
-        local.column_contacts(x, width, width + 0.57 if dummy else width)
+        local.column_contacts(x, width, width + 0.60 if dummy else width)
         role = "source" if index % 2 == 0 else "drain"
         local.rail_vias(x, *rails[role])
         if fingers == 1:
             local.box("m2", x - 0.2, 0, x + 0.2, width)
     if fingers > 1:
         for low, high in rails.values():
-            local.box("m2", -0.13, low, right + 0.13, high)
+            local.box("m2", -0.2, low, right + 0.2, high)
 
     up, down = [], []
-    for index in range(0, fingers + 1, 2):
-        if index % 8 == 0 or dummy and index == 0:
-            down.append((x0 + index * pitch, y0 + sum(rails["source"]) / 2, source))
+    sources = [index for index in range(0, fingers + 1, 2) if index % 8 == 6 and not dummy] or [0]
+    for index in sources:
+        down.append((x0 + index * pitch, y0 + sum(rails["source"]) / 2, source))
     if dummy:
         return up, down
     for index in range(1, fingers + 1, 2):
@@ -250,7 +250,7 @@ def draw_segment(canvas, x0, y0, fingers, width, length, pitch, nets, dummy):
     for index in gates:
         x = (index + 0.5) * pitch
         local.via1(x, width + 0.425)
-        local.box("m2", x - 0.2, width + 0.27, x + 0.2, width + 0.58)
+        local.box("m2", x - 0.2, width + 0.27, x + 0.2, width + 0.60)
         up.append((x0 + x, y0 + width + 0.425, gate))
     return up, down
 
@@ -516,6 +516,7 @@ def build(path):
         island = strap_end - 1.0
         canvas.cuts("via3", island - 0.6, top_y - 0.6, island + 0.6, top_y + 0.6, 0.2, 0.2)
         canvas.box("m3", island - 0.8, top_y - 0.8, island + 0.8, top_y + 0.8)
+        canvas.box("m2", island - 0.8, top_y - 0.8, island + 0.8, top_y + 0.8)
         canvas.cuts("via2", island - 0.6, top_y - 0.6, island + 0.6, top_y + 0.6, 0.2, 0.2)
         left_wires.append((top, top_y, island - 0.8))
         canvas.cuts("via2", strap_end - 2.6, bottom_y - 0.2, strap_end - 1.6, bottom_y + 0.2, 0.2, 0.2)
