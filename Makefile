@@ -1,13 +1,22 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim figures test pytest signoff gmid clean
+.PHONY: all rtl layout layout-plot sim figures test pytest signoff gmid clean
 
-all: rtl
+all: rtl layout
 
 rtl:
 	$(MAKE) -C rtl
+
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/lna_core.py build/layout/lna_core.gds
+
+# The PNG is generated from the GDS and committed for the documents.
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/lna_core.gds doc/figures/lna_core_layout.png
 
 # TYPICAL RUN WITH FIGURES
 sim: rtl
