@@ -1,14 +1,11 @@
 .subckt lna_core VDD1 VDD2 VDD3 VSS X Y W OUT VBN1 VBN2 VBN3 PD PDB
 
-* Sizes follow the table at the top of layout/lna_core.py. M1P and M3P share one nwell,
-* tied to VDD1, so the bulk of M3P and of its gate switch is VDD1 here too. Every MIM is
-* written top plate first, with its met3 bottom plate on the lower-impedance node.
-
 * MATCHING PAIR
 xm1p Y G1P VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=100 ad=31.16 as=31.16 pd=239.2 ps=239.2 ; 1.3 mA, gm/ID 8.9, 11.5 mS, L = 0.18 for gm/gds of 17
 xm2n Y G2N VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=60 ad=9.58 as=9.58 pd=83.16 ps=83.16 ; 1.3 mA at 21.8 uA/um from VBN1 (0.87 x the L = 0.15 density), gm/ID 9.4
 
 * MATCHING PAIR GATE COUPLING AND BIAS
+* Every MIM is written top plate first. Its met3 bottom plate is on the lower-impedance node.
 xcc1p_1 G1P X sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 2.1 pF in four units, 9 x Cgg of xm1p
 xcc1p_2 G1P X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcc1p_3 G1P X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -26,6 +23,7 @@ xcf1_4 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=4 ; 4.9 k holds X at 0 V, 180 ns with the 37 pF at X behind a 22 pF source block, F of 0.01
 
 * CANCELLING PAIR
+* M3P shares the nwell of M1P, which is tied to VDD1, so its bulk and that of xmsw3p are VDD1.
 xm3p W G3P VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=160 ad=48 as=50.32 pd=368 ps=386.3 ; 3.0 mA, gm/ID 7.7, 22 mS, below the NMOS to hold C_X
 xm4n W G4N VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=120 ad=18 as=19.16 pd=156 ps=166.3 ; L = 0.18 to share the array with xm2n, so it draws less than 25 uA/um from VBN2
 

@@ -93,9 +93,9 @@ BLOCKS = [
 MIM_ROWS = [("cf2", "cc5p"), ("cc6n", "cc2n"), ("cc4n", "cc3p"), ("cf1", "cc1p")]
 
 # SPINE
-# Y and W are kept apart by the gate columns, here and in the channels.
-SPINE = ["VSS", "VDD1", "Y", "G1P", "G2N", "G3P", "G4N", "W", "VDD2", "X", "VDD3", "OUT",
-         "F1", "F2", "G5P", "G6N", "VBN1", "VBN2", "VBN3", "PD", "PDB"]
+# Every drain column has a supply or a net of the same phase beside it, never its own gate.
+SPINE = ["G1P", "G2N", "G3P", "G4N", "VDD1", "G5P", "Y", "VSS", "W", "F2", "G6N", "VDD2",
+         "OUT", "VDD3", "X", "F1", "VBN1", "VBN2", "VBN3", "PD", "PDB"]
 PORTS = ["VDD1", "VDD2", "VDD3", "VSS", "X", "Y", "W", "OUT", "VBN1", "VBN2", "VBN3", "PD", "PDB"]
 SUPPLIES = {"VSS", "VDD1", "VDD2", "VDD3"}
 
@@ -258,7 +258,7 @@ def ordered(nets):
 
 
 def track_half(net):
-    return 0.35 if net in SUPPLIES else 0.25
+    return 0.35 if net in SUPPLIES else 0.15
 
 
 def draw_block(canvas, block, x0, y0, wires):
@@ -273,7 +273,10 @@ def draw_block(canvas, block, x0, y0, wires):
         sizes = [segment_size(name, row) for name in row]
         width = sizes[0]["width"]
         lower = ordered([block["ring"]] + [NETS[name][2] for name in row if name != "D"])
-        upper = ordered([net for name in row if name != "D" for net in NETS[name][:2]])
+        # The ring net runs between the gate tracks and the drain tracks as a shield.
+        gates = ordered([NETS[name][1] for name in row if name != "D"])
+        drains = ordered([NETS[name][0] for name in row if name != "D"])
+        upper = gates + [block["ring"]] + drains
         lower_y = {net: y + 0.5 + index * TRACK_PITCH for index, net in enumerate(lower)}
         diff_y = y + 0.5 + (len(lower) - 1) * TRACK_PITCH + 0.85
         upper_y = {net: diff_y + width + 1.35 + index * TRACK_PITCH for index, net in enumerate(upper)}
@@ -294,7 +297,12 @@ def draw_block(canvas, block, x0, y0, wires):
             stub(canvas, stub_x, stub_y, upper_y[net])
         for stub_x, stub_y, net in down:
             stub(canvas, stub_x, stub_y, lower_y[net])
-        tracks += list(lower_y.items()) + list(upper_y.items())
+
+        # each track starts at its leftmost stub, to keep the drains light
+        for channel, stubs in ((lower_y, down), (upper_y, up)):
+            for net, track_y in channel.items():
+                start = min((stub_x for stub_x, _, stub_net in stubs if stub_net == net), default=None)
+                tracks.append((net, track_y, start - 0.4 if start is not None else None))
         right_edge = max(right_edge, row_right)
         y = max(upper_y.values()) + 0.75
 
@@ -326,8 +334,8 @@ def draw_block(canvas, block, x0, y0, wires):
     if block["well"]:
         canvas.box("nwell", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
 
-    for net, track_y in tracks:
-        wires.append((net, track_y, outer[0] if net == block["ring"] else inner[0] + 0.4))
+    for net, track_y, start in tracks:
+        wires.append((net, track_y, outer[0] if net == block["ring"] else start))
     return outer[3] + (0.18 if block["well"] else 0)
 
 
