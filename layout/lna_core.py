@@ -272,6 +272,10 @@ def draw_block(canvas, block, x0, y0, wires):
     for row in block["rows"]:
         sizes = [segment_size(name, row) for name in row]
         width = sizes[0]["width"]
+        if any(size["width"] != width for size in sizes):
+            raise SystemExit(f"{block['name']}: every segment in a row needs the same finger width, not {row}")
+        if width < 0.8 and any(size["fingers"] > 1 for size in sizes):
+            raise SystemExit(f"{block['name']}: fingers under 0.8 um leave no room for two met2 rails")
         lower = ordered([block["ring"]] + [NETS[name][2] for name in row if name != "D"])
         # The ring net runs between the gate tracks and the drain tracks as a shield.
         gates = ordered([NETS[name][1] for name in row if name != "D"])
