@@ -7,12 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hayloft import rf, wrdata  # noqa: E402
+from hayloft import netlist, rf, wrdata  # noqa: E402
 
 BAND = (0.8e9, 2.5e9)
 STABILITY_BAND = (0.1e9, 10e9)
 SPOTS = (0.8e9, 1.6e9, 2.5e9)
-GROUPS = ("xinput", "xcancel", "xcombine", "xl1", "xoutput", "xbias", "xctrl")
+BLOCKS = ("l1", "output", "bias", "ctrl")
 
 
 def device_totals(names):
@@ -62,9 +62,22 @@ def main():
     }
 
     # NOISE SHARES
-    totals = device_totals(names)
-    for group in GROUPS:
-        members = [name for name in totals if f".{group}." in name]
+    # Core devices are grouped by stage from the netlist that was simulated, since an
+    # extracted core is renumbered finger by finger.
+    stages = netlist.core_stages(run / "cells.spice")
+    groups = {stage: [] for stage in netlist.STAGE_NETS}
+    groups.update({block: [] for block in BLOCKS})
+    for name in device_totals(names):
+        path = name.split(".")
+        if "xcore" in path[:-1]:
+            stage = stages.get(path[path.index("xcore") + 1])
+            if stage:
+                groups[stage].append(name)
+            continue
+        for block in BLOCKS:
+            if f"x{block}" in path:
+                groups[block].append(name)
+    for group, members in groups.items():
         if not members:
             raise wrdata.DataError(f"no noise sources found in {group}")
         density = sum(noise[:, column[name]] for name in members)
@@ -72,8 +85,8 @@ def main():
             label = f"{spot / 1e9:g}".replace(".", "p")
             share = rf.value_at(noise_frequency, density / output_total, spot)
             factor = rf.value_at(noise_frequency, density / source_at_output, spot)
-            figures[f"noise_share_{group[1:]}_{label}g"] = share
-            figures[f"noise_factor_{group[1:]}_{label}g"] = factor
+            figures[f"noise_share_{group}_{label}g"] = share
+            figures[f"noise_factor_{group}_{label}g"] = factor
 
     # PHASES AT 2.5 GHZ
     x = rf.value_at(frequency, probes["v(xlna.x)"], 2.5e9)

@@ -1,0 +1,75 @@
+from pathlib import Path
+
+from hayloft.wrdata import DataError
+
+# STAGE NETS OF THE CORE
+# A noisy device belongs to the stage whose nets it touches. Coupling capacitors join two
+# stages but make no noise, and dummies touch supplies alone, so both are left out.
+STAGE_NETS = {
+    "input": {"x", "y", "g1p", "g2n", "f1"},
+    "cancel": {"w", "g3p", "g4n"},
+    "combine": {"out", "g5p", "g6n", "f2"},
+}
+
+
+def subcircuit_lines(text, name):
+    """Element lines of one subcircuit, with continuation lines joined."""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if words[0] == ".ends":
+            return lines
+        if line.startswith("+"):
+            if not lines:
+                raise DataError(f"continuation before the first element of {name}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    raise DataError(f"subcircuit {name} not found or not closed")
+
+
+def instance_nets(text, name):
+    """Terminal nets and model of every kit device in a subcircuit, all lower case."""
+    devices = {}
+    for line in subcircuit_lines(text, name):
+        words = line.lower().split()
+        if not words[0].startswith("x"):
+            continue
+        models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        if not models:
+            raise DataError(f"{words[0]} in {name} has no kit model")
+        devices[words[0]] = (set(words[1:models[0]]), words[models[0]])
+    if not devices:
+        raise DataError(f"subcircuit {name} holds no devices")
+    return devices
+
+
+def core_stages(path, name="lna_core"):
+    """Stage of every noisy core device (transistors and resistors) in a netlist file."""
+    path = Path(path)
+    if not path.exists():
+        raise DataError(f"{path}: missing")
+    stages = {}
+    for instance, (nets, model) in instance_nets(path.read_text(), name).items():
+        if model.startswith("sky130_fd_pr__cap_"):
+            continue
+        touched = [stage for stage, members in STAGE_NETS.items() if nets & members]
+        if not touched:
+            continue
+        if len(touched) > 1:
+            raise DataError(f"{instance} touches the nets of {len(touched)} stages")
+        stages[instance] = touched[0]
+    missing = set(STAGE_NETS) - set(stages.values())
+    if missing:
+        raise DataError(f"no devices found in stage {', '.join(sorted(missing))}")
+    return stages
+
