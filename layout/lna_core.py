@@ -115,6 +115,7 @@ SEGMENT_GAP = 0.8  # diffusion to diffusion
 SWITCH_PITCH = 1.4  # a single finger needs room for its gate and drain stubs
 SPINE_WIDTH = {"VSS": 1.5, "VDD2": 1.2}
 SPINE_SPACE = 0.6
+SPINE_CLEARANCE = {"Y": 2.0, "W": 2.0}  # met3 gap on both sides of the drain columns
 RESISTOR_PITCH = 2.0
 CAP_GAP = 1.2  # capm to capm inside one capacitor
 REACH = 3.0  # tab and strap past a plate's right edge
@@ -491,21 +492,22 @@ def build(path):
     y = 0.0
     for block in BLOCKS:
         y = draw_block(canvas, block, 0.0, y, met1_wires) + BLOCK_GAP
-    draw_resistors(canvas, 0.0, y, met1_wires)
+    y = draw_resistors(canvas, 0.0, y, met1_wires)
     near_right = canvas.bbox().right
 
     # capacitors above them
-    y = 0.0
+    # The plates are kept clear of the arrays, because a met3 plate over the drain rails
+    # loads Y and W and couples X into them.
     for row in MIM_ROWS:
         y = draw_capacitor_row(canvas, row, near_right, y, met4_wires, met5_wires)
 
     # spine
     spine_x = {}
     x = canvas.bbox().right + 1.5
-    for net in SPINE:
+    for net, following in zip(SPINE, SPINE[1:] + [None]):
         width = SPINE_WIDTH.get(net, 0.6)
         spine_x[net] = (x + width / 2, width)
-        x += width + SPINE_SPACE
+        x += width + max(SPINE_CLEARANCE.get(net, SPINE_SPACE), SPINE_CLEARANCE.get(following, SPINE_SPACE))
 
     reach = {net: [] for net in SPINE}
     for net, wire_y, x_from in met1_wires:
