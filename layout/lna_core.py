@@ -111,6 +111,8 @@ LAYERS = {
 # RULES AND PITCHES (um)
 GRID = 0.005
 TRACK_PITCH = 1.0  # met1 channel tracks
+DRAIN_PITCH = 2.0
+DRAIN_CLEARANCE = 1.5  # from the supply track of the row below
 SEGMENT_GAP = 0.8  # diffusion to diffusion
 SWITCH_PITCH = 1.4  # a single finger needs room for its gate and drain stubs
 SPINE_WIDTH = {"VSS": 1.5, "VDD2": 1.2}
@@ -161,17 +163,18 @@ class Canvas:
 
 
 # TRANSISTOR SEGMENT
-def column_contacts(canvas, x, y0, width, m1_top):
+def column_contacts(canvas, x, y0, width, m1_low, m1_high):
     count = int((width - 0.12 + 0.17) / 0.34 + 1e-9)
     first = y0 + (width - (count * 0.34 - 0.17)) / 2
     for index in range(count):
         canvas.square("licon", x, first + index * 0.34 + 0.085, 0.17)
     canvas.box("li", x - 0.085, first - 0.08, x + 0.085, first + count * 0.34 - 0.17 + 0.08)
-    count = int((width - 0.12 - 0.17) / 0.36 + 1e-9) + 1
-    first = y0 + (width - ((count - 1) * 0.36 + 0.17)) / 2
+    low, high = y0 + max(m1_low, 0.06) + 0.06, y0 + min(m1_high, width - 0.06) - 0.06
+    count = int((high - low - 0.17) / 0.36 + 1e-9) + 1
+    first = (low + high - (count - 1) * 0.36) / 2
     for index in range(count):
-        canvas.square("mcon", x, first + index * 0.36 + 0.085, 0.17)
-    canvas.box("m1", x - 0.13, y0, x + 0.16, y0 + m1_top)  # via1 needs 0.085 on one side
+        canvas.square("mcon", x, first + index * 0.36, 0.17)
+    canvas.box("m1", x - 0.13, y0 + m1_low, x + 0.16, y0 + m1_high)  # via1 needs 0.085 on one side
 
 
 def rail_vias(canvas, x, low, high):
@@ -205,14 +208,20 @@ def draw_segment(canvas, x0, y0, fingers, width, length, pitch, nets, dummy):
     # source and drain columns
     # A single finger is too narrow for two rails, so each column gets its own pad.
     middle = width / 2
+    # The drain rail takes the half away from the gate bar, so the source rail lies between them.
     if fingers == 1:
         rails = {"source": (0, width), "drain": (0, width)}
     else:
-        rails = {"source": (0, middle - 0.07), "drain": (middle + 0.07, width)}
+        rails = {"source": (middle + 0.07, width), "drain": (0, middle - 0.07)}
+    # The met1 of a column covers its own rail only, so no source and drain met1 run side by
+    # side. The li column still carries the current of the other half.
     for index in range(fingers + 1):
         x = x0 + index * pitch
-        column_contacts(canvas, x, y0, width, width + 0.60 if dummy else width)
         low, high = rails["source" if index % 2 == 0 else "drain"]
+        if dummy:
+            column_contacts(canvas, x, y0, width, 0, width + 0.60)
+        else:
+            column_contacts(canvas, x, y0, width, low, high)
         rail_vias(canvas, x, y0 + low, y0 + high)
         if fingers == 1:
             canvas.box("m2", x - 0.2, y0, x + 0.2, y0 + width)
@@ -220,15 +229,16 @@ def draw_segment(canvas, x0, y0, fingers, width, length, pitch, nets, dummy):
         for low, high in rails.values():
             canvas.box("m2", x0 - 0.2, y0 + low, right + 0.2, y0 + high)
 
+    # drains leave downwards, gates and sources upwards
     up, down = [], []
     sources = [index for index in range(0, fingers + 1, 2) if index % 8 == 6 and not dummy] or [0]
     for index in sources:
-        down.append((x0 + index * pitch, y0 + sum(rails["source"]) / 2, source))
+        up.append((x0 + index * pitch, y0 + sum(rails["source"]) / 2, source))
     if dummy:
         return up, down
     for index in range(1, fingers + 1, 2):
         if (index - 1) % 8 == 0:
-            up.append((x0 + index * pitch, y0 + sum(rails["drain"]) / 2, drain))
+            down.append((x0 + index * pitch, y0 + sum(rails["drain"]) / 2, drain))
     gates = [index for index in range(fingers) if index % 8 == 4] or [fingers // 2]
     for index in gates:
         x = x0 + (index + 0.5) * pitch
@@ -270,6 +280,7 @@ def draw_block(canvas, block, x0, y0, wires):
     y = y0 + 1.6
     right_edge = inner_x0
     tracks = []
+    straps = []  # tap strips across the ring between rows, for the latch-up distance
     for row in block["rows"]:
         sizes = [segment_size(name, row) for name in row]
         width = sizes[0]["width"]
@@ -277,13 +288,14 @@ def draw_block(canvas, block, x0, y0, wires):
             raise SystemExit(f"{block['name']}: every segment in a row needs the same finger width, not {row}")
         if width < 0.8 and any(size["fingers"] > 1 for size in sizes):
             raise SystemExit(f"{block['name']}: fingers under 0.8 um leave no room for two met2 rails")
-        lower = ordered([block["ring"]] + [NETS[name][2] for name in row if name != "D"])
-        # The ring net runs between the gate tracks and the drain tracks as a shield.
+        # Drain tracks have the channel below the row to themselves. Above it the gate tracks
+        # come first and the supplies last, so the next row's drains face a supply.
+        lower = ordered([NETS[name][0] for name in row if name != "D"])
         gates = ordered([NETS[name][1] for name in row if name != "D"])
-        drains = ordered([NETS[name][0] for name in row if name != "D"])
-        upper = gates + [block["ring"]] + drains
-        lower_y = {net: y + 0.5 + index * TRACK_PITCH for index, net in enumerate(lower)}
-        diff_y = y + 0.5 + (len(lower) - 1) * TRACK_PITCH + 0.85
+        supplies = ordered([block["ring"]] + [NETS[name][2] for name in row if name != "D"])
+        upper = gates + supplies
+        lower_y = {net: y + DRAIN_CLEARANCE + index * DRAIN_PITCH for index, net in enumerate(lower)}
+        diff_y = max(lower_y.values()) + 0.85
         upper_y = {net: diff_y + width + 1.35 + index * TRACK_PITCH for index, net in enumerate(upper)}
 
         x = inner_x0 + 0.6
@@ -310,6 +322,9 @@ def draw_block(canvas, block, x0, y0, wires):
                 tracks.append((net, track_y, start - 0.4 if start is not None else None))
         right_edge = max(right_edge, row_right)
         y = max(upper_y.values()) + 0.75
+        if row is not block["rows"][-1]:
+            straps.append(y + 0.2)
+            y += 0.74
 
     # tap ring
     # The right side has no met1, so that the tracks leave over its li. The ring's own
@@ -318,6 +333,7 @@ def draw_block(canvas, block, x0, y0, wires):
     outer = (inner[0] - 0.34, inner[1] - 0.34, inner[2] + 0.34, inner[3] + 0.34)
     sides = [(outer[0], outer[1], inner[0], outer[3]), (outer[0], outer[1], outer[2], inner[1]),
              (outer[0], inner[3], outer[2], outer[3]), (inner[2], outer[1], outer[2], outer[3])]
+    sides += [(inner[0], strap, inner[2], strap + 0.34) for strap in straps]
     for number, side in enumerate(sides):
         has_metal = number < 3
         canvas.box("tap", *side)
@@ -384,8 +400,10 @@ def draw_generic_po(canvas, x0, y, length, width):
     return x0 + 0.6, x1 - 0.6
 
 
-def draw_resistors(canvas, x0, y0, wires):
-    """Bars along x, stacked up from y0; appends (net, y, x_from) met1 wires for both ends."""
+def draw_resistors(canvas, x_right, y0, wires):
+    """Bars along x ending at x_right, stacked up from y0; appends (net, y, x_from) met1 wires for both ends."""
+    # The bars are flush right, so that the wires of their two ends run side by side for a
+    # few um only. A gate bias resistor's end wires are otherwise a gate to drain capacitance.
     y = y0 + 1.0
     high_po = [name for name in RESISTORS if "width" not in RESISTORS[name]]
     generic = [name for name in RESISTORS if "width" in RESISTORS[name]]
@@ -393,10 +411,10 @@ def draw_resistors(canvas, x0, y0, wires):
     for name in generic + high_po:
         size = RESISTORS[name]
         if "width" in size:
-            left, right = draw_generic_po(canvas, x0, y, size["length"], size["width"])
+            left, right = draw_generic_po(canvas, x_right - size["length"] - 4.3, y, size["length"], size["width"])
         else:
             first_high = first_high or y
-            left, right = draw_high_po(canvas, x0, y, size["length"])
+            left, right = draw_high_po(canvas, x_right - size["length"] - 4.16, y, size["length"])
         far, near = NETS[name]
 
         # far end jogs up half a pitch in met2 and comes back over the bar in met1
@@ -407,7 +425,7 @@ def draw_resistors(canvas, x0, y0, wires):
         wires.append((near, y, right))
         y += RESISTOR_PITCH if name != generic[-1] else RESISTOR_PITCH + 1.0
     longest = max(RESISTORS[name]["length"] for name in high_po)
-    canvas.box("rpm", x0 - 0.2, first_high - 0.635, x0 + longest + 4.16 + 0.2,
+    canvas.box("rpm", x_right - longest - 4.16 - 0.2, first_high - 0.635, x_right + 0.2,
                first_high + (len(high_po) - 1) * RESISTOR_PITCH + 0.635)
     return y
 
@@ -492,7 +510,7 @@ def build(path):
     y = 0.0
     for block in BLOCKS:
         y = draw_block(canvas, block, 0.0, y, met1_wires) + BLOCK_GAP
-    y = draw_resistors(canvas, 0.0, y, met1_wires)
+    y = draw_resistors(canvas, canvas.bbox().right - 1.0, y, met1_wires)
     near_right = canvas.bbox().right
 
     # capacitors above them
