@@ -67,7 +67,6 @@ NETS = {
 # ARRAYS
 # Both pairs are common-centroid: A and B segments as ABBA over BAAB, with a dummy (D)
 # at each end of every row. The gate switches take a row of their own inside the ring.
-# The arrays use li, met1 and met2 only, so the capacitors can sit above them.
 BLOCKS = [
     dict(name="nmos", well=None, ring="VSS", rows=[
         ["D", "m2n", "m4n", "m4n", "m2n", "D"],
@@ -86,10 +85,9 @@ BLOCKS = [
 ]
 
 # CAPACITOR GRID
-# Rows of (far, near) capacitors from the bottom. A near capacitor reaches the spine in
-# met4, a far one in met5 over its neighbour. The plates on X stay off the main arrays,
-# because X over a Y or W wire is a Miller capacitance at the input. CF2 and CC5P go
-# there instead, where Y and W move nearly in phase.
+# Rows of (far, near) capacitors from the bottom, above the resistors. A near capacitor
+# reaches the spine in met4, a far one in met5 over its neighbour. CF2 and CC5P take the
+# lowest row, which keeps the Y and W spine columns short.
 MIM_ROWS = [("cf2", "cc5p"), ("cc6n", "cc2n"), ("cc4n", "cc3p"), ("cf1", "cc1p")]
 
 # SPINE
@@ -513,7 +511,7 @@ def build(path):
     y = draw_resistors(canvas, canvas.bbox().right - 1.0, y, met1_wires)
     near_right = canvas.bbox().right
 
-    # capacitors above them
+    # capacitors above the resistors
     # The plates are kept clear of the arrays, because a met3 plate over the drain rails
     # loads Y and W and couples X into them.
     for row in MIM_ROWS:
