@@ -10,12 +10,12 @@ xmp2 NB PB SP VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=73
 xrs VDDA SP VSS sky130_fd_pr__res_high_po w=1 l=22 ; 7.4 kohm, 10 uA at tt
 
 * MIRROR OUTPUTS
-xmo1 VBN1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=91.6 ps=100.76 ; 5 x xmp1, 50 uA
-xmo2 VBN2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=91.6 ps=100.76 ; 5 x xmp1, 50 uA
-xmo3 VBN3 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=12.76 pd=91.6 ps=100.76 ; 5 x xmp1, 50 uA
-xd1 VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; bias contract, 25 uA/um
-xd2 VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; bias contract, 25 uA/um
-xd3 VBN3 VBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; bias contract, 25 uA/um
+xmo1 VBN1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
+xmo2 VBN2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
+xmo3 VBN3 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
+xd1 VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 25 uA/um at the stage L, 0.6 um2 of gate for the mirror spread
+xd2 VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 25 uA/um at the stage L, 0.6 um2 of gate for the mirror spread
+xd3 VBN3 VBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 25 uA/um at the stage L, 0.6 um2 of gate for the mirror spread
 
 * START-UP
 xms PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so it only injects current and cannot clamp PB while the loop regenerates

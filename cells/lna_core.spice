@@ -1,8 +1,8 @@
 .subckt lna_core VDD1 VDD2 VDD3 VSS X Y W OUT VBN1 VBN2 VBN3 PD PDB
 
 * MATCHING PAIR
-xm1p Y G1P VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=200 l=0.18 nf=100 ad=31.16 as=31.16 pd=239.2 ps=239.2 ; 1.3 mA, gm/ID 8.9, 11.5 mS, L = 0.18 for gm/gds of 17
-xm2n Y G2N VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=60 ad=9.58 as=9.58 pd=83.16 ps=83.16 ; 1.3 mA at 21.8 uA/um from VBN1 (0.87 x the L = 0.15 density), gm/ID 9.4
+xm1p Y G1P VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=72 ad=21.6 as=23.92 pd=165.6 ps=183.9 ; 1.8 mA, L = 0.15 and 144 um keep the drain and gate load on Y and X small
+xm2n Y G2N VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=72 ad=10.8 as=11.96 pd=93.6 ps=103.9 ; 1.8 mA at 25 uA/um from VBN1, g12 for R_in at 0.8 GHz at ss_hot
 
 * MATCHING PAIR GATE COUPLING AND BIAS
 * Every MIM is written top plate first. Its met3 bottom plate is on the lower-impedance node.
@@ -15,7 +15,7 @@ xrb1p G1P Y VSS sky130_fd_pr__res_high_po_0p35 l=30 ; 31 k, tau 71 ns with xcc1p
 xrb2n G2N VBN1 VSS sky130_fd_pr__res_high_po_0p35 l=30 ; 31 k, tau 42 ns with xcc2n and xm2n
 
 * FEEDBACK AND INPUT DC
-xrf1 Y F1 sky130_fd_pr__res_generic_po w=1 l=15 ; RF1 = 770 ohm, sets R_in with g12 = 24 mS and R_Y of about 1 k
+xrf1 Y F1 sky130_fd_pr__res_generic_po w=1 l=14 ; RF1 = 720 ohm, R_in of 100 ohm or less at 0.8 GHz at ss_hot
 xcf1_1 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; CF1 = 5 pF in four units, 40 ohm at 0.8 GHz against RF1
 xcf1_2 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf1_3 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -24,8 +24,8 @@ xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=4 ; 4.9 k holds X at 0 V, 180 n
 
 * CANCELLING PAIR
 * M3P shares the nwell of M1P, which is tied to VDD1, so its bulk and that of xmsw3p are VDD1.
-xm3p W G3P VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=320 l=0.18 nf=160 ad=48 as=50.32 pd=368 ps=386.3 ; 3.0 mA, gm/ID 7.7, 22 mS, below the NMOS to hold C_X
-xm4n W G4N VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.18 nf=120 ad=18 as=19.16 pd=156 ps=166.3 ; L = 0.18 to share the array with xm2n, so it draws less than 25 uA/um from VBN2
+xm3p W G3P VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=96 ad=28.8 as=31.12 pd=220.8 ps=239.1 ; 2.6 mA, below the NMOS gm/ID to hold C_X and the pole at W
+xm4n W G4N VSS VSS sky130_fd_pr__nfet_01v8 w=104 l=0.15 nf=104 ad=15.6 as=16.76 pd=135.2 ps=145.5 ; 2.6 mA at 25 uA/um from VBN2, L as xm2n in the shared array
 
 * CANCELLING PAIR GATE COUPLING AND BIAS
 xcc3p_1 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 8 x Cgg of xm3p
@@ -40,8 +40,8 @@ xrb3p G3P W VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 76 ns with xcc3p
 xrb4n G4N VBN2 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc4n and xm4n
 
 * COMBINING PAIR
-xm5p OUT G5P VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=60 ad=18 as=19.16 pd=138 ps=147.2 ; 1.2 mA, gm/ID 7.3, 9 mS, kept small for the pole at Y
-xm6n OUT G6N VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=48 ad=7.2 as=7.78 pd=62.4 ps=67.56 ; 1.2 mA at 25 uA/um from VBN3, gm/ID 9.5, 11.6 mS
+xm5p OUT G5P VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44 ad=13.2 as=14.36 pd=101.2 ps=110.4 ; kept narrow, since its gate sets most of the pole at Y
+xm6n OUT G6N VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=60 ad=9 as=9.58 pd=78 ps=83.16 ; 1.5 mA at 25 uA/um from VBN3, carries most of S21 through path B
 
 * COMBINING PAIR GATE COUPLING AND BIAS
 xcc5p_1 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 25 x Cgg of xm5p
@@ -53,7 +53,7 @@ xrb5p G5P OUT VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc
 xrb6n G6N VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 39 ns with xcc6n and xm6n
 
 * OUTPUT FEEDBACK
-xrf2 OUT F2 sky130_fd_pr__res_generic_po w=0.5 l=7 ; RF2 = 760 ohm, trades R_out against the weight of path B
+xrf2 OUT F2 sky130_fd_pr__res_generic_po w=0.5 l=10 ; RF2 = 1.1 k, light enough on W for S21 at ss_cold with mu above 1.2
 xcf2_1 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; CF2 = 5 pF in four units, keeps RF2 working down to 0.1 GHz for mu
 xcf2_2 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2_3 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
