@@ -15,7 +15,7 @@ xrb1p G1P Y VSS sky130_fd_pr__res_high_po_0p35 l=30 ; 31 k, tau 71 ns with xcc1p
 xrb2n G2N VBN1 VSS sky130_fd_pr__res_high_po_0p35 l=30 ; 31 k, tau 42 ns with xcc2n and xm2n
 
 * FEEDBACK AND INPUT DC
-xrf1 Y F1 sky130_fd_pr__res_generic_po w=1 l=14 ; RF1 = 720 ohm, R_in of 100 ohm or less at 0.8 GHz at ss_hot
+xrf1 Y F1 sky130_fd_pr__res_generic_po w=1 l=13.5 ; RF1 = 700 ohm, R_in of 100 ohm or less at 0.8 GHz at ss_hot
 xcf1_1 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; CF1 = 5 pF in four units, 40 ohm at 0.8 GHz against RF1
 xcf1_2 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf1_3 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -28,7 +28,7 @@ xm3p W G3P VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=96 ad=28.8 as=31.12
 xm4n W G4N VSS VSS sky130_fd_pr__nfet_01v8 w=104 l=0.15 nf=104 ad=15.6 as=16.76 pd=135.2 ps=145.5 ; 2.6 mA at 25 uA/um from VBN2, L as xm2n in the shared array
 
 * CANCELLING PAIR GATE COUPLING AND BIAS
-xcc3p_1 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 8 x Cgg of xm3p
+xcc3p_1 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 11 x Cgg of xm3p
 xcc3p_2 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc3p_3 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc3p_4 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -36,7 +36,7 @@ xcc4n_1 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, keeps
 xcc4n_2 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc4n_3 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc4n_4 G4N X sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrb3p G3P W VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 76 ns with xcc3p and xm3p
+xrb3p G3P W VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 73 ns with xcc3p and xm3p
 xrb4n G4N VBN2 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc4n and xm4n
 
 * COMBINING PAIR
@@ -48,7 +48,7 @@ xcc5p_1 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 25 x 
 xcc5p_2 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc5p_3 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc5p_4 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcc6n G6N W sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 30 x Cgg of xm6n
+xcc6n G6N W sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 18 x Cgg of xm6n
 xrb5p G5P OUT VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc5p and xm5p
 xrb6n G6N VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 39 ns with xcc6n and xm6n
 

@@ -41,7 +41,7 @@ RESISTORS = {  # res_high_po_0p35 unless a width is given (res_generic_po)
     "rb5p": dict(length=20),
     "rb6n": dict(length=20),
     "rxdc": dict(length=4),
-    "rf1": dict(length=14, width=1.0),
+    "rf1": dict(length=13.5, width=1.0),
     "rf2": dict(length=10, width=0.5),
 }
 
