@@ -17,20 +17,23 @@ xstfn STN SB VDDA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 * POWER-ON RESET
 * PORB is pulled up by a resistor, not a PMOS, so that it is already high while VDDA is
 * still below the PMOS thresholds. The stack releases it once VDDA and VDDD each exceed
-* an NMOS diode drop plus a stack VGS (1.34 V at tt, 1.52 V at ss_cold, 1.12 V at ff_hot).
+* an NMOS diode drop plus a stack VGS (1.15 V at tt, 1.37 V at ss_cold, 0.86 V at ff_hot).
+* The diodes and the upper stack are wide so that they run below threshold. This keeps
+* the release 0.25 V under the lowest supply at ss_cold, and above the 0.64 V of VDDD at
+* which the sequencer still counts at ff_hot.
 * The filtered enable gates every path to VSS, so the detector draws nothing in
 * power-down and an EN glitch cannot reach PORB.
 * The pull-downs are two L = 10 devices in series because a single L = 20 nfet fails
 * its operating point at 0 V in the ss models.
 xpor VDDA PORB VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; 300 kohm, 6 uA once released, sets the trip with the stack width
-xpada VDDA VDDA DA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 ; VDDA detector diode
+xpada VDDA VDDA DA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96 ; VDDA detector diode, 0.07 uA/um
 xpana1 DA RC DAM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 2.8 uA at tt with EN high
 xpana2 DAM RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpana1
-xpadd VDDD VDDD DD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 ; VDDD detector diode
+xpadd VDDD VDDD DD VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96 ; VDDD detector diode, 0.07 uA/um
 xpand1 DD RC DDM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 2.8 uA at tt with EN high
 xpand2 DDM RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as xpand1
-xporna PORB DA POR1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 ; stack, VDDA good
-xpornd POR1 DD POR2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 ; stack, VDDD good
+xporna PORB DA POR1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96 ; stack, VDDA good
+xpornd POR1 DD POR2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96 ; stack, VDDD good
 xporne POR2 RC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 ; stack, off in power-down
 
 * ENABLE AND POWER-DOWN BUFFERS
