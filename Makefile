@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim figures test pytest signoff gmid clean
+.PHONY: all rtl sim figures test pytest signoff gmid crossings clean
 
 all: rtl
 
@@ -30,6 +30,26 @@ signoff:
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# CROSSINGS, OUTSIDE CI
+CROSSINGS := crossings/hayloft_crossings.toml
+CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
+SUPPLY_SPLITS := ss_cold_vdda_high,ss_cold_vddd_high,ff_hot_vdda_high,ff_hot_vddd_high
+CROSSING_JOBS ?= 4
+
+crossings: rtl
+	rm -rf build/crossings
+	@for bench in sparam startup por glitch powerdown; do \
+		corners=$(CROSSING_CORNERS); \
+		case $$bench in por|glitch) corners=$$corners,$(SUPPLY_SPLITS);; esac; \
+		mkdir -p build/crossings/$$bench; \
+		echo "== crossings $$bench"; \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corners --samples 0 -j $(CROSSING_JOBS) \
+			--out build/crossings/$$bench/sim > build/crossings/$$bench/sim.log 2>&1 \
+			|| echo "signoff sim exited with an error" > build/crossings/$$bench/failed; \
+		grep "^$$bench " build/crossings/$$bench/sim.log || true; \
+	done
+	$(PYTHON) crossings/collect.py build/crossings
 
 # GENERATED TABLES
 gmid:
