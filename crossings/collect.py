@@ -85,7 +85,10 @@ def collect(folder, rows):
 
         # A row's own corners are not applied, because every crossing lies outside them.
         for case in cases:
-            figures = read_figures(case / "run.log") if (case / "run.log").exists() else {}
+            figures = {}
+            for log in ("run.log", "post.log"):
+                if (case / log).exists():
+                    figures.update(read_figures(case / log))
             for source, row in bench_rows:
                 value = figures.get(row["figure"].split(".", 1)[1])
                 holds = judge(value, row)

@@ -62,3 +62,11 @@ def test_locked_rows_are_read():
     names = {row["name"] for _, row in collect.read_rows()}
     assert sources == {"locked", "project"}
     assert {"s21_band", "powerdown_current", "por_release_slow"} <= names
+
+
+def test_collect_reads_the_post_script_log(tmp_path):
+    log = write_run(tmp_path, "startup", "cold", "i_fast = 2e-4\n")
+    (log.parent / "post.log").write_text("current_ratio = 1.01\n")
+    lines, misses = collect.collect(tmp_path, ROWS)
+    assert misses == 0
+    assert "| startup | cold | bias_start | locked | >= 0.98 and <= 1.02 | 1.01 | yes |" in lines
