@@ -38,8 +38,15 @@ meas tran vddd_release_v find v(vddd) at=t_release
 let t_early = t_release - 2u
 meas tran ena_early_max_v max v(ena) from=0 to=t_early
 
+* With the supplies apart, the lower one sets the release and the other is only read there.
+let lower_supply_release_v = vdda_release_v
+if vddd_release_v < vdda_release_v
+  let lower_supply_release_v = vddd_release_v
+end
+
 echo "ena_early_max_v = $&ena_early_max_v"
 echo "vdda_release_v = $&vdda_release_v"
 echo "vddd_release_v = $&vddd_release_v"
+echo "lower_supply_release_v = $&lower_supply_release_v"
 .endc
 .end
