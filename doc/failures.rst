@@ -19,6 +19,9 @@ Bias cell and control
 - **Operating point failed at ss.** A single L = 20 NMOS stopped the 0 V operating point with "timestep too small" at ss_cold and ss_hot. Two L = 10 devices in series replaced it.
 - **Power-down current of 1.06 uA at ff_hot.** PMOS of L = 0.15 um that are off in power-down leak about 0.1 uA per um there (PDB driver, MUTE gate, BIAS_OK inverter). Every such PMOS now has L = 0.25 um (10 pA per um), and the bias and control cells draw 1.8 nA.
 - **A 5 ns EN pulse disturbed ENA.** The reset stack took the raw EN as a gate, so a 5 ns low pulse raised the flag to 0.58 V and ENA dipped 65 mV. The detector and stack are now gated by the filtered enable.
+- **Power-on reset released 82 mV under the lowest supply.** The detector released ENA once each supply exceeded an NMOS diode drop plus a stack VGS, with both devices near threshold (8 um diode at 2.8 uA, 8/0.15 stack at 6 uA). Over 50 mismatch samples at ss_cold it released at 1.516 to 1.538 V. The detector diodes and the upper two stack devices became 40 um wide, so both run below threshold, and the worst of 50 samples is now 1.379 V (``signoff sim signoff/hayloft.toml por --corner ss_cold``). Wider devices (60 and 80 um) brought the ff_hot release to 0.74 to 0.80 V, too close to the 0.64 V at which the sequencer still counts.
+- **Power-on reset row judged the wrong supply.** With VDDA at 1.98 V and VDDD at 1.62 V, VDDA read 1.646 V at release while VDDD was the supply that tripped, so the row would have failed falsely. The por bench prints the lower of the two supplies at release, and the row judges that figure.
+- **Flip-flop holding level read too low.** With VDDD held low for 3 us the count survived down to 0.03 V at ff_hot, because the latch nodes had no time to leak. A dwell of 100 us loses the state at 0.12 V and keeps it at 0.13 V.
 - **A failed measure hid a start-up case.** The worst-case pick silently used the remaining cases when one measure failed. A failed measure now leaves a ratio of 0, which fails the row.
 
 Signal path
@@ -30,8 +33,18 @@ Signal path
 - **Phase trim that made cancellation worse.** A capacitor at W brought the two paths within 4 degrees but raised the residual at 0.8 GHz from 0.18 to 0.30, because the cancelling path was under-weighted there. The capacitor was removed.
 - **Bias 2.34% off at ready.** The first system run at tt missed the 2% settling limit in stage 2. With the 22 pF source block, the 41 kohm X resistor and the 37 pF at X recovered with 1.5 us from the step that CF1 couples from Y at wake-up. The X resistor became 4.9 kohm (180 ns), and the error is 0.12%.
 
+Drawn core
+----------
+
+- **Via enclosures and met3 spacing.** The first draw failed nine rule groups in the kit's KLayout deck and Magic's rules. The via1 at each end of a source or drain column sat 0.07 um from the end of its met1 strip, the met2 rails stopped 0.13 um past the outer columns, a via2 array sat on a 0.5 um met2 wire, and a source stub and a drain stub one finger pitch apart left their met3 corners 0.28 um apart. The strips, rails and pads were grown and the stubs moved apart.
+- **Floating capacitor units.** LVS found 14 MIM groups against 8 in the schematic, because the met4 plates of a 2 x 2 capacitor were joined only through the first row and column. A met4 bar now runs through every row of units.
+- **Latch-up spacing in tall rows.** Routing the drains out below each row made the rows about 3 um taller, and Magic's LU.3 rule (P diffusion within 15 um of an N tap) failed in the middle row of the PMOS block. Tap strips joined to the ring now run between rows.
+- **Seven dB of gain lost to wiring.** The first compact floorplan, with the capacitors over the arrays, gave 8.4 dB of S21 at 2.5 GHz at tt for the whole amplifier against 15.7 dB on the schematic (``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0``, with and without ``--schematic``). The wiring added about 190 fF from Y and 210 fF from W to the supplies, 160 fF from X to VSS, and 10 to 35 fF from each input gate to its own drain, which the stage gain multiplies. Removing the extracted capacitors of one net at a time gave back 2.8 dB (W), 2.2 dB (Y) and about 1 dB for each input gate. The capacitors moved off the arrays, the drains now leave each row downwards while gates and supplies leave upwards, each column's met1 covers only its own rail, and no drain column runs beside its own gate column. Y and W fell to 103 and 130 fF, the gate-to-drain couplings to 2 to 10 fF, and S21 at 2.5 GHz rose to 11.3 dB at tt with the same sizes.
+
 Testbenches
 -----------
 
 - **Timestep too small at a clock edge.** The system and powerdown benches stopped at a clock edge with "timestep too small" on the clock source, with a print step of 10 ps (system) and a maximum step of 0.05 ns (powerdown). The print step became 0.1 ns and the maximum step 0.04 ns.
 - **Sequencer miscounted in the power-on bench.** With a 1 us maximum step for the 1 ms ramp, the counter skipped and repeated states once the clock ran, and ready never rose at tt. An idle pulse source meant to force breakpoints changed nothing. The bench sets ``trtol=1``, and the count is exact.
+- **Slow power-on reset bench.** The first por bench ran the whole circuit and took 17 s a run, about 14 CPU-minutes for the 50 samples. It now runs lna_ctrl and lna_bias on transistors with the stages' switch gates, the sequencer's inputs and the mute gate as capacitors of their size, at 2.4 s a run. Its first 8 samples on the whole circuit read 1.370 to 1.375 V, inside the 1.370 to 1.379 V that the 50 samples of the short bench give.
+- **A .param inside .control.** A ``let`` line that divided by ``{vdd}`` voided the first por run. The release is now taken from the last rising edge of ENA against VDDA/2, which needs no parameter.
