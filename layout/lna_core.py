@@ -7,12 +7,12 @@ import klayout.db as db
 # Every size of the drawn core lives here. The schematic (cells/lna_core.spice) must
 # carry the same totals: w = segments x fingers x width, nf = segments x fingers.
 TRANSISTORS = {
-    "m1p": dict(fingers=18, width=2.0, length=0.15),  # 4 segments in the PMOS array
-    "m3p": dict(fingers=24, width=2.0, length=0.15),  # 4 segments in the PMOS array
-    "m2n": dict(fingers=18, width=1.0, length=0.15),  # 4 segments in the NMOS array
-    "m4n": dict(fingers=26, width=1.0, length=0.15),  # 4 segments in the NMOS array
-    "m5p": dict(fingers=22, width=2.0, length=0.15),  # 2 segments
-    "m6n": dict(fingers=30, width=1.0, length=0.15),  # 2 segments
+    "m1p": dict(fingers=9, width=4.0, length=0.15),  # 4 segments in the PMOS array
+    "m3p": dict(fingers=12, width=4.0, length=0.15),  # 4 segments in the PMOS array
+    "m2n": dict(fingers=9, width=2.0, length=0.15),  # 4 segments in the NMOS array
+    "m4n": dict(fingers=13, width=2.0, length=0.15),  # 4 segments in the NMOS array
+    "m5p": dict(fingers=11, width=4.0, length=0.15),  # 2 segments
+    "m6n": dict(fingers=15, width=2.0, length=0.15),  # 2 segments
     "msw1p": dict(fingers=1, width=0.84, length=0.15),
     "msw3p": dict(fingers=1, width=0.84, length=0.15),
     "msw5p": dict(fingers=1, width=0.84, length=0.15),
