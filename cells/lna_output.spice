@@ -3,7 +3,7 @@ xco OUT RFOUT sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; CO = 9.8 pF, 160 ohm at 0.1
 xmmute RFOUT MUTE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 ; shunts RFOUT when muted, about 20 fF when off
 * OUTPUT TERMINATION
 * RF2 alone leaves R_out near 150 ohm, because gm6 times the resistance at W is only about 5.
-* The shunt sits at RFOUT, which carries no DC behind CO, so it draws no supply current.
+* The shunt sits at RFOUT, which carries no DC behind CO, so it draws no supply current
+* and also holds RFOUT at 0 V.
 xrt RFOUT VSS sky130_fd_pr__res_generic_po w=1 l=2.5 ; 128 ohm, S22 below -8 dB at every corner for about 2.3 dB of S21
-xrodc RFOUT VSS VSS sky130_fd_pr__res_high_po_0p35 l=40 ; 41 k holds RFOUT at 0 V
 .ends lna_output
