@@ -13,9 +13,9 @@ xrs VDDA SP VSS sky130_fd_pr__res_high_po w=1 l=22 ; 7.4 kohm, 10 uA at tt
 xmo1 VBN1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
 xmo2 VBN2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
 xmo3 VBN3 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
-xd1 VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 25 uA/um at the stage L, 0.6 um2 of gate for the mirror spread
-xd2 VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 25 uA/um at the stage L, 0.6 um2 of gate for the mirror spread
-xd3 VBN3 VBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 25 uA/um at the stage L, 0.6 um2 of gate for the mirror spread
+xd1 VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.18 pd=4.6 ps=9.18 ; 25 uA/um, the stage L and finger width, 0.6 um2 of gate
+xd2 VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.18 pd=4.6 ps=9.18 ; 25 uA/um, the stage L and finger width, 0.6 um2 of gate
+xd3 VBN3 VBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.18 pd=4.6 ps=9.18 ; 25 uA/um, the stage L and finger width, 0.6 um2 of gate
 
 * START-UP
 xms PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so it only injects current and cannot clamp PB while the loop regenerates
