@@ -8,53 +8,55 @@ Every gate takes its signal through a MIM coupling capacitor and its bias throug
 Sizing
 ------
 
-NMOS widths follow from the bias contract: each VBN diode in lna_bias is 2 um by 0.15 um at 50 uA (tt), so a 0.15 um stage NMOS carries 25 uA per um. M2N uses L = 0.18 um for a higher R_Y and carries 0.87 times that density. The figures are from the operating point at tt.
+Every stage NMOS and its VBN diode in lna_bias have L = 0.15 um and 2 um fingers, so the mirror ratio holds over process. Each diode is 4 um wide and carries 100 uA (25 uA per um), and each stage NMOS is sized to that density. The matching and cancelling pairs share one L in each common-centroid array. All transistors of the core are at L = 0.15 um, because the wiring of the drawn core left no room for the extra capacitance of 0.18 um devices. Currents are from ``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - W / L (um), fingers
+     - W / L (um)
+     - Fingers
      - Current (mA)
-     - gm/ID (1/V)
      - Reason
    * - M1P
-     - 200 / 0.18, 100
-     - 1.30
-     - 8.9
-     - g12 for the input match, gm/gds of 17
+     - 144 / 0.15
+     - 36 x 4 um
+     - 1.80
+     - g12 for the input match, small drain and gate load on Y and X
    * - M2N
-     - 60 / 0.18, 60
-     - 1.30
-     - 9.4
-     - stage 1 current from VBN1
+     - 72 / 0.15
+     - 36 x 2 um
+     - 1.80
+     - stage 1 current from VBN1, R_in at 0.8 GHz at ss_hot
    * - M3P
-     - 320 / 0.18, 160
-     - 2.90
-     - 7.7
-     - below the NMOS gm/ID to hold C_X
+     - 192 / 0.15
+     - 48 x 4 um
+     - 2.59
+     - below the NMOS gm/ID to hold C_X and the pole at W
    * - M4N
-     - 120 / 0.15, 120
-     - 2.90
-     - 9.6
+     - 104 / 0.15
+     - 52 x 2 um
+     - 2.59
      - stage 2 current from VBN2
    * - M5P
-     - 120 / 0.15, 60
-     - 1.22
-     - 7.3
-     - small, for the pole at Y
+     - 88 / 0.15
+     - 22 x 4 um
+     - 1.47
+     - narrow, since its gate sets most of the pole at Y
    * - M6N
-     - 48 / 0.15, 48
-     - 1.22
-     - 9.5
-     - stage 3 current from VBN3
+     - 60 / 0.15
+     - 30 x 2 um
+     - 1.47
+     - stage 3 current from VBN3, most of S21 through path B
 
-RF1 is 770 ohm and RF2 760 ohm (res_generic_po). CF1 and CF2 are 5 pF and the output block CO is 9.8 pF. L1 is 2.7 nH with 4.07 ohm in series (Q of 10 at 2.4 GHz). The X resistor is 4.9 kohm, so that X recovers in 180 ns with the 37 pF that a 22 pF source block adds.
+RF1 is 700 ohm and RF2 1.1 kohm (res_generic_po). CF1 and CF2 are 5 pF and the output block CO is 9.8 pF. L1 is 3.3 nH with 4.98 ohm in series (Q of 10 at 2.4 GHz), which tunes out part of C_X. The X resistor is 4.9 kohm, so that X recovers in 180 ns with the 37 pF that a 22 pF source block adds.
+
+RF2 alone leaves R_out near 150 ohm, because gm6 times the resistance at W is only about 5. Lowering RF2 to 550 ohm took S22 only to -4.4 dB and cost 1 dB of S21, so RFOUT is terminated by 128 ohm to VSS behind CO. The shunt carries no DC and costs about 2.3 dB of S21 and 0.03 of the noise factor.
 
 Gate bias time constants
 ------------------------
 
-Each gate's Rb (Cc + Cgate) at nominal values must be 100 ns or less, so that every stage current is within 1% of final 0.7 us after ENA.
+Each gate's Rb (Cc + Cgate) at nominal values must be 100 ns or less, so that every stage current is within 1% of final 0.7 us after ENA. The values below are hand estimates from the nominal Rb and Cc and each device's gate area, and every one is under 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +64,7 @@ Each gate's Rb (Cc + Cgate) at nominal values must be 100 ns or less, so that ev
    * - Gate
      - Rb (kohm)
      - Cc (pF)
-     - tau (ns)
+     - tau (ns), about
    * - M1P
      - 31
      - 2.1
@@ -70,11 +72,11 @@ Each gate's Rb (Cc + Cgate) at nominal values must be 100 ns or less, so that ev
    * - M2N
      - 31
      - 1.3
-     - 42
+     - 43
    * - M3P
      - 21
      - 3.2
-     - 76
+     - 73
    * - M4N
      - 21
      - 3.2
@@ -86,45 +88,94 @@ Each gate's Rb (Cc + Cgate) at nominal values must be 100 ns or less, so that ev
    * - M6N
      - 21
      - 1.8
-     - 39
+     - 40
 
-Noise
------
+Drawn core
+----------
 
-The sparam bench splits the output noise by block. At tt the contributions to the noise factor are below (from ``signoff sim signoff/hayloft.toml sparam --corner tt``, schematic).
+lna_core holds the three stages, RF1, CF1, RF2, CF2, every coupling capacitor and gate resistor, the X resistor and the power-down switches. It is drawn by layout/lna_core.py with klayout.db from the size tables at its top, into build/layout/lna_core.gds (``make layout``), and measures 136 by 337 um (45838 um2). The plot is doc/figures/lna_core_layout.png (``make layout-plot``).
+
+- M2N with M4N and M1P with M3P are common-centroid arrays, with segments in ABBA over BAAB order, two dummy fingers at each end of every row and a guard ring. The combining pair sits in two smaller blocks beside them.
+- Drains leave every row downwards into a channel of their own, while gates and supplies leave upwards, so no gate track runs beside its own drain. Each source or drain column's met1 covers only its own rail.
+- The capacitors sit above the resistors, not over the arrays, and each MIM's bottom plate is on the lower-impedance side (X for the gate couplings and CF1, Y for CC5P, W for CC6N, F2 for CF2).
+- Every port is labelled on metal in the top cell. Y and W are ports too, so that the benches can probe them.
+
+The wiring that the extraction adds (``signoff extract signoff/core.toml lna_core``, capacitors summed by net) is below. Couplings that sit in parallel with a MIM of the same two nets (X to F1 and to the gates, Y to G5P, W to F2 and G6N) are left out.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - 0.8 GHz
-     - 1.6 GHz
-     - 2.5 GHz
-   * - matching pair and RF1 (lna_input)
-     - 0.16
-     - 0.23
-     - 0.37
-   * - cancelling pair (lna_cancel)
-     - 0.69
-     - 0.51
-     - 0.36
-   * - combining stage and RF2 (lna_combine)
-     - 0.11
-     - 0.11
-     - 0.13
-   * - L1
-     - 0.084
-     - 0.084
-     - 0.084
+   * - Net
+     - To supplies (fF)
+     - Largest other couplings
+   * - X
+     - 162
+     - none above 3 fF
+   * - Y
+     - 82
+     - W 7 fF, G1P 4 fF
+   * - W
+     - 96
+     - G5P 11 fF, Y 7 fF, G3P 4 fF
+   * - OUT
+     - 35
+     - G6N 3 fF
 
-The cancelling pair dominates at the low end. The matching pair's share rises with frequency because its noise is only partly cancelled. The residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.30, 0.51 and 0.79 at 0.8, 1.6 and 2.5 GHz against a budget of about 0.1. The ratios v(Y)/v(X) and v(W)/v(X) are also 22 degrees apart at 2.5 GHz against a budget of 10. Closing both is open work.
+Each gate couples to its own drain by 2.0 to 4.4 fF. The first floorplan, with the capacitors over the arrays and 1 um and 2 um fingers, had 176 to 209 fF on Y and W and 10 to 35 fF from each gate to its drain, and gave 8.4 dB of S21 at 2.5 GHz at tt (Design failures, Drawn core). Fingers of 2 um (NMOS) and 4 um (PMOS) halved the source and drain strips and lifted S21 at ss_cold from 10.2 to 14.0 dB before the output termination was added.
+
+Noise
+-----
+
+The sparam bench splits the output noise by block, and the core's devices by stage from the netlist that was simulated. The contributions to the noise factor at 1.6 GHz are below (``signoff sim signoff/hayloft.toml sparam --corner CORNER --samples 0``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Matching pair, RF1, X resistor
+     - Cancelling pair
+     - Combining pair, RF2
+     - L1
+     - Output termination
+   * - tt
+     - 0.25
+     - 0.66
+     - 0.14
+     - 0.10
+     - 0.026
+   * - ss_cold
+     - 0.27
+     - 0.46
+     - 0.14
+     - 0.08
+     - 0.035
+   * - ss_hot
+     - 0.36
+     - 0.78
+     - 0.19
+     - 0.13
+     - 0.035
+   * - ff_hot
+     - 0.26
+     - 0.94
+     - 0.16
+     - 0.13
+     - 0.026
+   * - ff_cold
+     - 0.18
+     - 0.58
+     - 0.11
+     - 0.08
+     - 0.019
+
+The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.34, 0.69 and 1.00 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gave path A the same lag on the schematic, but raised NF at ss_hot, and closing this is open work.
 
 Bias and control
 ----------------
 
-The reference is a beta multiplier with its res_high_po resistor in the PMOS source, set for 10 uA at tt. It behaves as constant-gm, so the stage currents move from -34% (ss_cold) to +42% (ff_hot) while the transconductances hold. BIAS_OK rises once the reference passes 30 to 42% of its final current, 69 to 170 ns after ENA.
+The reference is a beta multiplier with its res_high_po resistor in the PMOS source, set for 10 uA at tt. Each PMOS mirror copies 100 uA into its VBN diode. The stage currents at ss_cold are 52% of those at tt, and at ff_hot 169%. BIAS_OK rises once the reference passes 30 to 42% of its final current.
 
-lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD exceed an NMOS diode drop plus a stack VGS (1.34 V at tt, 1.52 V at ss_cold, 1.12 V at ff_hot). The margin of 0.1 V at ss_cold against the 1.62 V supply is small.
+lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD are high enough. Its detector diodes and the upper devices of its stack are 40 um wide and run below threshold. The lower supply at release is 1.149 V at tt, 1.379 V at worst over 50 samples at ss_cold and 0.861 V at ff_hot (``signoff sim signoff/hayloft.toml por --corner CORNER``). At ff_hot the sequencer's flip-flops still count the 32 MHz clock at a VDDD of 0.64 V and keep their state down to 0.13 V, measured on the synthesised netlist with the kit's cells, so the row por_release_fast asks for 0.75 V.
 
 Wake-up sequencer
 -----------------

@@ -47,7 +47,7 @@ Findings
      - major
      - C_X of 1.3 pF or less at ss_hot, PMOS halves at lower gm/ID, L1 tuning out C_X.
      - sparam s11_max_db at ss_hot and ff_cold
-     - Run on the schematic only. S11 is -8.65 dB at ss_hot against the -10 dB budget, with C_X of 0.6 to 0.8 pF at tt. The extracted run waits for the drawn core (listed).
+     - Run on the extracted core. S11 is -9.34 dB at ss_hot and -12.39 dB at ff_cold against the -7 dB limit, with 162 fF of wiring from X to VSS. The -10 dB budget is missed at ss_hot (listed).
    * - R6
      - A source resistor set to 290 K by its instance temperature reads 317 K in ngspice, and one left at the circuit temperature reads a true 5.8 dB as 5.0 dB at 105 C.
      - major
@@ -89,7 +89,7 @@ Findings
      - minor
      - sigma(S21) of 0.45 dB or less, with a mean of 10 dB or more at ss_cold.
      - mismatch_s21 with 50 samples, printing each stage's current per sample
-     - Run. Worst of 50 is 11.77 dB with a mean of 14.12 dB and sigma of 0.92 dB against 0.45 dB (listed). The stage currents printed per sample spread with sigma/mean of 15 to 16%, because each 2 um by 0.15 um VBN diode is small against its stage.
+     - Run on the extracted core. Worst of 50 is 8.26 dB against the 8 dB limit, with sigma of 0.72 dB against 0.45 dB (listed under E3).
    * - R13
      - The two supplies were said to differ by less than 0.3 V, but each spans 1.62 to 1.98 V on its own.
      - minor
@@ -114,3 +114,67 @@ Findings
      - The X resistor times every capacitance at X, with a 22 pF block, is 200 ns or less.
      - system bench with a 22 pF block in series with the source
      - Run. With a 41 kohm X resistor the stage 2 current was 2.34% off at ready at tt. With 4.9 kohm (180 ns) it is 0.12%.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again with its netlists, benches, the sparam and system runs at tt and a whole CI run on a clean clone. Figures under Status are from ``signoff sim signoff/hayloft.toml BENCH --corner CORNER``, one bench at one corner, on the drawn and extracted core unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - E1
+     - The matching pair's noise was hardly cancelled in the 2.4 GHz band (residual 0.30, 0.51 and 0.79 at 0.8, 1.6 and 2.5 GHz at tt on the schematic).
+     - major
+     - On the schematic, a 0.1 pF capacitor across RF1 gave path A the lag of the pole at W and met the budget, but NF at ss_hot rose to 4.23 dB. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees.
+     - sparam residual at 0.8, 1.6 and 2.5 GHz at every corner, budget 0.25, 0.25 and 0.45 at tt
+     - Open. 0.34, 0.69 and 1.00 at tt, extracted, after three recorded attempts (listed).
+   * - E2
+     - S22 of -3.8 dB at tt, since RF2 alone leaves R_out near 150 ohm.
+     - major
+     - A 128 ohm shunt at RFOUT, behind CO, where it draws no current. Lowering RF2 to 380 or 550 ohm reached only -4.4 to -5.7 dB.
+     - rows s22_typical (-10 dB at tt) and s22_band (-8 dB at every corner)
+     - Met. -11.25 dB at tt, -8.06 dB at ss_hot (worst), with S21 of 11.24 dB at ss_hot and 11.15 mW at tt.
+   * - E3
+     - The 2 by 0.15 um VBN diodes spread the stage currents by 15 to 16% over the 50 ss_cold samples, and the VBN1 diode's L differed from M2N's.
+     - minor
+     - Every diode and stage NMOS at L = 0.15 with 2 um fingers, 4 um diodes at 100 uA.
+     - rows stage1_spread to stage3_spread (8%) and s21_spread (0.6 dB) over the 50 ss_cold samples
+     - Open. 10.9, 12.4 and 11.2% and 0.72 dB after three recorded attempts each (listed, out of reach).
+   * - E4
+     - The power-on reset released within 82 mV of the lowest supply at ss_cold.
+     - major
+     - Detector diodes and the upper stack at 40 um, below threshold.
+     - por bench, rows por_release_slow (50 samples at ss_cold, 1.42 V) and por_release_fast (ff_hot, 0.75 V)
+     - Met. Worst of 50 is 1.379 V at ss_cold, and VDDD is 0.861 V at release at ff_hot against the 0.64 V at which the sequencer still counts.
+   * - E5
+     - S11 of -8.65 dB at ss_hot on the schematic left too little for the layout.
+     - major
+     - The core was drawn with the wiring kept off Y and W, and re-sized on the extracted netlist.
+     - sparam at every corner, schematic and extracted
+     - Partly met. Extracted S11 is -9.34 dB at ss_hot (-7 dB row), mu is 2.16 or more and S21 is 11.24 dB at ss_hot. The schematic of the final sizes gives -9.55 dB at ss_hot against the -10 dB budget (listed).
+   * - E6
+     - ``make sim`` failed on a fresh machine, because only .ci/run installed the Python packages.
+     - minor
+     - requirements.txt, installed by ``make setup``, which ``make sim``, ``make test`` and .ci/run all run first.
+     - .ci/run on a clean clone with an empty HOME
+     - Met.
+   * - E7
+     - The README had no signal interface.
+     - minor
+     - Ports and key-parameter tables in the README.
+     - reading the README
+     - Met.
+   * - E8
+     - The noise-figure known answer never ran ngspice.
+     - minor
+     - A 6 dB tee attenuator deck run by pytest through ngspice under signoff's init settings and the bench's own post-processing.
+     - tests/test_noise_ngspice.py
+     - Met. NF equals the loss at 16.85 C and 10 log10(1 + (L - 1) T / T0) at 105 C and -40 C within 0.01 dB.
