@@ -33,6 +33,16 @@ Signal path
 - **Phase trim that made cancellation worse.** A capacitor at W brought the two paths within 4 degrees but raised the residual at 0.8 GHz from 0.18 to 0.30, because the cancelling path was under-weighted there. The capacitor was removed.
 - **Bias 2.34% off at ready.** The first system run at tt missed the 2% settling limit in stage 2. With the 22 pF source block, the 41 kohm X resistor and the 37 pF at X recovered with 1.5 us from the step that CF1 couples from Y at wake-up. The X resistor became 4.9 kohm (180 ns), and the error is 0.12%.
 
+- **Gain lost at ss_hot on the extracted first cut.** With the first sizes the extracted amplifier gave 8.93 dB of S21 and 5.04 dB of NF at ss_hot, because Y and W rolled off from a pole near 1 GHz. Every core transistor moved to L = 0.15 um and the PMOS halves were narrowed (M1P 200 to 144 um, M3P 320 to 192 um), which gave 10.39 dB and 4.27 dB at ss_hot.
+- **S11 of -7.17 dB at ss_hot after the PMOS were narrowed.** R_in was 104 - 45j ohm at 0.8 GHz, because the pole at Y makes v(Y)/v(X) lag by 43 degrees and the feedback conductance falls with its real part. Cutting RF1 alone did not help. A wider M2N (72 um), a narrower M5P (88 um), RF1 of 700 ohm and L1 of 3.3 nH gave -8.58 dB.
+- **S21 of 9.79 dB at ss_cold.** The constant-gm reference gives about half the tt stage currents at ss_cold. RF2 went from 760 ohm to 1.1 kohm, which loads W less.
+- **Mirror ratio that moved with finger width.** Once the stage fingers became 2 um wide, the 1 um fingers of the VBN diodes set a different current density, and the amplifier drew 13.7 mW at tt against the 12 mW row (power tt). The diodes now have the stages' 2 um fingers, and the power is 11.15 mW.
+- **Output match through RF2 alone.** R_out is (RF2 + R_W)/(1 + gm6 R_W) and gm6 R_W is about 5. RF2 at 380 ohm gave S22 of -5.7 dB on the schematic, and at 550 ohm -4.4 dB on the extracted core with 1 dB less S21. A 128 ohm shunt at RFOUT meets the S22 budget. With the first extracted sizes it took S21 at ss_cold to 7.93 dB, and it was added only after the wider fingers had given back the gain.
+- **Cancellation residual, three attempts on the extracted core (budget not met).** Path B reaches OUT with 0.85, 0.78 and 0.64 of path A's magnitude at 0.8, 1.6 and 2.5 GHz at tt, but 21, 45 and 70 degrees late, from the pole at W. RF2 at 550 ohm gave 0.40, 0.64 and 0.92. M5P at 64 um, to bring the magnitudes equal, gave 0.36, 0.73 and 1.03. L1 at 5 nH, to turn the source admittance, gave 0.30, 0.75 and 1.14, because C_X outweighs the inductive part at 2.5 GHz.
+- **Capacitor across RF1 (budget not met).** A 0.1 pF capacitor across RF1 gave path A the lag of W and 0.13, 0.17 and 0.43 on the schematic, but raised NF at ss_hot from 3.79 to 4.23 dB. On the extracted core it gave 0.02, 0.25 and 0.64 with S21 of 9.0 dB at ss_cold. A sweep of 50 to 130 fF with M5P of 128 to 192 um and RF1 of 700 to 1140 ohm found no point that met 0.25 at 0.8 GHz and kept S21 at ss_cold. The best kept point (75 fF, M5P 176 um, RF1 880 ohm) gave 0.39, 0.39 and 0.54 at tt, and 8.54 dB of S21 at ss_cold with the present bias, under the 9 dB row, so it was not kept.
+- **NF at ss_hot, four attempts on the schematic (budget of 3.5 dB not met).** With the capacitor across RF1, NF at ss_hot was 4.33 dB. NMOS at L = 0.25 um gave 4.69 dB, stage 2 at 28% more current 4.25 dB, and M3P at 400 and 480 um 4.36 and 4.46 dB. The cancelling pair sets most of the noise factor (0.6 to 0.8 at 1.6 GHz). The extracted core now gives 4.35 dB at ss_hot.
+- **Bias mismatch, three attempts (budget not met).** Over the 50 ss_cold samples, 8 um diodes at 200 uA spread the stage currents by 9.3% with sigma(S21) of 0.71 dB, and 16 um diodes at 400 uA by 8.2 to 8.6% but at 12.56 mW. As the diodes grow the stage currents correlate by up to 0.75, so the rest comes from the reference. A reference at four times W and L, with the mirrors at L = 2 um, gave 7.7 to 7.8% and 0.47 dB, but the larger gate load on PB delayed ready to 2.47 us at ss_cold (system ss_cold), over the 2 us row.
+
 Drawn core
 ----------
 
