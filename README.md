@@ -65,19 +65,23 @@ The model, the sequencer's own bench and its OpenROAD flow, the drawn core and t
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the sequencer, runs the sparam, system and power benches at tt and prints their figures, then plots doc/figures/sparam_tt.png |
-| `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ |
+| `make sim` | builds the sequencer and the core layout, runs the sparam, system and power benches at tt on the extracted core and prints their figures, then plots doc/figures/sparam_tt.png |
+| `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ (hayloft.toml for the whole amplifier, core.toml for the drawn core) |
+| `make layout` | draws the noise-cancelling core into build/layout/lna_core.gds; `make layout-plot` redraws doc/figures/lna_core_layout.png |
+| `make crossings` | outside CI: the shortest bench of each block at the crossings of the supply, temperature and process ranges, collected in build/crossings/table.md |
 
-`signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Yosys with read_slang, Icarus Verilog and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `make sim` and `make test` first install the pinned Python packages of requirements.txt (`make setup`), and `.ci/run` runs the same step before the whole check. The kit is sky130A under `$PDK_ROOT`.
+`signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic and Netgen (through signoff), Yosys with read_slang, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE` for the layout, and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `make sim` and `make test` first install the pinned Python packages of requirements.txt (`make setup`), and `.ci/run` runs the same step before the whole check. The kit is sky130A under `$PDK_ROOT`.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and lna_analog, which ties them together |
+| cells/ | one SPICE subcircuit a block (lna_core holds the three stages), and lna_analog, which ties them together |
+| layout/ | the layout script of lna_core, with its size tables, and the layout plot |
+| crossings/ | the configuration and collector of the crossing runs |
 | rtl/ | the wake-up sequencer and its synthesis to kit standard cells (build/rtl) |
 | benches/ | ngspice testbenches and their post scripts |
-| hayloft/ | measurement code (S-parameters, mu, noise figure, settling, tones) and the gm/ID tables with their generator (`make gmid`) |
+| hayloft/ | measurement code (S-parameters, mu, noise figure, settling, tones, noise by stage) and the gm/ID tables with their generator (`make gmid`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suite, test inputs (cases) and planted faults |
 | doc/ | design notes, design review, failures and plots |
