@@ -41,19 +41,19 @@ xrb4n G4N VBN2 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xc
 
 * COMBINING PAIR
 xm5p OUT G5P VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=22 ad=14.36 as=14.36 pd=103.2 ps=103.2 ; kept narrow, since its gate sets most of the pole at Y
-xm6n OUT G6N VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=9.58 as=9.58 pd=73.58 ps=73.58 ; 1.5 mA at 25 uA/um from VBN3, carries most of S21 through path B
+xm6n OUT G6N VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.8 as=11.96 pd=82.8 ps=91.96 ; 1.8 mA at 25 uA/um from VBN3, carries most of S21 through path B and sets S21 at ss_cold
 
 * COMBINING PAIR GATE COUPLING AND BIAS
 xcc5p_1 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 25 x Cgg of xm5p
 xcc5p_2 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc5p_3 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc5p_4 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcc6n G6N W sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 18 x Cgg of xm6n
+xcc6n G6N W sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 15 x Cgg of xm6n
 xrb5p G5P OUT VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc5p and xm5p
-xrb6n G6N VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 39 ns with xcc6n and xm6n
+xrb6n G6N VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 40 ns with xcc6n and xm6n
 
 * OUTPUT FEEDBACK
-xrf2 OUT F2 sky130_fd_pr__res_generic_po w=0.5 l=10 ; RF2 = 1.1 k, light enough on W for S21 at ss_cold with mu above 1.2
+xrf2 OUT F2 sky130_fd_pr__res_generic_po w=0.5 l=12 ; RF2 = 1.32 k, light on W for S21 at ss_cold, S22 held by the wider M6N
 xcf2_1 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; CF2 = 5 pF in four units, keeps RF2 working down to 0.1 GHz for mu
 xcf2_2 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf2_3 W F2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25

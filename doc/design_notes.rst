@@ -41,15 +41,15 @@ Every stage NMOS and its VBN diode in lna_bias have L = 0.15 um and 2 um fingers
    * - M5P
      - 88 / 0.15
      - 22 x 4 um
-     - 1.47
+     - 1.74
      - narrow, since its gate sets most of the pole at Y
    * - M6N
-     - 60 / 0.15
-     - 30 x 2 um
-     - 1.47
-     - stage 3 current from VBN3, most of S21 through path B
+     - 72 / 0.15
+     - 36 x 2 um
+     - 1.74
+     - stage 3 current from VBN3, most of S21 through path B and the S21 margin at ss_cold
 
-RF1 is 700 ohm and RF2 1.1 kohm (res_generic_po). CF1 and CF2 are 5 pF and the output block CO is 9.8 pF. L1 is 3.3 nH with 4.98 ohm in series (Q of 10 at 2.4 GHz), which tunes out part of C_X. The X resistor is 4.9 kohm, so that X recovers in 180 ns with the 37 pF that a 22 pF source block adds.
+RF1 is 700 ohm and RF2 1.32 kohm (res_generic_po). CF1 and CF2 are 5 pF and the output block CO is 9.8 pF. L1 is 3.3 nH with 4.98 ohm in series (Q of 10 at 2.4 GHz), which tunes out part of C_X. The X resistor is 4.9 kohm, so that X recovers in 180 ns with the 37 pF that a 22 pF source block adds.
 
 RF2 alone leaves R_out near 150 ohm, because gm6 times the resistance at W is only about 5. Lowering RF2 to 550 ohm took S22 only to -4.4 dB and cost 1 dB of S21, so RFOUT is terminated by 128 ohm to VSS behind CO. The shunt carries no DC and costs about 2.3 dB of S21 and 0.03 of the noise factor.
 

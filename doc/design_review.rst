@@ -47,7 +47,7 @@ Findings
      - major
      - C_X of 1.3 pF or less at ss_hot, PMOS halves at lower gm/ID, L1 tuning out C_X.
      - sparam s11_max_db at ss_hot and ff_cold
-     - Run on the extracted core. S11 is -9.34 dB at ss_hot and -12.39 dB at ff_cold against the -7 dB limit, with 162 fF of wiring from X to VSS. The -10 dB budget is missed at ss_hot (listed).
+     - Run on the extracted core. S11 is -9.40 dB at ss_hot and -12.43 dB at ff_cold against the -7 dB limit, with 162 fF of wiring from X to VSS. The -10 dB budget is missed at ss_hot (listed).
    * - R6
      - A source resistor set to 290 K by its instance temperature reads 317 K in ngspice, and one left at the circuit temperature reads a true 5.8 dB as 5.0 dB at 105 C.
      - major
@@ -89,7 +89,7 @@ Findings
      - minor
      - sigma(S21) of 0.45 dB or less, with a mean of 10 dB or more at ss_cold.
      - mismatch_s21 with 50 samples, printing each stage's current per sample
-     - Run on the extracted core. Worst of 50 is 8.26 dB against the 8 dB limit, with sigma of 0.72 dB against 0.45 dB (listed under E3).
+     - Run on the extracted core. Worst of 50 is 9.54 dB against the 8 dB limit, with sigma of 0.74 dB against 0.45 dB (listed under E3).
    * - R13
      - The two supplies were said to differ by less than 0.3 V, but each spans 1.62 to 1.98 V on its own.
      - minor
@@ -141,7 +141,7 @@ The first cut was read again with its netlists, benches, the sparam and system r
      - major
      - A 128 ohm shunt at RFOUT, behind CO, where it draws no current. Lowering RF2 to 380 or 550 ohm reached only -4.4 to -5.7 dB.
      - rows s22_typical (-10 dB at tt) and s22_band (-8 dB at every corner)
-     - Met. -11.25 dB at tt, -8.06 dB at ss_hot (worst), with S21 of 11.24 dB at ss_hot and 11.15 mW at tt.
+     - Met. -11.51 dB at tt, -8.24 dB at ss_hot (worst), with S21 of 12.40 dB at ss_hot and 11.64 mW at tt.
    * - E3
      - The 2 by 0.15 um VBN diodes spread the stage currents by 15 to 16% over the 50 ss_cold samples, and the VBN1 diode's L differed from M2N's.
      - minor
@@ -159,7 +159,7 @@ The first cut was read again with its netlists, benches, the sparam and system r
      - major
      - The core was drawn with the wiring kept off Y and W, and re-sized on the extracted netlist.
      - sparam at every corner, schematic and extracted
-     - Partly met. Extracted S11 is -9.34 dB at ss_hot (-7 dB row), mu is 2.16 or more and S21 is 11.24 dB at ss_hot. The schematic of the final sizes gives -9.55 dB at ss_hot against the -10 dB budget (listed).
+     - Partly met. Extracted S11 is -9.40 dB at ss_hot (-7 dB row), mu is 2.16 or more and S21 is 12.40 dB at ss_hot. The schematic of the final sizes gives -9.55 dB at ss_hot against the -10 dB budget (listed).
    * - E6
      - ``make sim`` failed on a fresh machine, because only .ci/run installed the Python packages.
      - minor

@@ -12,7 +12,7 @@ TRANSISTORS = {
     "m2n": dict(fingers=9, width=2.0, length=0.15),  # 4 segments in the NMOS array
     "m4n": dict(fingers=13, width=2.0, length=0.15),  # 4 segments in the NMOS array
     "m5p": dict(fingers=11, width=4.0, length=0.15),  # 2 segments
-    "m6n": dict(fingers=15, width=2.0, length=0.15),  # 2 segments
+    "m6n": dict(fingers=18, width=2.0, length=0.15),  # 2 segments
     "msw1p": dict(fingers=1, width=0.84, length=0.15),
     "msw3p": dict(fingers=1, width=0.84, length=0.15),
     "msw5p": dict(fingers=1, width=0.84, length=0.15),
@@ -42,7 +42,7 @@ RESISTORS = {  # res_high_po_0p35 unless a width is given (res_generic_po)
     "rb6n": dict(length=20),
     "rxdc": dict(length=4),
     "rf1": dict(length=13.5, width=1.0),
-    "rf2": dict(length=10, width=0.5),
+    "rf2": dict(length=12, width=0.5),
 }
 
 # CONNECTIONS
