@@ -138,42 +138,42 @@ The sparam bench splits the output noise by block, and the core's devices by sta
      - L1
      - Output termination
    * - tt
-     - 0.25
-     - 0.66
-     - 0.14
+     - 0.24
+     - 0.71
+     - 0.11
      - 0.10
-     - 0.026
+     - 0.019
    * - ss_cold
-     - 0.27
-     - 0.46
-     - 0.14
+     - 0.25
+     - 0.50
+     - 0.12
      - 0.08
-     - 0.035
+     - 0.026
    * - ss_hot
-     - 0.36
-     - 0.78
-     - 0.19
-     - 0.13
-     - 0.035
-   * - ff_hot
-     - 0.26
-     - 0.94
+     - 0.35
+     - 0.83
      - 0.16
      - 0.13
      - 0.026
+   * - ff_hot
+     - 0.27
+     - 1.01
+     - 0.14
+     - 0.13
+     - 0.019
    * - ff_cold
      - 0.18
-     - 0.58
-     - 0.11
+     - 0.62
+     - 0.09
      - 0.08
-     - 0.019
+     - 0.014
 
-The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.34, 0.69 and 1.00 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gave path A the same lag on the schematic, but raised NF at ss_hot, and closing this is open work.
+The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gave path A the same lag on the schematic, but raised NF at ss_hot, and closing this is open work.
 
 Bias and control
 ----------------
 
-The reference is a beta multiplier with its res_high_po resistor in the PMOS source, set for 10 uA at tt. Each PMOS mirror copies 100 uA into its VBN diode. The stage currents at ss_cold are 52% of those at tt, and at ff_hot 169%. BIAS_OK rises once the reference passes 30 to 42% of its final current.
+The reference is a beta multiplier with its res_high_po resistor in the PMOS source, set for 10 uA at tt. Each PMOS mirror copies 100 uA into its VBN diode. The stage currents at ss_cold are 52% of those at tt, and at ff_hot 168%. BIAS_OK rises once the reference passes 30 to 42% of its final current.
 
 lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD are high enough. Its detector diodes and the upper devices of its stack are 40 um wide and run below threshold. The lower supply at release is 1.149 V at tt, 1.379 V at worst over 50 samples at ss_cold and 0.861 V at ff_hot (``signoff sim signoff/hayloft.toml por --corner CORNER``). At ff_hot the sequencer's flip-flops still count the 32 MHz clock at a VDDD of 0.64 V and keep their state down to 0.13 V, measured on the synthesised netlist with the kit's cells, so the row por_release_fast asks for 0.75 V.
 

@@ -135,7 +135,7 @@ The first cut was read again with its netlists, benches, the sparam and system r
      - major
      - On the schematic, a 0.1 pF capacitor across RF1 gave path A the lag of the pole at W and met the budget, but NF at ss_hot rose to 4.23 dB. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees.
      - sparam residual at 0.8, 1.6 and 2.5 GHz at every corner, budget 0.25, 0.25 and 0.45 at tt
-     - Open. 0.34, 0.69 and 1.00 at tt, extracted, after three recorded attempts (listed).
+     - Open. 0.37, 0.73 and 1.05 at tt, extracted, after three recorded attempts and a capacitor across RF1 that broke the S21 row at ss_cold (listed).
    * - E2
      - S22 of -3.8 dB at tt, since RF2 alone leaves R_out near 150 ohm.
      - major
@@ -147,7 +147,7 @@ The first cut was read again with its netlists, benches, the sparam and system r
      - minor
      - Every diode and stage NMOS at L = 0.15 with 2 um fingers, 4 um diodes at 100 uA.
      - rows stage1_spread to stage3_spread (8%) and s21_spread (0.6 dB) over the 50 ss_cold samples
-     - Open. 10.9, 12.4 and 11.2% and 0.72 dB after three recorded attempts each (listed, out of reach).
+     - Open. 10.8, 12.1 and 11.2% and 0.74 dB after three recorded attempts each (listed, out of reach).
    * - E4
      - The power-on reset released within 82 mV of the lowest supply at ss_cold.
      - major
@@ -159,7 +159,7 @@ The first cut was read again with its netlists, benches, the sparam and system r
      - major
      - The core was drawn with the wiring kept off Y and W, and re-sized on the extracted netlist.
      - sparam at every corner, schematic and extracted
-     - Partly met. Extracted S11 is -9.40 dB at ss_hot (-7 dB row), mu is 2.16 or more and S21 is 12.40 dB at ss_hot. The schematic of the final sizes gives -9.55 dB at ss_hot against the -10 dB budget (listed).
+     - Partly met. Extracted S11 is -9.40 dB at ss_hot (-7 dB row), mu is 2.16 or more and S21 is 12.40 dB at ss_hot. The schematic of the final sizes gives -9.59 dB at ss_hot against the -10 dB budget (listed).
    * - E6
      - ``make sim`` failed on a fresh machine, because only .ci/run installed the Python packages.
      - minor
