@@ -33,7 +33,7 @@ sim: setup rtl layout
 	$(MAKE) figures
 
 figures: setup
-	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures
+	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures "extracted core"
 
 # CI
 test: setup rtl layout pytest signoff

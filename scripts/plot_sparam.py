@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hayloft import rf, wrdata  # noqa: E402
 
 
-def main(run, out):
+def main(run, out, netlist):
     run, out = Path(run), Path(out)
     network, _ = rf.read_two_port(run)
     frequency = network.f
@@ -30,7 +30,7 @@ def main(run, out):
     gain_axis.set_ylim(-25, 20)
     gain_axis.legend(loc="lower left")
     gain_axis.grid(True, which="both", alpha=0.4)
-    gain_axis.set_title("hayloft-lna, schematic, tt, 1.8 V, 27 C")
+    gain_axis.set_title(f"hayloft-lna, {netlist}, tt, 1.8 V, 27 C")
 
     noise_axis.plot(noise_frequency / 1e9, nf_db, label="NF")
     noise_axis.plot(ghz, rf.mu_factor(network), label="mu")
@@ -49,8 +49,8 @@ def main(run, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_sparam.py RUN_FOLDER OUTPUT_FOLDER")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_sparam.py RUN_FOLDER OUTPUT_FOLDER NETLIST_LABEL")
     try:
         main(*sys.argv[1:])
     except wrdata.DataError as error:
