@@ -3,7 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -24,10 +23,7 @@ def figures(run):
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in figures(run).items():
-        if not np.isfinite(value):
-            raise wrdata.DataError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    wrdata.print_figures(figures(run))
     return 0
 
 

@@ -103,10 +103,7 @@ def main():
         label = f"{spot / 1e9:g}".replace(".", "p")
         figures[f"cancel_residual_{label}g"] = rf.value_at(inject_frequency, residual, spot)
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise wrdata.DataError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    wrdata.print_figures(figures)
     return 0
 
 

@@ -70,3 +70,12 @@ def read_wrdata(path, names):
             vectors[name] = data[:, column]
         column += width
     return scale, vectors
+
+
+def print_figures(figures):
+    """Print each figure as 'name = value' for signoff, refusing any that is not finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise DataError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -250,3 +250,16 @@ def test_read_two_port(tmp_path):
     write(tmp_path / "port2.txt", HEADER + f" 1e9 {far} 0 {half} 0\n 3e9 {far} 0 {half} 0\n")
     with pytest.raises(rf.DataError):
         rf.read_two_port(tmp_path, ["v(x)"])
+
+
+# FIGURE PRINTING
+
+def test_print_figures_writes_every_figure(capsys):
+    wrdata.print_figures({"s21_min_db": 13.375, "mu_min": 2.80847})
+    assert capsys.readouterr().out == "s21_min_db = 13.375\nmu_min = 2.80847\n"
+
+
+def test_print_figures_refuses_a_nan_before_printing(capsys):
+    with pytest.raises(wrdata.DataError, match="mu_min is not finite"):
+        wrdata.print_figures({"s21_min_db": 13.375, "mu_min": float("nan")})
+    assert capsys.readouterr().out == ""
