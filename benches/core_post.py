@@ -3,7 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hayloft import rf, wrdata  # noqa: E402
