@@ -40,26 +40,31 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
 
 ## Results
 
-Every figure below is from `signoff run signoff/hayloft.toml` on the schematic, with estimated wire loads, at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). No layout is drawn yet, so no figure is extracted. The worst corner is named.
+The noise-cancelling core (lna_core) is drawn, and every figure below is from the extracted core (capacitance only) with the other blocks on their schematics. Each comes from one `signoff sim signoff/hayloft.toml BENCH --corner CORNER` run per bench and corner, at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). The worst corner is named. `signoff run` repeats every row in CI.
 
 | Row | Limit | Worst figure | Corner | Netlist |
 |---|---|---|---|---|
-| S21, 0.8 to 2.5 GHz | 9 dB or more | 13.97 dB | ss_cold | schematic |
-| NF, 0.8 to 2.5 GHz | 5.0 dB or less | 3.68 dB | ss_hot | schematic |
-| S11, 0.8 to 2.5 GHz | -7 dB or less | -8.65 dB | ss_hot | schematic |
-| mu, 0.1 to 10 GHz | above 1 | 1.216 | ff_cold | schematic |
-| S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 11.77 dB | ss_cold | schematic |
-| Two-tone gain after ready, whole circuit | 9 dB or more | 13.74 dB (15.42 dB at tt) | ss_cold | schematic |
-| Wake-up, enable to ready | 2 us or less | 1.50 us | ss_cold | schematic |
-| Stage bias error at ready | 2% or less | 0.71% | ss_cold | schematic |
-| Bias start-up, current ratio | 0.98 to 1.02 | 0.9998 | ss_cold | schematic |
-| Power-down current, VDDA and VDDD | 5 uA or less | 0.42 uA | ff_hot | schematic |
-| Active power at 1.8 V | 12 mW or less | 10.02 mW | tt | schematic |
-| NF at tt (stretch) | 3.5 dB or less | 3.11 dB | tt | schematic |
+| S21, 0.8 to 2.5 GHz | 9 dB or more | 10.73 dB (13.38 dB at tt) | ss_cold | extracted |
+| NF, 0.8 to 2.5 GHz | 5.0 dB or less | 4.47 dB | ff_hot | extracted |
+| S11, 0.8 to 2.5 GHz | -7 dB or less | -9.40 dB | ss_hot | extracted |
+| mu, 0.1 to 10 GHz | above 1 | 2.16 | ss_hot | extracted |
+| S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 9.54 dB | ss_cold | extracted |
+| Two-tone gain after ready, whole circuit | 9 dB or more | 10.52 dB (13.18 dB at tt) | ss_cold | extracted |
+| Wake-up, enable to ready | 2 us or less | 1.56 us | ss_cold | extracted |
+| Stage bias error at ready | 2% or less | 0.90% | ss_cold | extracted |
+| Bias start-up, current ratio | 0.98 to 1.02 | 0.99978 | ff_cold | schematic (bias cell alone) |
+| Power-down current, VDDA and VDDD | 5 uA or less | 0.435 uA | ff_hot | extracted |
+| Active power at 1.8 V | 12 mW or less | 11.64 mW | tt | extracted |
+| Core alone, mu between X and OUT | above 1 | run by `signoff run signoff/core.toml` | every corner | extracted |
+| NF at tt (stretch) | 3.5 dB or less | 3.82 dB, missed | tt | extracted |
 
-The project adds rows for cases from the design review, all met at every corner on the schematic: short EN pulses after ready (ready never falls and no stage current moves), VDDA ramping over 2 us from the EN edge (0.0025% bias error at ready), and a 1 ms power-on ramp with EN tied to VDDD (ready 41 clock cycles after the clock starts, bias settled).
+The system bench was run at ss_cold and tt on the final sizes, and the power-down bench at ff_hot, outside CI. The core measures 136 by 337 um (45838 um2) and passes the kit's KLayout DRC, Magic's DRC and LVS in `signoff run signoff/core.toml`.
 
-The model, the sequencer's own bench and its OpenROAD flow, the drawn core and the datasheet are not built yet. signoff/pending lists them with every other open item, and `signoff run` ends SIGNOFF OPEN until they are done. The figures at tt are plotted in doc/figures/sparam_tt.png, which `make sim` writes.
+The project adds rows of its own. S22 is -11.51 dB at tt and -8.24 dB at worst (ss_hot), against -10 and -8 dB. The power-on reset releases at 1.379 V at worst over 50 samples at ss_cold (1.42 V or less). The rows for short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are judged by `signoff run` at every corner. Four rows stay open with their attempts recorded as out of reach: the spread of each stage current over the 50 ss_cold samples (10.8, 12.1 and 11.2% against 8%) and the sigma of S21 at 2.4 GHz (0.74 dB against 0.6 dB).
+
+The noise cancellation works only in part on the extracted core (a residual of 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt), and the cancelling pair sets most of the noise. The design notes (Noise) give the noise by stage, and the design failures (Signal path) the attempts.
+
+The model, the sequencer's own bench and its OpenROAD flow, and the datasheet are not built yet. signoff/pending lists them with every other open item, and `signoff run` ends SIGNOFF OPEN until they are done. The figures at tt are plotted in doc/figures/sparam_tt.png, which `make sim` writes, and the layout in doc/figures/lna_core_layout.png.
 
 ## Use
 
