@@ -90,6 +90,13 @@ def collect(folder, rows):
                 if (case / log).exists():
                     figures.update(read_figures(case / log))
             for source, row in bench_rows:
+                # The crossings run without mismatch samples, which is where signoff judges a
+                # row with samples, so such a row is listed as not run rather than judged on
+                # one nominal value.
+                if "samples" in row:
+                    lines.append(f"| {bench.name} | {case.name} | {row['name']} | {source} "
+                                 f"| {limit_text(row)} | not run, {row['samples']}-sample row | n/a |")
+                    continue
                 value = figures.get(row["figure"].split(".", 1)[1])
                 holds = judge(value, row)
                 stretch = row.get("stretch", False)

@@ -177,6 +177,52 @@ The reference is a beta multiplier with its res_high_po resistor in the PMOS sou
 
 lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD are high enough. Its detector diodes and the upper devices of its stack are 40 um wide and run below threshold. The lower supply at release is 1.149 V at tt, 1.379 V at worst over 50 samples at ss_cold and 0.861 V at ff_hot (``signoff sim signoff/hayloft.toml por --corner CORNER``). At ff_hot the sequencer's flip-flops still count the 32 MHz clock at a VDDD of 0.64 V and keep their state down to 0.13 V, measured on the synthesised netlist with the kit's cells, so the row por_release_fast asks for 0.75 V.
 
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges (``make crossings``, which writes build/crossings/table.md). The sparam, startup and powerdown benches ran at four cases, and the por and glitch benches also with the supplies 0.36 V apart in both directions at ss, -40 C and ff, 105 C. Rows with mismatch samples are listed as not run there, because the crossings run no samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - S21 min (dB)
+     - NF max (dB)
+     - S11 max (dB)
+     - S22 max (dB)
+     - Power-down (uA)
+     - POR release (V)
+   * - ss, -40 C, 1.98 V
+     - 13.26
+     - 3.19
+     - -11.07
+     - -9.42
+     - 0.227
+     - 1.374
+   * - ff, 105 C, 1.62 V
+     - 13.16
+     - 4.58
+     - -10.38
+     - -14.06
+     - 0.266
+     - 0.861
+   * - ss, -40 C, res and cap low
+     - 11.41
+     - 3.56
+     - -12.53
+     - -13.04
+     - 0.183
+     - 1.387
+   * - ff, 105 C, res and cap high
+     - 14.79
+     - 4.17
+     - -8.92
+     - -10.22
+     - 0.435
+     - 0.835
+
+The start-up ratio is 0.99972 to 1.00000, and the glitch bench shows no fall of ready and no current disturbance in all eight cases. With the supplies apart the lower supply releases the reset at 1.345 to 1.347 V at ss and 0.816 to 0.830 V at ff. Every locked row holds. The one miss is S22 at ss, -40 C, 1.98 V (-9.42 dB) against the -10 dB budget of the row s22_typical, which is set at tt. The -8 dB row that applies at every corner holds, and the case is listed.
+
 Wake-up sequencer
 -----------------
 

@@ -70,3 +70,12 @@ def test_collect_reads_the_post_script_log(tmp_path):
     lines, misses = collect.collect(tmp_path, ROWS)
     assert misses == 0
     assert "| startup | cold | bias_start | locked | >= 0.98 and <= 1.02 | 1.01 | yes |" in lines
+
+
+def test_sample_rows_are_listed_not_judged(tmp_path):
+    write_run(tmp_path, "sparam", "cold", "stage1_ma = 1.25\n")
+    rows = [("project", {"name": "stage1_spread", "figure": "sparam.stage1_ma", "max": 0.08,
+                         "samples": 50, "statistic": "sigma/mean"})]
+    lines, misses = collect.collect(tmp_path, rows)
+    assert misses == 0
+    assert "| sparam | cold | stage1_spread | project | <= 0.08 | not run, 50-sample row | n/a |" in lines
