@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures test pytest signoff gmid crossings clean
+.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures touchstone test pytest signoff gmid crossings clean
 
 all: rtl layout
 
@@ -34,6 +34,26 @@ sim: setup rtl layout
 
 figures: setup
 	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures "extracted core"
+
+# DATASHEET
+# Extracted sparam runs at the five corners and the wake-up run at tt, outside CI.
+FIVE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+DATASHEET_RUNS := build/datasheet
+
+datasheet-runs: setup rtl layout
+	rm -rf $(DATASHEET_RUNS)
+	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j 5 --out $(DATASHEET_RUNS)/sparam
+	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt --samples 0 --out $(DATASHEET_RUNS)/system
+
+datasheet-figures: setup
+	$(PYTHON) scripts/plot_datasheet.py sparam $(DATASHEET_RUNS)/sparam/spec/sparam doc/figures
+	$(PYTHON) scripts/plot_datasheet.py wakeup $(DATASHEET_RUNS)/system/spec/system/tt doc/figures
+
+# One .s2p for each corner in build/touchstone, from the extracted sparam runs.
+touchstone: setup rtl layout
+	rm -rf build/touchstone
+	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j 5 --out build/touchstone/sim
+	$(PYTHON) scripts/touchstone.py build/touchstone/sim/spec/sparam build/touchstone
 
 # CI
 test: setup rtl layout pytest signoff

@@ -27,7 +27,7 @@ xlna rfin rfout en mute_req ena bias_ok vdda vddd vdd1 vdd2 vdd3 0 lna_analog
 xseq clk ena bias_ok mute_req ready vddd 0 lna_wake_seq
 cready ready 0 5f
 
-.tran 0.1n 3.3u
+.tran 0.1n 3.3u 0 1n
 .save v(en) v(ready) i(vsense1) i(vsense2) i(vsense3)
 
 .control

@@ -25,16 +25,17 @@ xlna rfin rfout en mute_req ena bias_ok vdda vddd vdd1 vdd2 vdd3 0 lna_analog
 xseq clk ena bias_ok mute_req ready vddd 0 lna_wake_seq
 cready ready 0 5f
 
-* Averaged over 32 whole clock periods after 1 us of settling. A step above 0.05 ns
-* under-integrates the clock gate's charge spikes and reads about 20% low.
-.tran 0.04n 2u 0 0.04n
+* Averaged over 16 whole clock periods after 0.25 us. The operating point is already the
+* power-down state. A step above 0.05 ns under-integrates the clock gate's charge spikes and
+* reads about 20% low.
+.tran 0.04n 0.75u 0 0.04n
 .save i(vdda) i(vddd)
 
 .control
 set num_threads=1
 run
-meas tran idda avg i(vdda) from=1u to=2u
-meas tran iddd avg i(vddd) from=1u to=2u
+meas tran idda avg i(vdda) from=0.25u to=0.75u
+meas tran iddd avg i(vddd) from=0.25u to=0.75u
 let total = -(idda + iddd) * 1e6
 echo "idd_ua = $&total"
 .endc

@@ -37,14 +37,14 @@ xlna rfin rfout en mute_req ena bias_ok vdda vddd vdd1 vdd2 vdd3 0 lna_analog
 xseq clk ena bias_ok mute_req ready vddd 0 lna_wake_seq
 cready ready 0 5f
 
-.tran 0.1n {tstop}
-.save v(en) v(ready) i(vsense1) i(vsense2) i(vsense3) v(rf_emf) v(rfout)
+.tran 0.1n {tstop} 0 1n
+.save v(en) v(ready) i(vsense1) i(vsense2) i(vsense3) v(rf_emf) v(rfout) v(mute_req) v(xlna.mute)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata system_wave.txt v(en) v(ready) i(vsense1) i(vsense2) i(vsense3) v(rf_emf) v(rfout)
+wrdata system_wave.txt v(en) v(ready) i(vsense1) i(vsense2) i(vsense3) v(rf_emf) v(rfout) v(mute_req) v(xlna.mute)
 .endc
 .end

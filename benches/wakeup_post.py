@@ -40,8 +40,8 @@ def enable_to_ready(time, enable, ready, currents, vddd, final_window):
 
 
 def system(run, vddd):
-    names = ["v(en)", "v(ready)", *CURRENTS, "v(rf_emf)", "v(rfout)"]
-    time, (enable, ready, *currents, emf, output) = waveforms(run / "system_wave.txt", names)
+    names = ["v(en)", "v(ready)", *CURRENTS, "v(rf_emf)", "v(rfout)", "v(mute_req)", "v(xlna.mute)"]
+    time, (enable, ready, *currents, emf, output, _, _) = waveforms(run / "system_wave.txt", names)
 
     # Final currents are taken before the tones start, so rectified RF cannot move them.
     enable_to_ready(time, enable, ready, currents, vddd, (3.2e-6, 3.4e-6))
