@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures touchstone test pytest signoff gmid crossings clean
+.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings clean
 
 all: rtl layout
 
@@ -48,6 +48,12 @@ datasheet-runs: setup rtl layout
 datasheet-figures: setup
 	$(PYTHON) scripts/plot_datasheet.py sparam $(DATASHEET_RUNS)/sparam/spec/sparam doc/figures
 	$(PYTHON) scripts/plot_datasheet.py wakeup $(DATASHEET_RUNS)/system/spec/system/tt doc/figures
+
+# The characteristics tables come from the last whole `signoff run signoff/hayloft.toml`.
+DATASHEET_RUN ?= signoff run signoff/hayloft.toml at commit $(shell git rev-parse --short HEAD)
+
+datasheet-tables: setup
+	$(PYTHON) scripts/datasheet_table.py build/signoff/hayloft/spec/values.csv "$(DATASHEET_RUN)" doc
 
 # One .s2p for each corner in build/touchstone, from the extracted sparam runs.
 touchstone: setup rtl layout

@@ -59,3 +59,4 @@ Testbenches
 - **Sequencer miscounted in the power-on bench.** With a 1 us maximum step for the 1 ms ramp, the counter skipped and repeated states once the clock ran, and ready never rose at tt. An idle pulse source meant to force breakpoints changed nothing. The bench sets ``trtol=1``, and the count is exact.
 - **Slow power-on reset bench.** The first por bench ran the whole circuit and took 17 s a run, about 14 CPU-minutes for the 50 samples. It now runs lna_ctrl and lna_bias on transistors with the stages' switch gates, the sequencer's inputs and the mute gate as capacitors of their size, at 2.4 s a run. Its first 8 samples on the whole circuit read 1.370 to 1.375 V, inside the 1.370 to 1.379 V that the 50 samples of the short bench give.
 - **A .param inside .control.** A ``let`` line that divided by ``{vdd}`` voided the first por run. The release is now taken from the last rising edge of ENA against VDDA/2, which needs no parameter.
+- **CI over its 30-minute aim.** The extracted core has 260 transistors, one for each drawn finger, against 12 in the schematic. At a 0.1 ns largest step the glitch, ramp and powerdown benches took 520, 696 and 570 s at tt (``signoff sim signoff/hayloft.toml BENCH --corner tt --samples 0``, four at once), and a clean-clone CI took 31 to 33 minutes. The glitch, ramp and system benches now take a largest step of 1 ns, since the step control follows the clock edges and the 2.4 GHz tone on its own. The powerdown bench keeps its 0.04 ns step but averages 16 clock periods from 0.25 us, because its operating point is already the power-down state. The same runs then took 125, 164 and 213 s, and the system bench 139 s. No figure moved: glitch 0 falls and 0%, ramp 0.0001% and powerdown 0.218 uA at tt, system 13.184 dB, 1.4682 us and 0.1614% at tt and 10.518 dB, 1.5625 us and 0.894% at ss_cold, and powerdown 0.435 uA at ff_hot.

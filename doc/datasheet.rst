@@ -1,0 +1,92 @@
+hayloft-lna datasheet
+=====================
+
+hayloft-lna is a wideband noise-cancelling low-noise amplifier for SKY130, delivered as a hard macro with a drawn core. One single-ended 50 ohm input covers 0.8 to 2.5 GHz, which holds the 868/915 MHz and the 2.4 GHz bands of a multi-band industrial sensor radio. The matching pair sets the input resistance through RF1, the cancelling pair senses the same input voltage, and the combining stage adds both paths so that the matching pair's noise cancels at the output. The three stages are current-reuse complementary pairs. A constant-gm bias cell sets their gate biases, a power-down pulls the gates to the rails and mutes the output, and a wake-up sequencer releases the mute and raises READY once the bias has settled.
+
+Block diagram
+-------------
+
+::
+
+    RFIN --L1--+-- X --[matching pair M1P/M2N]-- Y --------> M5P --+
+               |    \___RF1, CF1 (Y to X)___/                       |
+               |                                                    +-- OUT --CO--+-- RFOUT
+               +-- X --[cancelling pair M3P/M4N]-- W ---------> M6N --+            |
+                                                   \___RF2, CF2 (OUT to W)___/  mute shunt
+    EN --> lna_ctrl (power-on reset, EN filter) --> ENA, PD, PDB, MUTE
+    lna_bias (constant-gm) --> VBN1..3, BIAS_OK
+    CLK --> lna_wake_seq (clock gate, synchronisers, counter) --> MUTE_REQ, READY
+
+L1 (3.3 nH with a Q of 10 at 2.4 GHz) sits outside the drawn core. lna_core holds the three stages with RF1, RF2, their capacitors, the gate networks and the power-down switches.
+
+Ports
+-----
+
+====== ========= ====== ================== ==================================================================
+Pin    Direction Domain Level              Function
+====== ========= ====== ================== ==================================================================
+RFIN   input     VDDA   AC coupled, 0 V DC RF input, 50 ohm, 0.8 to 2.5 GHz, through the input inductor
+RFOUT  output    VDDA   AC coupled, 0 V DC RF output into 50 ohm, shunted to VSS while muted
+EN     input     VDDD   CMOS               high enables, low powers down, mutes RFOUT and resets the sequencer
+CLK    input     VDDD   CMOS, 32 MHz       sequencer clock, gated off in power-down
+READY  output    VDDD   CMOS               high 40 clock cycles after the bias cell reports a started reference
+VDDA   supply           1.62 to 1.98 V     amplifier, bias cell and control
+VDDD   supply           1.62 to 1.98 V     sequencer and EN levels, independent of VDDA
+VSS    ground           0 V                common ground and substrate
+====== ========= ====== ================== ==================================================================
+
+EN pulses shorter than about 20 ns are filtered, so a glitch on EN neither powers the amplifier down nor drops READY.
+
+Operating conditions
+--------------------
+
+=========================== ============== ==========================================================
+Condition                   Range          Note
+=========================== ============== ==========================================================
+VDDA                        1.62 to 1.98 V either supply may sit anywhere in its range against the other
+VDDD                        1.62 to 1.98 V
+Temperature                 -40 to 105 C
+Source and load impedance   50 ohm
+CLK                         32 MHz         READY counts its cycles, so a slower clock lengthens the wake-up
+Input level                 -45 dBm        the level of the two-tone gain run
+=========================== ============== ==========================================================
+
+Absolute maximum ratings have not been characterised. No stress or reliability run was made, so the supplies must stay within the operating range above.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one run, ``signoff run signoff/hayloft.toml``, named in the first line of the table. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C) and ff_hot and ff_cold (ff, 1.98 V, 105 and -40 C). Least and greatest are taken over the corners at which a row is run, or over its mismatch samples. The netlist column says whether a figure comes from the extracted core (capacitance only, with the other blocks on their schematics), a schematic or the model.
+
+.. include:: datasheet_characteristics.rst
+
+The wake-up sequencer is judged by its own testbench and by the stock OpenROAD flow.
+
+.. include:: datasheet_sequencer.rst
+
+Power-down and wake-up
+----------------------
+
+With EN low every gate bias is pulled to its rail, the reference is off and RFOUT is shunted to VSS. The clock may keep running, since the sequencer's clock gate then costs only its own input. When EN rises the bias cell starts, BIAS_OK is synchronised, and the sequencer counts 32 clock cycles before it releases the mute and 40 before it raises READY. A loss of BIAS_OK while enabled clears the count, so the mute returns until the bias has settled again.
+
+.. figure:: figures/wakeup_tt.png
+
+   Wake-up at tt on the extracted core, from ``make datasheet-runs`` and ``make datasheet-figures`` (system bench). EN rises at 100 ns, and the stage currents are those of the three supply branches.
+
+Curves
+------
+
+.. figure:: figures/sparam_corners.png
+
+   S21, S11, S22 and noise figure from 0.1 to 10 GHz at the five corners, extracted core, from ``make datasheet-runs`` and ``make datasheet-figures`` (sparam bench). The band is shaded.
+
+Touchstone files of the same runs, one for each corner, are written by ``make touchstone`` into build/touchstone.
+
+Layout
+------
+
+The core measures 136 by 337 um (45838 um2, printed by ``make layout``). The matching and cancelling pairs are common-centroid arrays, one NMOS and one PMOS, with dummies and a guard ring, and the MIM capacitors place their bottom plates on the low-impedance side.
+
+.. figure:: figures/lna_core_layout.png
+
+   lna_core, drawn by layout/lna_core.py (``make layout-plot``).
