@@ -23,6 +23,8 @@ module lna_wake_seq_model #(
     state_t  next[$];
     realtime ena_changed  = -1.0e9;
     realtime bias_changed = -1.0e9;
+    logic    ena_seen;
+    logic    bias_seen;
     int      ambiguous_edges = 0;
 
     function automatic int run_of(input state_t state);
@@ -97,18 +99,23 @@ module lna_wake_seq_model #(
     // INPUT HISTORY
     always @(ena) begin
         ena_changed = $realtime;
+        ena_seen = ena;
         if (ena !== 1'b1)
             reset_states();
     end
 
-    always @(bias_ok)
+    always @(bias_ok) begin
         bias_changed = $realtime;
+        bias_seen = bias_ok;
+    end
 
     // EDGES
-    // An edge is judged WINDOW after it happens, once the inputs around it are known. An input
-    // that changed within WINDOW of the edge may have been caught either way by the first
-    // flip-flop. WINDOW covers the unit delay of the gate-level clock path plus margin, so the
-    // same bench runs on the netlist.
+    // An edge is judged WINDOW after it happens, once the inputs around it are known. WINDOW
+    // stands for the aperture of the first flip-flop, inside which an input may be caught
+    // either way. At 2 ns it is well above the kit's setup and hold times and covers the 1 ns
+    // unit delay of the gate models, so the same bench runs on the netlist. An input that
+    // changes at the very end of the window may not be recorded yet, so it is caught by
+    // comparing its value with the last one recorded.
     initial reset_states();
 
     always @(posedge clk) begin
@@ -120,10 +127,10 @@ module lna_wake_seq_model #(
         edge_time = $realtime;
         #(WINDOW);
         bias_now    = bias_ok === 1'b1;
-        bias_unsure = bias_changed >= edge_time - WINDOW;
+        bias_unsure = bias_changed >= edge_time - WINDOW || bias_ok !== bias_seen;
 
         if (ena === 1'b1) begin
-            ena_unsure = ena_changed >= edge_time - WINDOW;
+            ena_unsure = ena_changed >= edge_time - WINDOW || ena !== ena_seen;
             advance(bias_unsure || !bias_now, bias_unsure || bias_now, ena_unsure);
             if (ena_unsure || bias_unsure)
                 ambiguous_edges++;

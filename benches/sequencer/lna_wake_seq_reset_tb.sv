@@ -82,8 +82,6 @@ module lna_wake_seq_reset_tb;
     end
 
     // CHECKS
-    // Each output is tested alone, because $isunknown of a vector returns 1 for known bits
-    // in this Icarus.
     initial begin
         #(SETTLE);
         while ($realtime < LENGTH) begin

@@ -23,7 +23,7 @@ module lna_wake_seq_tb;
     localparam int NEAR_EDGE        = 7;
 
     int cases = 320;
-    int seed  = 20240611;
+    int seed  = 91;
 
     logic clk = 1'b0;
     logic ena;
