@@ -227,3 +227,5 @@ Wake-up sequencer
 -----------------
 
 lna_wake_seq has ten flip-flops behind the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), enabled by ENA. ENA and BIAS_OK are each synchronised in two flip-flops. The counter runs once both are high, releases the mute at 32 counted cycles and raises READY at 40. If BIAS_OK falls, the count clears and the mute returns, because the gate biases then settle again from the start.
+
+The sequencer has its own testbench around a reference model written apart from the RTL (benches/sequencer). The model keeps every state that the sequencer may be in, because an asynchronous input that changes within 2 ns of a rising clock edge may be sampled either way, and the outputs then rule out the states that did not happen. The testbench draws 320 cases from a fixed seed: EN falling mid-count, BIAS_OK falling mid-count and after READY, the clock stopped high or low while the inputs change, EN pulses of 2 to 28 ns, and input changes within 3 ns of an edge. It compares MUTE_REQ and READY with the model once a clock period. The reset test starts six sequencers with EN low from time zero, with the clock running, stopped low or stopped high and BIAS_OK unknown in two of them, and counts every unknown output from 5 ns until READY. Both run on the RTL and on the gate-level netlist that the transistor-level benches use, synthesised again in the run folder. ``signoff sim signoff/hayloft.toml sequencer`` gives 0 failures over 25286 compares and 0 unknown outputs, and seeds 1 to 60 give 0 failures. The planted fault count_holds_on_bias_loss, a counter that holds its count on a loss of BIAS_OK, gives 6676 failures.

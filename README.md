@@ -34,7 +34,7 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
 | Source and load | 50 ohm |
 | Supplies | VDDA and VDDD, each 1.62 to 1.98 V |
 | Temperature | -40 to 105 C |
-| Input inductor | 2.7 nH, Q of 10 at 2.4 GHz, off the drawn core |
+| Input inductor | 3.3 nH, Q of 10 at 2.4 GHz, off the drawn core |
 | Bias | constant-gm reference with start-up and power-down |
 | Wake-up clock | 32 MHz, ready 40 cycles after the bias has started |
 
