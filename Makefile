@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures test pytest signoff gmid crossings clean
+.PHONY: all setup rtl layout layout-plot sim figures test pytest signoff gmid crossings flow clean
 
 all: rtl layout
 
@@ -66,6 +66,10 @@ crossings: setup rtl layout
 		grep "^$$bench " build/crossings/$$bench/sim.log || true; \
 	done
 	$(PYTHON) crossings/collect.py build/crossings
+
+# STOCK OPENROAD FLOW ON THE SEQUENCER
+flow: setup
+	bash flow/run.sh build/flow
 
 # GENERATED TABLES
 gmid:
