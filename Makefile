@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings clean
+.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings flow clean
 
 all: rtl layout
 
@@ -92,6 +92,10 @@ crossings: setup rtl layout
 		grep "^$$bench " build/crossings/$$bench/sim.log || true; \
 	done
 	$(PYTHON) crossings/collect.py build/crossings
+
+# STOCK OPENROAD FLOW ON THE SEQUENCER
+flow: setup
+	bash flow/run.sh build/flow
 
 # GENERATED TABLES
 gmid:
