@@ -9,6 +9,7 @@ Wake-up sequencer
 - **Reset test passed on an unknown design.** The first Icarus bench reported no unknown outputs while every output was X. Its enable started at 0, so no falling edge fired the asynchronous reset, and the monitor was armed by that same missing edge. The bench now starts the enable at X, drives it low at time zero and arms the monitor 1 ns later.
 - **Every compare failed in the first self-checking run.** The sequencer testbench counted 25408 failures on the clean RTL, because ``$isunknown`` of the two outputs joined in one vector returns 1 for two known bits in Icarus 13. Each output is now tested on its own, and the clean run gives 0 failures.
 - **Reference model one edge ahead.** With seeds 12 and 16 the model ran one edge ahead of the RTL and the netlist (2 failures each). bias_ok rose exactly 2 ns after a rising edge, in the time step in which the model judged that edge, so the model read the new value before its change time was recorded and took the sample as a certain high. The model now also treats an input whose value differs from the last recorded one as unsure, and seeds 1 to 60 give 0 failures on the RTL and on the netlist (``python3 benches/sequencer/run.py`` with ``+seed=N``).
+- **Setup repair left undone in the flow.** With a 2 ns bound on the asynchronous inputs, the stock flow ended floorplan, clock-tree and global-route repair with RSZ-0062. The path from ena to the clock gate's enable pin had 0.157 ns of slack at the slow corner against the 0.2 ns setup margin, because the nor2_1 driver gave a 1.28 ns edge at the pin into 30 fF. The synchronisers need no such tight bound, so it became 5 ns, which the routed design meets with 2.16 ns to spare (``make flow``).
 - **Empty figures from a control-block measure.** A ``meas ... when v(x)={vddd/2}`` inside ``.control`` failed because a ``.param`` is not visible there. Decks now pass such values with ``.csparam``.
 - **Power-down current read 20% low.** At a 0.5 ns step the transient read 0.32 uA at ff, 1.98 V, 105 C, against 0.396 uA at 0.05 ns and 0.3955 uA at 0.02 ns. The clock gate's charge spikes were under-integrated. The powerdown bench uses a maximum step of 0.05 ns.
 
