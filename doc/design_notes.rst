@@ -229,3 +229,20 @@ Wake-up sequencer
 lna_wake_seq has ten flip-flops behind the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), enabled by ENA. ENA and BIAS_OK are each synchronised in two flip-flops. The counter runs once both are high, releases the mute at 32 counted cycles and raises READY at 40. If BIAS_OK falls, the count clears and the mute returns, because the gate biases then settle again from the start.
 
 The sequencer has its own testbench around a reference model written apart from the RTL (benches/sequencer). The model keeps every state that the sequencer may be in, because an asynchronous input that changes within 2 ns of a rising clock edge may be sampled either way, and the outputs then rule out the states that did not happen. The testbench draws 320 cases from a fixed seed: EN falling mid-count, BIAS_OK falling mid-count and after READY, the clock stopped high or low while the inputs change, EN pulses of 2 to 28 ns, and input changes within 3 ns of an edge. It compares MUTE_REQ and READY with the model once a clock period. The reset test starts six sequencers with EN low from time zero, with the clock running, stopped low or stopped high and BIAS_OK unknown in two of them, and counts every unknown output from 5 ns until READY. Both run on the RTL and on the gate-level netlist that the transistor-level benches use, synthesised again in the run folder. ``signoff sim signoff/hayloft.toml sequencer`` gives 0 failures over 25286 compares and 0 unknown outputs, and seeds 1 to 60 give 0 failures. The planted fault count_holds_on_bias_loss, a counter that holds its count on a loss of BIAS_OK, gives 6676 failures.
+
+The sequencer goes through the kit's stock OpenROAD flow (sky130hd) from the same RTL, with one script (``make flow``, which runs flow/run.sh). The flow synthesises the RTL itself, so its netlist has 40 cells against the 30 of the netlist that the transistor-level benches simulate (rtl/Makefile). It places 47 cells on a 60 by 60 um die and times two corners with a 5% derate. The kit's nearest Liberty files to the 1.62 to 1.98 V supply are ss at 1.60 V and ff at 1.95 V, and at those voltages the cold file of each is the slower ss and the faster ff, so both corners sit at -40 C. The SDC states the 32 MHz clock of the system bench, the drivers and loads that lna_ctrl and lna_bias present, a 5 ns bound on the asynchronous inputs ena and bias_ok, and 10 ns of the period for the radio at the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow (ss, 1.60 V, -40 C)
+     - 2.162
+     - 0.586
+   * - fast (ff, 1.95 V, -40 C)
+     - 4.249
+     - 0.103
+
+The worst setup path runs from ena to the clock gate's enable pin under the 5 ns bound, and the worst hold path joins the two flip-flops of the ena synchroniser at the fast corner. Routing and antenna checks report no violation. The figures are from ``signoff sim signoff/hayloft.toml flow``, which takes about 1.5 minutes.
