@@ -36,14 +36,19 @@ figures: setup
 	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures "extracted core"
 
 # DATASHEET
-# Extracted sparam runs at the five corners and the wake-up run at tt, outside CI.
+# Extracted sparam runs at the five corners and the wake-up run at tt, outside CI. signoff sim
+# exits non-zero when a row misses at a corner that the row does not name (s22_typical away
+# from tt), so a missed row is reported and the plots then read only the runs that finished.
 FIVE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 DATASHEET_RUNS := build/datasheet
+DATASHEET_JOBS ?= 5
 
 datasheet-runs: setup rtl layout
 	rm -rf $(DATASHEET_RUNS)
-	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j 5 --out $(DATASHEET_RUNS)/sparam
-	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt --samples 0 --out $(DATASHEET_RUNS)/system
+	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/sparam \
+		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
+	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt --samples 0 --out $(DATASHEET_RUNS)/system \
+		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
 
 datasheet-figures: setup
 	$(PYTHON) scripts/plot_datasheet.py sparam $(DATASHEET_RUNS)/sparam/spec/sparam doc/figures
@@ -58,7 +63,8 @@ datasheet-tables: setup
 # One .s2p for each corner in build/touchstone, from the extracted sparam runs.
 touchstone: setup rtl layout
 	rm -rf build/touchstone
-	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j 5 --out build/touchstone/sim
+	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j 5 --out build/touchstone/sim \
+		|| echo "touchstone: signoff sim reported a missed row or a failed run"
 	$(PYTHON) scripts/touchstone.py build/touchstone/sim/spec/sparam build/touchstone
 
 # CI

@@ -73,5 +73,10 @@ alter vport1 acmag = 1
 noise v(rfout) vport1 lin 35 0.8e9 2.5e9 1
 setplot previous
 wrdata noise.txt all
+
+* WIDE NOISE FIGURE
+noise v(rfout) vport1 dec 20 1e8 1e10
+setplot previous
+wrdata noise_wide.txt inoise_spectrum
 .endc
 .end

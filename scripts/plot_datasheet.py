@@ -38,7 +38,7 @@ def sparam(root, out):
     for corner, folder in corner_folders(root).items():
         network, _ = rf.read_two_port(folder)
         ghz = network.f / 1e9
-        names, noise = wrdata.read_table(folder / "noise.txt")
+        names, noise = wrdata.read_table(folder / "noise_wide.txt")
         nf_db = rf.noise_figure_db(noise[:, names.index("inoise_spectrum")])
         panels["S21 (dB)"].plot(ghz, rf.db20(network.s[:, 1, 0]), label=CORNERS[corner])
         panels["NF (dB)"].plot(noise[:, 0] / 1e9, nf_db, label=CORNERS[corner])
