@@ -74,6 +74,10 @@ The model, the sequencer's own bench and its OpenROAD flow, and the datasheet ar
 | `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ (hayloft.toml for the whole amplifier, core.toml for the drawn core) |
 | `make layout` | draws the noise-cancelling core into build/layout/lna_core.gds; `make layout-plot` redraws doc/figures/lna_core_layout.png |
 | `make crossings` | outside CI: the shortest bench of each block at the crossings of the supply, temperature and process ranges, collected in build/crossings/table.md |
+| `make flow` | the sequencer through the stock OpenROAD flow (sky130hd) into build/flow, printing its slack and violations |
+| `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam bench at the five corners and the system bench at tt on the extracted core, then the datasheet's plots in doc/figures |
+| `make datasheet-tables` | the datasheet's characteristics tables, from the values of the last whole `signoff run signoff/hayloft.toml` |
+| `make touchstone` | one Touchstone file a corner (build/touchstone/hayloft_lna_CORNER.s2p) from the extracted sparam runs |
 
 `signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic and Netgen (through signoff), Yosys with read_slang, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE` for the layout, and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `make sim` and `make test` first install the pinned Python packages of requirements.txt (`make setup`), and `.ci/run` runs the same step before the whole check. The kit is sky130A under `$PDK_ROOT`.
 
@@ -85,8 +89,10 @@ The model, the sequencer's own bench and its OpenROAD flow, and the datasheet ar
 | layout/ | the layout script of lna_core, with its size tables, and the layout plot |
 | crossings/ | the configuration and collector of the crossing runs |
 | rtl/ | the wake-up sequencer and its synthesis to kit standard cells (build/rtl) |
-| benches/ | ngspice testbenches and their post scripts |
+| flow/ | the stock OpenROAD flow's configuration, SDC and scripts for the sequencer |
+| scripts/ | the plot, datasheet-table and Touchstone scripts |
+| benches/ | ngspice testbenches and their post scripts, and the sequencer's SystemVerilog testbench with its reference model |
 | hayloft/ | measurement code (S-parameters, mu, noise figure, settling, tones, noise by stage) and the gm/ID tables with their generator (`make gmid`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suite, test inputs (cases) and planted faults |
-| doc/ | design notes, design review, failures and plots |
+| doc/ | datasheet, design notes, design review, failures and plots |
