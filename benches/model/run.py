@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from hayloft import model, netlist, rf, wrdata  # noqa: E402
+from hayloft.wrdata import DataError  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+FREQUENCY = 2.4e9
+TONE = 200e6
+PORTS = ("x", "y", "w", "o")
+PORT_CURRENTS = [f"i(vport_{port})" for port in PORTS]
+TONE_COLUMNS = ["v(x)|real", "v(y)|real", "v(w)|real", "i(vport_y)|real", "i(vport_w)|real", "i(vport_o)|real"]
+PASSIVE_CURRENTS = ["i(vl1_a)", "i(vl1_b)", "i(vout_a)", "i(vout_b)"]
+# Stage, the port that holds its output, the port that drives its input, and its devices.
+STAGES = {
+    "matching": ("y", "x", "input", None),
+    "cancelling": ("w", "x", "cancel", None),
+    "combining_p": ("o", "y", "combine", "pfet"),
+    "combining_n": ("o", "w", "combine", "nfet"),
+}
+# Linear branches between the same two ports as each stage.
+BRANCHES = {"matching": ("x_y", "rf1"), "cancelling": ("x_w", None), "combining_p": ("y_out", None), "combining_n": ("w_out", "rf2")}
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"cannot open|unable to open|undefined parameter|not a valid .* line", re.I | re.M)
+
+
+# SIMULATION
+
+def simulate(name, folder, header, cells):
+    """Runs benches/model/NAME.sp on the given header and cells, in folder, and returns its log."""
+    title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}")
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise DataError(f"ngspice exited with {done.returncode} on {name}; see {log}")
+    if failure := FAILED.search(text):
+        raise DataError(f"{name}: {failure.group(0).strip()}; see {log}")
+    # signoff runs every deck with ngbehavior=hsa, and the kit's models read differently without it.
+    if "Compatibility modes selected: hs a" not in text:
+        raise DataError(f"{name}: ngspice did not run with ngbehavior=hsa")
+    return text
+
+
+# BLOCK PARAMETERS
+
+def four_port(folder):
+    """Frequency and the (n, 4, 4) admittance of the core, column j from the run that drove port j."""
+    columns = []
+    frequency = None
+    for port in PORTS:
+        scale, currents = wrdata.read_wrdata(folder / f"admittance_{port}", PORT_CURRENTS)
+        if frequency is not None and not np.array_equal(scale, frequency):
+            raise DataError("the admittance runs have different sweeps")
+        frequency = scale
+        # A port source's current flows out of the core, so the core takes its negative.
+        columns.append(np.array([-currents[name] for name in PORT_CURRENTS]).T)
+    return frequency, np.stack(columns, axis=2)
+
+
+def passives(folder):
+    """L1 and the output network from their two-port runs."""
+    scales, runs = [], []
+    for side in ("a", "b"):
+        scale, currents = wrdata.read_wrdata(folder / f"passive_{side}", PASSIVE_CURRENTS)
+        scales.append(scale)
+        runs.append({name: -value for name, value in currents.items()})
+    if not np.array_equal(*scales):
+        raise DataError("the passive runs have different sweeps")
+    omega = 2 * math.pi * scales[0]
+    resistance, inductance = model.fit_series(omega, -1 / runs[1]["i(vl1_a)"])
+    coupling = -runs[1]["i(vout_a)"]
+    _, coupling_capacitance = model.fit_shunt(omega, coupling)
+    out_side = model.fit_shunt(omega, runs[0]["i(vout_a)"] - coupling)
+    termination = model.fit_shunt(omega, runs[1]["i(vout_b)"] - coupling)
+    return {
+        "l1": {"inductance": inductance, "resistance": resistance},
+        "output": {
+            "coupling_capacitance": coupling_capacitance,
+            "termination_conductance": termination[0],
+            "termination_capacitance": termination[1],
+        },
+    }, out_side
+
+
+def stage_noise(folder, cells, temperature_c):
+    """Channel noise of each stage at its own shorted output, as gamma over its gm, at 2.4 GHz."""
+    text = Path(cells).read_text()
+    stages = netlist.core_stages(cells)
+    models = {name: device for name, (_, device) in netlist.instance_nets(text, "lna_core").items()}
+    densities = {}
+    for stage, (port, _, group, kind) in STAGES.items():
+        names, data = wrdata.read_table(folder / f"noise_{port}")
+        frequency = data[:, 0]
+        total = np.zeros_like(frequency)
+        found = 0
+        for column, name in enumerate(names):
+            match = re.fullmatch(r"onoise\.m\.xcore\.([^.]+)\.m[^.]+", name)
+            if not match or stages.get(match[1]) != group:
+                continue
+            if not models[match[1]].endswith("fet_01v8") or kind and kind not in models[match[1]]:
+                continue
+            total += data[:, column]
+            found += 1
+        if not found:
+            raise DataError(f"noise_{port} holds no transistor of the {stage} stage")
+        densities[stage] = rf.value_at(frequency, total, FREQUENCY)
+    thermal = 4 * rf.BOLTZMANN * (temperature_c + 273.15)
+    return densities, thermal
+
+
+def tone_runs(folder, port, drive):
+    runs = []
+    for level in (1, 2):
+        time, columns = wrdata.read_wrdata(folder / f"tone_{drive}{level}", TONE_COLUMNS)
+        # Only the last four of eight periods are read, once the ports have settled.
+        keep = time >= time[-1] - 4 / TONE * (1 + 1e-9)
+        current = -columns[f"i(vport_{port})"]
+        runs.append((time[keep], columns[f"v({drive})"][keep], current[keep]))
+    return runs
+
+
+def branch_conductance(elements, stage, frequency):
+    branch, feedback = BRANCHES[stage]
+    conductance = elements[branch]["conductance"]
+    if feedback:
+        omega = 2 * math.pi * frequency
+        resistor = elements[feedback]
+        conductance += (1 / (resistor["resistance"] + 1 / (1j * omega * resistor["capacitance"]))).real
+    return conductance
+
+
+def parameters(folder, header, cells, temperature_c):
+    simulate("core", folder, header, cells)
+    simulate("passives", folder, header, cells)
+
+    frequency, matrix = four_port(folder)
+    elements = model.core_elements(frequency, matrix)
+    outer, out_side = passives(folder)
+    elements.update(outer)
+    elements["out"]["conductance"] += out_side[0]
+    elements["out"]["capacitance"] += out_side[1]
+
+    densities, thermal = stage_noise(folder, cells, temperature_c)
+    for stage, (port, drive, _, _) in STAGES.items():
+        elements[stage]["gamma"] = densities[stage] / (thermal * elements[stage]["gm"])
+        a1, a3 = model.stage_coefficients(tone_runs(folder, port, drive), TONE)
+        # The held port also carries the linear branch beside the stage, which is added back.
+        a1 += branch_conductance(elements, stage, TONE)
+        if abs(a1 - elements[stage]["gm"]) > 0.05 * elements[stage]["gm"]:
+            raise DataError(f"{stage}: a1 of {a1 * 1e3:.2f} mS from the tones is not its gm of {elements[stage]['gm'] * 1e3:.2f} mS")
+        elements[stage]["a1"] = a1
+        elements[stage]["a3"] = a3
+    elements["temperature_c"] = temperature_c
+    return elements
+
+
+# TRANSISTORS
+
+def transistors(folder, header, cells):
+    simulate("amplifier", folder, header, cells)
+    frequency, ports = wrdata.read_wrdata(folder / "amplifier", ["v(rfin)", "v(rfout)"])
+    names, noise = wrdata.read_table(folder / "amplifier_noise")
+    if names != ["frequency", "inoise_spectrum"]:
+        raise DataError(f"amplifier_noise holds {names}")
+    s21 = 2 * rf.value_at(frequency, ports["v(rfout)"], FREQUENCY)
+    s11 = 2 * rf.value_at(frequency, ports["v(rfin)"], FREQUENCY) - 1
+    nf_db = rf.value_at(noise[:, 0], rf.noise_figure_db(noise[:, 1]), FREQUENCY)
+    return {"s21_db": float(rf.db20(s21)), "s11_db": float(rf.db20(s11)), "nf_db": float(nf_db)}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DataError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    cells = Path(environment("SIGNOFF_NETLIST")).resolve()
+    temperature_c = float(environment("SIGNOFF_TEMP"))
+
+    path = folder / "model_parameters.json"
+    model.write_parameters(path, parameters(folder, header, cells, temperature_c))
+    response = model.respond(model.load_parameters(path), FREQUENCY)
+    measured = transistors(folder, header, cells)
+
+    wrdata.print_figures({
+        "s21_error_db": abs(response.s21_db - measured["s21_db"]),
+        "iip3_dbm": response.iip3_dbm,
+        "s21_db": response.s21_db,
+        "nf_db": response.nf_db,
+        "s11_db": response.s11_db,
+        "s21_transistor_db": measured["s21_db"],
+        "nf_transistor_db": measured["nf_db"],
+        "s11_transistor_db": measured["s11_db"],
+    })
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DataError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

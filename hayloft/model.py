@@ -1,0 +1,391 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from hayloft.rf import BOLTZMANN, T0, Z0
+from hayloft.wrdata import DataError
+
+# The amplifier follows "A triple path noise cancellation LNA with transformer output using
+# 45 nm CMOS technology" (Kalra, Goyal and Srivastava): the noise factor as one term a block
+# (Section 2.1), the input resistance (Section 2.2) and the gain G = Gm Ro (Section 2.3).
+# Here every conductance becomes an admittance, so that L1, the node capacitances and the
+# complex source admittance seen from X enter each equation.
+
+# PARAMETER FILE
+PARAMETERS = {
+    "l1": ("inductance", "resistance"),
+    "x": ("conductance", "capacitance"),
+    "y": ("conductance", "capacitance"),
+    "w": ("conductance", "capacitance"),
+    "out": ("conductance", "capacitance"),
+    "x_y": ("conductance", "capacitance"),      # matching pair gate bias and gate-drain, besides RF1
+    "x_w": ("conductance", "capacitance"),      # cancelling pair gate bias and gate-drain
+    "y_out": ("conductance", "capacitance"),    # M5P gate bias and gate-drain
+    "w_out": ("conductance", "capacitance"),    # M6N gate-drain, besides RF2
+    "rf1": ("resistance", "capacitance"),       # with CF1 in series
+    "rf2": ("resistance", "capacitance"),       # with CF2 in series
+    "matching": ("gm", "transcapacitance", "gamma", "a1", "a3"),
+    "cancelling": ("gm", "transcapacitance", "gamma", "a1", "a3"),
+    "combining_p": ("gm", "transcapacitance", "gamma", "a1", "a3"),
+    "combining_n": ("gm", "transcapacitance", "gamma", "a1", "a3"),
+    "output": ("coupling_capacitance", "termination_conductance", "termination_capacitance"),
+}
+STAGE_INPUTS = {"matching": "x", "cancelling": "x", "combining_p": "y", "combining_n": "w"}
+STAGE_OUTPUTS = {"matching": "y", "cancelling": "w", "combining_p": "out", "combining_n": "out"}
+
+
+def load_parameters(path):
+    path = Path(path)
+    if not path.exists():
+        raise DataError(f"{path}: missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DataError(f"{path}: not JSON ({error})") from None
+    return checked_parameters(data, str(path))
+
+
+def checked_parameters(data, source="parameters"):
+    if not isinstance(data, dict):
+        raise DataError(f"{source}: not a table of blocks")
+    checked = {"temperature_c": _number(data, "temperature_c", source)}
+    for block, keys in PARAMETERS.items():
+        values = data.get(block)
+        if not isinstance(values, dict):
+            raise DataError(f"{source}: block {block} is missing")
+        checked[block] = {key: _number(values, key, f"{source}: {block}") for key in keys}
+    return checked
+
+
+def write_parameters(path, parameters):
+    checked = checked_parameters(parameters)
+    Path(path).write_text(json.dumps(checked, indent=2) + "\n")
+
+
+def _number(values, key, source):
+    if key not in values:
+        raise DataError(f"{source}: {key} is missing")
+    value = values[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DataError(f"{source}: {key} is not a finite number")
+    return float(value)
+
+
+# SMALL-SIGNAL RESPONSE
+
+@dataclass
+class Response:
+    frequency: float
+    s21: complex
+    s11: complex
+    input_admittance: complex   # Y_in at X
+    gain_y: complex             # A_Y, v_Y = -A_Y v_X with OUT at AC ground
+    gain_w: complex             # A_Wsc, v_W = -A_Wsc v_X with OUT at AC ground
+    transconductance: complex   # G_m, short-circuit current at OUT over v_X
+    cancellation: complex       # 1 when the matching pair's noise leaves OUT
+    noise_terms: dict
+    noise_factor: float
+    iip3_dbm: float
+
+    @property
+    def s21_db(self):
+        return 20 * math.log10(abs(self.s21))
+
+    @property
+    def s11_db(self):
+        return 20 * math.log10(abs(self.s11))
+
+    @property
+    def nf_db(self):
+        return 10 * math.log10(self.noise_factor)
+
+
+def respond(parameters, frequency):
+    p = parameters
+    omega = 2 * math.pi * frequency
+    kelvin = p["temperature_c"] + 273.15
+
+    def shunt(name):
+        return p[name]["conductance"] + 1j * omega * p[name]["capacitance"]
+
+    def series(name):
+        return 1 / (p[name]["resistance"] + 1 / (1j * omega * p[name]["capacitance"]))
+
+    def transconductance(stage):
+        return p[stage]["gm"] - 1j * omega * p[stage]["transcapacitance"]
+
+    # BRANCHES AND STAGES
+    y_f1, y_f2 = series("rf1"), series("rf2")
+    y1 = y_f1 + shunt("x_y")
+    y3 = shunt("x_w")
+    y5 = shunt("y_out")
+    y2 = y_f2 + shunt("w_out")
+    g12, g34 = transconductance("matching"), transconductance("cancelling")
+    g5, g6 = transconductance("combining_p"), transconductance("combining_n")
+
+    # SOURCE AND LOAD
+    z_l1 = p["l1"]["resistance"] + 1j * omega * p["l1"]["inductance"]
+    y_source = 1 / (Z0 + z_l1)
+    z_co = 1 / (1j * omega * p["output"]["coupling_capacitance"])
+    y_termination = p["output"]["termination_conductance"] + 1j * omega * p["output"]["termination_capacitance"] + 1 / Z0
+    y_load = 1 / (z_co + 1 / y_termination)
+
+    # PATHS TO OUT, OUT AT AC GROUND
+    d_y = shunt("y") + y1 + y5
+    d_w = shunt("w") + y3 + y2
+    gain_y = (g12 - y1) / d_y
+    gain_w = (g34 - y3) / d_w
+    g_m = (g5 - y5) * gain_y + (g6 - y2) * gain_w
+
+    # OUTPUT AND INPUT ADMITTANCES
+    y_out = shunt("out") + y_load + y2 + y5 + (g5 - y5) * y5 / d_y + (g6 - y2) * y2 / d_w
+    y_in_grounded = shunt("x") + y1 * (1 + gain_y) + y3 * (1 + gain_w)
+    reverse = y1 * y5 / d_y + y3 * y2 / d_w
+    y_in = y_in_grounded - reverse * g_m / y_out
+
+    # S-PARAMETERS
+    gain_x = y_source / (y_source + y_in)
+    gain_out = g_m / y_out
+    s21 = 2 * gain_x * gain_out / (1 + z_co * y_termination)
+    z_in = z_l1 + 1 / y_in
+    s11 = (z_in - Z0) / (z_in + Z0)
+
+    def referred(x=0, y=0, w=0, out=0):
+        """Source EMF that moves OUT as do currents injected into X, Y, W and OUT."""
+        at_x = x + y1 * y / d_y + y3 * w / d_w
+        at_out = out - (g5 - y5) * y / d_y - (g6 - y2) * w / d_w
+        return (at_x + (y_source + y_in_grounded) * at_out / g_m) / y_source
+
+    # CANCELLATION
+    # Equal to 1 when (gm6 - y2) A_Wsc = (gm5 - y5) (1 + (Y_S + Y_X + y3 (1 + A_Wsc)) / y1).
+    y_source_x = y_source + shunt("x") + y3 * (1 + gain_w)
+    cancellation = (g6 - y2) * gain_w * y1 / ((g5 - y5) * (y_source_x + y1))
+
+    # NOISE FACTOR
+    source = 4 * BOLTZMANN * T0 * Z0
+    thermal = 4 * BOLTZMANN * kelvin
+
+    def term(density, **injected):
+        return density * abs(referred(**injected)) ** 2 / source
+
+    def channel(stage):
+        return thermal * p[stage]["gamma"] * p[stage]["gm"]
+
+    delta = (y_source + y_in_grounded) * y_out - g_m * reverse
+    y_amplifier = delta / (y_source + y_in_grounded) - y_load
+    y_rfout = y_termination + 1 / (z_co + 1 / y_amplifier)
+    terms = {
+        "l1": p["l1"]["resistance"] * kelvin / (Z0 * T0),
+        "x_resistor": term(thermal * p["x"]["conductance"], x=1),
+        "rf1": term(thermal * y_f1.real, x=-1, y=1),
+        "matching": term(channel("matching"), y=1),
+        "cancelling": term(channel("cancelling"), w=1),
+        "combining": term(channel("combining_p") + channel("combining_n"), out=1),
+        "rf2": term(thermal * y_f2.real, w=1, out=-1),
+        "gate_bias": term(thermal * p["x_y"]["conductance"], x=-1, y=1)
+        + term(thermal * p["x_w"]["conductance"], x=-1, w=1)
+        + term(thermal * p["y_out"]["conductance"], y=-1, out=1),
+        "termination": thermal * p["output"]["termination_conductance"] / abs(y_rfout * s21 / 2) ** 2 / source,
+    }
+
+    # THIRD-ORDER INTERCEPT
+    # Each stage adds (3/4) a3 |v|^2 v at 2 f1 - f2, referred like its noise, so the matching
+    # pair's distortion at Y is cancelled exactly as its noise is.
+    voltage = {"x": gain_x}
+    voltage["out"] = gain_out * gain_x
+    voltage["y"] = (-(g12 - y1) * gain_x + y5 * voltage["out"]) / d_y
+    voltage["w"] = (-(g34 - y3) * gain_x + y2 * voltage["out"]) / d_w
+    distortion = 0
+    for stage, node in STAGE_INPUTS.items():
+        drive = voltage[node]
+        current = -0.75 * p[stage]["a3"] * abs(drive) ** 2 * drive
+        distortion += referred(**{STAGE_OUTPUTS[stage]: current})
+    if distortion == 0:
+        iip3_dbm = math.inf
+    else:
+        amplitude_squared = 1 / abs(distortion)
+        iip3_dbm = 10 * math.log10(amplitude_squared / (8 * Z0) / 1e-3)
+
+    return Response(
+        frequency=frequency,
+        s21=complex(s21),
+        s11=complex(s11),
+        input_admittance=complex(y_in),
+        gain_y=complex(gain_y),
+        gain_w=complex(gain_w),
+        transconductance=complex(g_m),
+        cancellation=complex(cancellation),
+        noise_terms={name: float(value) for name, value in terms.items()},
+        noise_factor=float(1 + sum(terms.values())),
+        iip3_dbm=iip3_dbm,
+    )
+
+
+def intercept_amplitude(a1, a3):
+    """Input amplitude at which the extrapolated IM3 of a1 x + a3 x^3 meets the fundamental."""
+    if a3 == 0:
+        raise ValueError("a3 is zero, so there is no intercept")
+    return math.sqrt(4 / 3 * abs(a1 / a3))
+
+
+# FITS TO THE BLOCK BENCHES
+
+def fit_shunt(omega, admittance):
+    """Conductance and capacitance of G + j omega C, by least squares."""
+    omega, admittance = _sweep(omega, admittance)
+    conductance = float(np.mean(admittance.real))
+    capacitance = float(np.sum(omega * admittance.imag) / np.sum(omega ** 2))
+    _check_fit(admittance, conductance + 1j * omega * capacitance, "shunt")
+    return conductance, capacitance
+
+
+def fit_feedback(omega, admittance):
+    """R and C in series, in parallel with G + j omega Cp: (R, C, G, Cp) by least squares."""
+    omega, admittance = _sweep(omega, admittance)
+    scale = np.array([1e3, 1e-12, 1e-3, 1e-15])
+
+    def model(x):
+        r, c, g, cp = x * scale
+        return 1 / (r + 1 / (1j * omega * c)) + g + 1j * omega * cp
+
+    def residual(x):
+        error = (model(x) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    resistance = 1 / admittance[-1].real
+    start = np.array([resistance, 1 / (omega[0] * resistance), 0, 0]) / scale
+    result = least_squares(residual, start, bounds=([0, 0, -np.inf, -np.inf], np.inf), x_scale="jac")
+    if not result.success:
+        raise DataError(f"feedback branch fit failed: {result.message}")
+    _check_fit(admittance, model(result.x), "feedback branch")
+    return tuple(float(value) for value in result.x * scale)
+
+
+def fit_series(omega, impedance):
+    """Resistance and inductance of R + j omega L, by least squares."""
+    omega, impedance = _sweep(omega, impedance)
+    resistance = float(np.mean(impedance.real))
+    inductance = float(np.sum(omega * impedance.imag) / np.sum(omega ** 2))
+    _check_fit(impedance, resistance + 1j * omega * inductance, "series")
+    return resistance, inductance
+
+
+def _sweep(omega, values):
+    omega = np.asarray(omega, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if omega.ndim != 1 or omega.shape != values.shape or len(omega) < 3:
+        raise DataError("a fit needs three or more points of one sweep")
+    if not (np.all(np.isfinite(omega)) and np.all(np.isfinite(values))) or np.any(omega <= 0):
+        raise DataError("a fit needs finite values at positive frequencies")
+    return omega, values
+
+
+def _check_fit(measured, fitted, what, tolerance=0.03, floor=1e-9):
+    """A lumped element that misses its sweep by more than 3% is not the element that we model.
+
+    Values below the floor (1 nS or 1 nohm) count as nothing, so an absent element passes.
+    """
+    scale = max(np.sqrt(np.mean(np.abs(measured) ** 2)), floor)
+    error = np.sqrt(np.mean(np.abs(fitted - measured) ** 2)) / scale
+    if not error <= tolerance:
+        raise DataError(f"{what} fit misses the sweep by {100 * error:.1f}%")
+
+
+def core_elements(frequency, matrix):
+    """Blocks of lna_core from its four-port admittance, ports in the order X, Y, W, OUT.
+
+    Branches come from the transfer terms, each stage's transconductance from the difference
+    of its forward and reverse terms, and each node from its diagonal less the branches.
+    """
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    matrix = np.asarray(matrix, dtype=complex)
+    if matrix.shape != (len(omega), 4, 4):
+        raise DataError(f"the four-port admittance has shape {matrix.shape}")
+    x, y, w, out = range(4)
+    y_xy, y_xw, y_yout, y_wout = -matrix[:, x, y], -matrix[:, x, w], -matrix[:, y, out], -matrix[:, w, out]
+
+    elements = {}
+    r1, c1, g1, cp1 = fit_feedback(omega, y_xy)
+    r2, c2, g2, cp2 = fit_feedback(omega, y_wout)
+    elements["rf1"] = {"resistance": r1, "capacitance": c1}
+    elements["rf2"] = {"resistance": r2, "capacitance": c2}
+    elements["x_y"] = {"conductance": g1, "capacitance": cp1}
+    elements["w_out"] = {"conductance": g2, "capacitance": cp2}
+    for name, branch in (("x_w", y_xw), ("y_out", y_yout)):
+        conductance, capacitance = fit_shunt(omega, branch)
+        elements[name] = {"conductance": conductance, "capacitance": capacitance}
+
+    nodes = {
+        "x": matrix[:, x, x] - y_xy - y_xw,
+        "y": matrix[:, y, y] - y_xy - y_yout,
+        "w": matrix[:, w, w] - y_xw - y_wout,
+        "out": matrix[:, out, out] - y_wout - y_yout,
+    }
+    for name, admittance in nodes.items():
+        conductance, capacitance = fit_shunt(omega, admittance)
+        elements[name] = {"conductance": conductance, "capacitance": capacitance}
+
+    stages = {
+        "matching": matrix[:, y, x] + y_xy,
+        "cancelling": matrix[:, w, x] + y_xw,
+        "combining_p": matrix[:, out, y] + y_yout,
+        "combining_n": matrix[:, out, w] + y_wout,
+    }
+    for name, forward in stages.items():
+        gm, capacitance = fit_shunt(omega, forward)
+        elements[name] = {"gm": gm, "transcapacitance": -capacitance}
+    return elements
+
+
+# STAGE COEFFICIENTS FROM A TONE
+
+def harmonics(time, signal, frequency, count=5):
+    """Phasors of harmonics 1 to count of a periodic signal, by least squares on its own time points.
+
+    The points need not be evenly spaced, so no resampling adds distortion. A phasor P stands
+    for Re(P exp(j k omega t)).
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 4 * count + 2:
+        raise DataError("too few time points for the harmonics")
+    omega = 2 * math.pi * frequency
+    columns = [np.ones_like(time)]
+    for k in range(1, count + 1):
+        columns += [np.cos(k * omega * time), np.sin(k * omega * time)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    return np.array([solution[2 * k - 1] - 1j * solution[2 * k] for k in range(1, count + 1)])
+
+
+def stage_coefficients(tones, frequency):
+    """a1 and a3 of i = a1 v + a3 v^3 + ... from tones of two amplitudes.
+
+    tones holds (time, drive, current) of each run, current being the current that the stage
+    draws from its output node. Each run gives a3 + (5/4) a5 A^2, so the two amplitudes are
+    extrapolated to zero.
+    """
+    if len(tones) != 2:
+        raise DataError("the coefficients need tones of exactly two amplitudes")
+    amplitudes, first, third = [], [], []
+    for time, drive, current in tones:
+        drive_phasor = harmonics(time, drive, frequency)[0]
+        amplitude = abs(drive_phasor)
+        if amplitude == 0:
+            raise DataError("a tone run has no drive")
+        rotation = drive_phasor / amplitude
+        current_phasors = harmonics(time, current, frequency)
+        a3 = 4 * (current_phasors[2] / rotation ** 3).real / amplitude ** 3
+        a1 = (current_phasors[0] / rotation).real / amplitude - 0.75 * a3 * amplitude ** 2
+        amplitudes.append(amplitude)
+        first.append(a1)
+        third.append(a3)
+    small, large = np.array(amplitudes) ** 2
+    if not large > 1.5 * small and not small > 1.5 * large:
+        raise DataError("the two tone amplitudes are too close to extrapolate")
+    a3 = (third[0] * large - third[1] * small) / (large - small)
+    a1 = first[int(np.argmin(amplitudes))]
+    return float(a1), float(a3)
