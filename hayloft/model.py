@@ -163,7 +163,8 @@ def respond(parameters, frequency):
     # CANCELLATION
     # Equal to 1 when (gm6 - y2) A_Wsc = (gm5 - y5) (1 + (Y_S + Y_X + y3 (1 + A_Wsc)) / y1).
     y_source_x = y_source + shunt("x") + y3 * (1 + gain_w)
-    cancellation = (g6 - y2) * gain_w * y1 / ((g5 - y5) * (y_source_x + y1))
+    path_a = (g5 - y5) * (y_source_x + y1)
+    cancellation = (g6 - y2) * gain_w * y1 / path_a if path_a != 0 else complex(math.nan, math.nan)
 
     # NOISE FACTOR
     source = 4 * BOLTZMANN * T0 * Z0

@@ -1,0 +1,363 @@
+import copy
+import importlib.util
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hayloft import model
+from hayloft.rf import BOLTZMANN, T0, Z0
+from hayloft.wrdata import DataError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+CELSIUS_T0 = T0 - 273.15
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def load_run_script():
+    spec = importlib.util.spec_from_file_location("model_run", ROOT / "benches" / "model" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def single_stage(gm=0.06, output_resistance=1000.0, feedback=700.0, gamma=1.0):
+    """The matching pair alone, a common-source stage with RF1, read at Y through an ideal M5P."""
+    idle = {"conductance": 0.0, "capacitance": 0.0}
+    silent = {"gm": 0.0, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.0, "a3": 0.0}
+    return {
+        "temperature_c": CELSIUS_T0,
+        "l1": {"inductance": 0.0, "resistance": 0.0},
+        "x": dict(idle),
+        "y": {"conductance": 1 / output_resistance, "capacitance": 0.0},
+        "w": {"conductance": 1e-3, "capacitance": 0.0},
+        "out": dict(idle),
+        "x_y": dict(idle),
+        "x_w": dict(idle),
+        "y_out": dict(idle),
+        "w_out": dict(idle),
+        "rf1": {"resistance": feedback, "capacitance": 1.0},
+        "rf2": {"resistance": 1e15, "capacitance": 1.0},
+        "matching": {"gm": gm, "transcapacitance": 0.0, "gamma": gamma, "a1": gm, "a3": 0.0},
+        "cancelling": dict(silent),
+        "combining_p": {"gm": 0.02, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.02, "a3": 0.0},
+        "combining_n": dict(silent),
+        "output": {"coupling_capacitance": 1.0, "termination_conductance": 0.0, "termination_capacitance": 0.0},
+    }
+
+
+# SINGLE STAGE WITH FEEDBACK
+
+@pytest.mark.parametrize("gm, output_resistance, feedback", [(0.06, 1000.0, 700.0), (0.03, 3000.0, 400.0)])
+def test_feedback_stage_closed_forms(gm, output_resistance, feedback):
+    parameters = single_stage(gm, output_resistance, feedback, gamma=1.2)
+    response = model.respond(model.checked_parameters(parameters), 1e9)
+    g_source, g_feedback, g_output = 1 / Z0, 1 / feedback, 1 / output_resistance
+
+    input_resistance = (feedback + output_resistance) / (1 + gm * output_resistance)
+    assert 1 / response.input_admittance.real == pytest.approx(input_resistance, rel=1e-6)
+    assert abs(response.input_admittance.imag) < 1e-9
+
+    gain = (gm - g_feedback) / (g_output + g_feedback)
+    assert response.gain_y == pytest.approx(gain, rel=1e-6)
+
+    # S21 through the ideal M5P into the 50 ohm load
+    s21 = 2 * g_source / (g_source + 1 / input_resistance) * 0.02 * gain * Z0
+    assert response.s21 == pytest.approx(s21, rel=1e-6)
+
+    excess = (1.2 * gm * (g_source + g_feedback) ** 2 + g_feedback * (g_source + gm) ** 2) / (g_source * (gm - g_feedback) ** 2)
+    assert response.noise_factor == pytest.approx(1 + excess, rel=1e-6)
+    assert response.noise_terms["rf1"] == pytest.approx(g_feedback * (g_source + gm) ** 2 / (g_source * (gm - g_feedback) ** 2), rel=1e-6)
+
+
+def test_feedback_noise_tends_to_source_over_feedback():
+    response = model.respond(model.checked_parameters(single_stage(gm=1e3, gamma=0.0)), 1e9)
+    assert response.noise_factor == pytest.approx(1 + Z0 / 700.0, rel=1e-3)
+
+
+def test_l1_loss_term_follows_its_temperature():
+    parameters = single_stage()
+    parameters["l1"]["resistance"] = 5.0
+    parameters["temperature_c"] = 105.0
+    response = model.respond(model.checked_parameters(parameters), 1e9)
+    assert response.noise_terms["l1"] == pytest.approx(5.0 * (105.0 + 273.15) / (Z0 * T0), rel=1e-9)
+
+
+# CANCELLATION
+
+def cancelling_amplifier(inductance):
+    parameters = single_stage(gm=0.03, output_resistance=1500.0, feedback=700.0, gamma=1.5)
+    parameters["l1"] = {"inductance": inductance, "resistance": 2.0}
+    parameters["x"]["conductance"] = 2e-4
+    parameters["w"]["conductance"] = 4e-3
+    parameters["rf2"] = {"resistance": 1300.0, "capacitance": 1.0}
+    parameters["cancelling"] = {"gm": 0.04, "transcapacitance": 0.0, "gamma": 1.5, "a1": 0.04, "a3": 0.0}
+    parameters["combining_p"]["gm"] = 0.009
+    return parameters
+
+
+def set_cancelling_gm6(parameters, frequency):
+    """gm6 from (gm6 - 1/RF2) A_Wsc = gm5 (1 + RF1 (Y_S + Y_X)), with a transcapacitance for its phase."""
+    omega = 2 * math.pi * frequency
+    y_source = 1 / (Z0 + parameters["l1"]["resistance"] + 1j * omega * parameters["l1"]["inductance"])
+    y_f2 = 1 / parameters["rf2"]["resistance"]
+    gain_w = parameters["cancelling"]["gm"] / (parameters["w"]["conductance"] + y_f2)
+    rf1 = parameters["rf1"]["resistance"]
+    gm6 = y_f2 + parameters["combining_p"]["gm"] * (1 + rf1 * (y_source + parameters["x"]["conductance"])) / gain_w
+    parameters["combining_n"].update(gm=gm6.real, transcapacitance=-gm6.imag / omega, gamma=1.0)
+
+
+@pytest.mark.parametrize("inductance", [0.0, 3.3e-9])
+def test_cancellation_removes_the_matching_pair_noise(inductance):
+    parameters = cancelling_amplifier(inductance)
+    set_cancelling_gm6(parameters, 2.4e9)
+    response = model.respond(model.checked_parameters(parameters), 2.4e9)
+    assert response.cancellation == pytest.approx(1, abs=1e-9)
+    assert response.noise_terms["matching"] < 1e-12
+    assert response.noise_terms["cancelling"] > 0.01
+
+
+def test_cancellation_off_by_a_tenth_leaves_noise():
+    parameters = cancelling_amplifier(3.3e-9)
+    set_cancelling_gm6(parameters, 2.4e9)
+    parameters["combining_n"]["gm"] *= 1.1
+    response = model.respond(model.checked_parameters(parameters), 2.4e9)
+    assert abs(response.cancellation - 1) > 0.05
+    assert response.noise_terms["matching"] > 1e-4
+
+
+def test_real_source_admittance_misses_with_l1():
+    parameters = cancelling_amplifier(3.3e-9)
+    parameters["l1"]["inductance"] = 0.0
+    set_cancelling_gm6(parameters, 2.4e9)
+    parameters["l1"]["inductance"] = 3.3e-9
+    response = model.respond(model.checked_parameters(parameters), 2.4e9)
+    assert response.noise_terms["matching"] > 1e-3
+
+
+# THIRD-ORDER INTERCEPT
+
+@pytest.mark.parametrize("a1, a3", [(0.04, -0.05), (0.01, 0.3)])
+def test_intercept_of_a_pure_cubic(a1, a3):
+    assert model.intercept_amplitude(a1, a3) ** 2 == pytest.approx(4 / 3 * abs(a1 / a3), rel=1e-12)
+
+
+def test_intercept_without_a_cubic_fails():
+    with pytest.raises(ValueError):
+        model.intercept_amplitude(0.04, 0.0)
+
+
+def cubic_path(a3):
+    """Only the cancelling pair reaches OUT, and only it distorts."""
+    parameters = cancelling_amplifier(0.0)
+    parameters["combining_p"]["gm"] = 0.0
+    parameters["combining_n"].update(gm=0.016, a1=0.016)
+    parameters["cancelling"]["a3"] = a3
+    return model.checked_parameters(parameters)
+
+
+@pytest.mark.parametrize("a3", [-0.05, 0.12])
+def test_amplifier_intercept_of_a_single_cubic_stage(a3):
+    parameters = cubic_path(a3)
+    response = model.respond(parameters, 1e9)
+    y_source = 1 / (Z0 + parameters["l1"]["resistance"])
+    at_x = model.intercept_amplitude(parameters["cancelling"]["gm"], a3)
+    at_source = at_x * abs(y_source + response.input_admittance) / y_source
+    expected = 10 * math.log10(at_source ** 2 / (8 * Z0) / 1e-3)
+    assert response.iip3_dbm == pytest.approx(expected, abs=1e-6)
+
+
+def test_doubled_cubic_lowers_the_intercept_by_3_db():
+    once = model.respond(cubic_path(-0.05), 1e9).iip3_dbm
+    twice = model.respond(cubic_path(-0.1), 1e9).iip3_dbm
+    assert once - twice == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+# COEFFICIENT EXTRACTION
+
+def polynomial_tone(amplitude, a1, a2, a3, a5, frequency=200e6, phase=0.7, seed=3):
+    generator = np.random.default_rng(seed)
+    time = np.sort(generator.uniform(0, 4 / frequency, 700))
+    drive = amplitude * np.cos(2 * math.pi * frequency * time + phase)
+    slope = -amplitude * 2 * math.pi * frequency * np.sin(2 * math.pi * frequency * time + phase)
+    current = 1e-3 + a1 * drive + a2 * drive ** 2 + a3 * drive ** 3 + a5 * drive ** 5 + 0.2e-12 * slope
+    return time, drive, current
+
+
+@pytest.mark.parametrize("a1, a3", [(0.027, -0.019), (0.009, 0.0007)])
+def test_coefficients_of_a_known_polynomial(a1, a3):
+    tones = [polynomial_tone(amplitude, a1, 0.3, a3, 2.0) for amplitude in (0.02, 0.04)]
+    found_a1, found_a3 = model.stage_coefficients(tones, 200e6)
+    assert found_a1 == pytest.approx(a1, rel=1e-3)
+    assert found_a3 == pytest.approx(a3, abs=2e-3 * abs(a3) + 1e-6)
+
+
+def test_coefficients_need_two_distinct_amplitudes():
+    tones = [polynomial_tone(0.02, 0.02, 0.0, -0.5, 0.0) for _ in range(2)]
+    with pytest.raises(DataError):
+        model.stage_coefficients(tones, 200e6)
+
+
+def test_harmonics_of_a_known_signal():
+    time = np.linspace(0, 20e-9, 401)
+    signal = 0.5 + 2 * np.cos(2 * math.pi * 200e6 * time - 0.3) + 0.1 * np.sin(3 * 2 * math.pi * 200e6 * time)
+    phasors = model.harmonics(time, signal, 200e6)
+    assert phasors[0] == pytest.approx(2 * np.exp(-0.3j), abs=1e-9)
+    assert phasors[2] == pytest.approx(-0.1j, abs=1e-9)
+    assert abs(phasors[1]) < 1e-9
+
+
+@pytest.fixture(scope="module")
+def cubic_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cubic")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text((CASES / "cubic_stage.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Compatibility modes selected: hs a" in result.stdout
+    return folder
+
+
+def test_tone_bench_recovers_a_known_cubic_stage(cubic_run):
+    run = load_run_script()
+    a1, a3 = model.stage_coefficients(run.tone_runs(cubic_run, "y", "x"), run.TONE)
+    assert a1 == pytest.approx(0.02, rel=2e-3)
+    assert a3 == pytest.approx(-0.5, rel=0.02)
+
+
+def test_missing_tone_file_fails(cubic_run, tmp_path):
+    run = load_run_script()
+    (tmp_path / "tone_x1").write_text((cubic_run / "tone_x1").read_text())
+    with pytest.raises(DataError):
+        run.tone_runs(tmp_path, "y", "x")
+
+
+# ELEMENT FITS
+
+def test_feedback_branch_fit():
+    omega = 2 * math.pi * np.linspace(0.2e9, 2.8e9, 14)
+    branch = 1 / (700 + 1 / (1j * omega * 5e-12)) + 3e-5 + 1j * omega * 28e-15
+    resistance, capacitance, conductance, parallel = model.fit_feedback(omega, branch)
+    assert resistance == pytest.approx(700, rel=1e-4)
+    assert capacitance == pytest.approx(5e-12, rel=1e-4)
+    assert conductance == pytest.approx(3e-5, rel=1e-3)
+    assert parallel == pytest.approx(28e-15, rel=1e-3)
+
+
+def synthetic_core(frequency, elements):
+    """Four-port admittance of the core's topology, X, Y, W, OUT, built from its elements."""
+    omega = 2 * math.pi * frequency
+
+    def shunt(name):
+        return elements[name]["conductance"] + 1j * omega * elements[name]["capacitance"]
+
+    def feedback(name):
+        return 1 / (elements[name]["resistance"] + 1 / (1j * omega * elements[name]["capacitance"]))
+
+    def stage(name):
+        return elements[name]["gm"] - 1j * omega * elements[name]["transcapacitance"]
+
+    branches = {(0, 1): feedback("rf1") + shunt("x_y"), (0, 2): shunt("x_w"), (1, 3): shunt("y_out"),
+                (2, 3): feedback("rf2") + shunt("w_out")}
+    matrix = np.zeros((len(frequency), 4, 4), dtype=complex)
+    for node, name in enumerate(("x", "y", "w", "out")):
+        matrix[:, node, node] += shunt(name)
+    for (a, b), value in branches.items():
+        matrix[:, a, a] += value
+        matrix[:, b, b] += value
+        matrix[:, a, b] -= value
+        matrix[:, b, a] -= value
+    for name, (output, control) in {"matching": (1, 0), "cancelling": (2, 0), "combining_p": (3, 1), "combining_n": (3, 2)}.items():
+        matrix[:, output, control] += stage(name)
+    return matrix
+
+
+def test_core_elements_from_a_known_four_port():
+    elements = {
+        "x": {"conductance": 2.6e-4, "capacitance": 0.8e-12},
+        "y": {"conductance": 2.7e-3, "capacitance": 0.28e-12},
+        "w": {"conductance": 3.7e-3, "capacitance": 0.35e-12},
+        "out": {"conductance": 2.3e-3, "capacitance": 0.085e-12},
+        "x_y": {"conductance": 2.3e-5, "capacitance": 29e-15},
+        "x_w": {"conductance": 4.4e-5, "capacitance": 46e-15},
+        "y_out": {"conductance": 4.2e-5, "capacitance": 4.5e-15},
+        "w_out": {"conductance": 1e-6, "capacitance": 21e-15},
+        "rf1": {"resistance": 690.0, "capacitance": 5.3e-12},
+        "rf2": {"resistance": 1330.0, "capacitance": 5.2e-12},
+        "matching": {"gm": 0.027, "transcapacitance": 59e-15},
+        "cancelling": {"gm": 0.040, "transcapacitance": 84e-15},
+        "combining_p": {"gm": 0.009, "transcapacitance": 30e-15},
+        "combining_n": {"gm": 0.016, "transcapacitance": 13e-15},
+    }
+    frequency = np.linspace(0.2e9, 2.8e9, 14)
+    found = model.core_elements(frequency, synthetic_core(frequency, elements))
+    for block, values in elements.items():
+        for key, value in values.items():
+            assert found[block][key] == pytest.approx(value, rel=1e-3, abs=1e-8 if key == "conductance" else 0), (block, key)
+
+
+def test_fit_that_misses_its_sweep_fails():
+    omega = 2 * math.pi * np.linspace(0.2e9, 2.8e9, 14)
+    with pytest.raises(DataError):
+        model.fit_shunt(omega, 1e-3 + 1 / (1j * omega * 2e-9))
+
+
+# PARAMETER FILE
+
+def typical_parameters():
+    return json.loads(json.dumps(single_stage()))
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.write_parameters(path, typical_parameters())
+    assert model.load_parameters(path) == model.checked_parameters(typical_parameters())
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(DataError):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(typical_parameters())[:-40])
+    with pytest.raises(DataError):
+        model.load_parameters(path)
+
+
+@pytest.mark.parametrize("block, key", [("rf1", "resistance"), ("combining_n", "a3"), (None, "temperature_c")])
+def test_missing_parameter_fails(tmp_path, block, key):
+    parameters = typical_parameters()
+    del (parameters[block] if block else parameters)[key]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(DataError):
+        model.load_parameters(path)
+
+
+@pytest.mark.parametrize("value", ["0.02", None, float("nan"), True])
+def test_parameter_that_is_not_a_number_fails(value):
+    parameters = copy.deepcopy(single_stage())
+    parameters["matching"]["gm"] = value
+    with pytest.raises(DataError):
+        model.checked_parameters(parameters)
+
+
+def test_command_bench_fails_outside_signoff(tmp_path):
+    environment = {"PATH": "/usr/local/bin:/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "run.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert "=" not in result.stdout
