@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures test pytest signoff gmid crossings clean
+.PHONY: all setup rtl layout layout-plot sim figures test pytest signoff gmid crossings iip3 clean
 
 all: rtl layout
 
@@ -66,6 +66,11 @@ crossings: setup rtl layout
 		grep "^$$bench " build/crossings/$$bench/sim.log || true; \
 	done
 	$(PYTHON) crossings/collect.py build/crossings
+
+# TWO-TONE IIP3, OUTSIDE CI
+iip3: setup rtl layout
+	$(SIGNOFF) sim signoff/hayloft.toml model --corner tt
+	$(PYTHON) benches/model/two_tone.py build/signoff/hayloft.sim.model/spec/model/tt
 
 # GENERATED TABLES
 gmid:
