@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings flow clean
+.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings flow iip3 clean
 
 all: rtl layout
 
@@ -102,6 +102,11 @@ crossings: setup rtl layout
 # STOCK OPENROAD FLOW ON THE SEQUENCER
 flow: setup
 	bash flow/run.sh build/flow
+
+# TWO-TONE IIP3, OUTSIDE CI
+iip3: setup rtl layout
+	$(SIGNOFF) sim signoff/hayloft.toml model --corner tt
+	$(PYTHON) benches/model/two_tone.py build/signoff/hayloft.sim.model/spec/model/tt
 
 # GENERATED TABLES
 gmid:
