@@ -223,6 +223,53 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 
 The start-up ratio is 0.99972 to 1.00000, and the glitch bench shows no fall of ready and no current disturbance in all eight cases. With the supplies apart the lower supply releases the reset at 1.345 to 1.347 V at ss and 0.816 to 0.830 V at ff. Every locked row holds. The one miss is S22 at ss, -40 C, 1.98 V (-9.42 dB) against the -10 dB budget of the row s22_typical, which is set at tt. The -8 dB row that applies at every corner holds, and the case is listed.
 
+Model
+-----
+
+hayloft/model.py computes S21, S11, the noise factor and IIP3 of the whole amplifier from the technique's equations, after "A triple path noise cancellation LNA with transformer output using 45 nm CMOS technology" (Sections 2.1 to 2.3), with every conductance written as an admittance so that L1, the node capacitances and the complex source admittance enter. With OUT at AC ground the paths give A_Y = (g12 - y1)/D_Y and A_Wsc = (g34 - y3)/D_W, and the combining stage gives G_m = (gm5 - y5) A_Y + (gm6 - y2) A_Wsc. Here y1 is RF1 with CF1 and the gate branches between X and Y, and y2 is RF2 with CF2 between W and OUT. The input admittance is Y_X + y1 (1 + A_Y) + y3 (1 + A_Wsc) less the feedback through OUT, which reduces to R_in = (RF1 + R_Y)/(1 + g12 R_Y) for a real RF1. The cancellation condition is (gm6 - y2) A_Wsc = (gm5 - y5)(1 + (Y_S + Y_X + y3 (1 + A_Wsc))/y1), and the model reports the ratio of its two sides. The noise factor has one term for each source (L1's loss, the X resistor, RF1, each pair's channel noise, RF2, the gate-bias resistors and the output termination), each referred to the source EMF. For IIP3 each stage adds (3/4) a3 |v|^2 v at its output, referred to the input like its noise, so the matching pair's distortion cancels as its noise does.
+
+The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm and transcapacitance, RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma), and a 200 MHz tone at 20 and 40 mV with the other ports held gives a1 and a3. L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 30 s a corner) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 error (dB)
+     - S21, model and transistors (dB)
+     - NF, model and transistors (dB)
+     - IIP3, model (dBm)
+   * - tt
+     - 0.070
+     - 13.53 and 13.60
+     - 3.36 and 3.35
+     - -4.54
+   * - ss_cold
+     - 0.146
+     - 10.84 and 10.99
+     - 2.99 and 2.98
+     - -4.61
+   * - ss_hot
+     - 0.145
+     - 12.53 and 12.67
+     - 3.95 and 3.94
+     - -5.08
+   * - ff_hot
+     - 0.031
+     - 14.75 and 14.78
+     - 4.01 and 4.01
+     - -2.31
+   * - ff_cold
+     - 0.006
+     - 14.24 and 14.25
+     - 2.93 and 2.93
+     - -5.05
+
+At tt the model splits the noise factor at 2.4 GHz into 0.50 for the cancelling pair, 0.18 for RF1, 0.17 for the matching pair, 0.14 for the combining stage and 0.10 for L1, and its cancellation ratio is 0.41 - 0.73j against the 1 of full cancellation.
+
+``make iip3`` runs the whole amplifier at tt with two tones at 2.400 and 2.405 GHz at -45, -40 and -35 dBm a tone. The fundamental and IM3 slopes between the two lowest levels are 1.00 and 2.88, and the intercept read at -45 dBm is -8.87 dBm, against -4.54 dBm from the model. The model is 4.3 dB optimistic. Each stage's a3 is measured with its output held, so the distortion of the swings at Y and W is probably missing, and the transistors miss the -8 dBm stretch goal by 0.87 dB.
+
+The planted fault l1_loss_decimal puts the decimal point of L1's loss resistor one place out (49.8 ohm). At tt it moves the model's NF from 3.36 to 6.55 dB and its S21 from 13.53 to 10.22 dB, and the sparam bench reads an NF of 6.62 dB, so the row nf_band fails.
+
 Wake-up sequencer
 -----------------
 

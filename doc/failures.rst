@@ -63,3 +63,13 @@ Testbenches
 - **Slow power-on reset bench.** The first por bench ran the whole circuit and took 17 s a run, about 14 CPU-minutes for the 50 samples. It now runs lna_ctrl and lna_bias on transistors with the stages' switch gates, the sequencer's inputs and the mute gate as capacitors of their size, at 2.4 s a run. Its first 8 samples on the whole circuit read 1.370 to 1.375 V, inside the 1.370 to 1.379 V that the 50 samples of the short bench give.
 - **A .param inside .control.** A ``let`` line that divided by ``{vdd}`` voided the first por run. The release is now taken from the last rising edge of ENA against VDDA/2, which needs no parameter.
 - **CI over its 30-minute aim.** The extracted core has 260 transistors, one for each drawn finger, against 12 in the schematic. At a 0.1 ns largest step the glitch, ramp and powerdown benches took 520, 696 and 570 s at tt (``signoff sim signoff/hayloft.toml BENCH --corner tt --samples 0``, four at once), and a clean-clone CI took 31 to 33 minutes. The glitch, ramp and system benches now take a largest step of 1 ns, since the step control follows the clock edges and the 2.4 GHz tone on its own. The powerdown bench keeps its 0.04 ns step but averages 16 clock periods from 0.25 us, because its operating point is already the power-down state. The same runs then took 125, 164 and 213 s, and the system bench 139 s. No figure moved: glitch 0 falls and 0%, ramp 0.0001% and powerdown 0.218 uA at tt, system 13.184 dB, 1.4682 us and 0.1614% at tt and 10.518 dB, 1.5625 us and 0.894% at ss_cold, and powerdown 0.435 uA at ff_hot.
+
+Model
+-----
+
+- **Tone runs stalled on 1 F port capacitors.** The block bench drives each port of lna_core through a large capacitor, and at 1 F the transient stopped with "timestep too small" once X was driven. The tone runs now use 10 nF (0.08 ohm at 200 MHz), and the AC runs keep 1 F.
+- **Tone runs stalled in the power-on reset.** With lna_ctrl in the core's block bench, the tone runs stalled on the reset's sub-threshold nodes. The block bench holds PD and PDB at their active levels, since the power-on reset plays no part in the small-signal or tone figures.
+- **An alter that did nothing.** ``alter @vport_$port[sin]`` inside a ``foreach`` loop left every tone run without a drive. The extraction refused the runs, because both amplitudes gave the same result, and the bench now writes one alter line for each port.
+- **A fit check that passed a NaN.** The check of each fitted element divided 0 by 0 for an absent element and let the NaN through. It now fails unless the error is known to lie within its tolerance.
+- **Two-tone levels outside the cubic region.** The first ``make iip3`` run at -35, -30 and -25 dBm a tone read an IM3 slope of 2.46, so the extrapolated intercepts (-7.9 to -5.3 dBm) meant nothing. The run now uses -45, -40 and -35 dBm at a reltol of 1e-5, and the script fails unless the slopes between the two lowest levels are 1 and 3 within 0.1 and 0.3.
+- **Model IIP3 4.3 dB above the transistors (open).** The model gives -4.54 dBm at tt and the two-tone run -8.87 dBm. Each stage's third-order coefficient is measured with its output held at AC ground, so the distortion of the swings at Y and W, four to five times that at X, is probably missing. No run has yet shown this cause.
