@@ -60,6 +60,8 @@ Every figure below comes from one run, ``signoff run signoff/hayloft.toml``, nam
 
 .. include:: datasheet_characteristics.rst
 
+The IIP3 in the table is the model's. A two-tone run of the whole amplifier at tt (``make iip3``, tones at 2.400 and 2.405 GHz) reads -8.87 dBm, so the model is 4.3 dB optimistic there, and the design notes (Model) say why. The noise figure at tt is 3.82 dB against the 3.5 dB goal of the specification. The stage currents spread by 10.8 to 12.1% (sigma over mean) over the 50 mismatch samples at ss_cold, and S21 at 2.4 GHz by a sigma of 0.74 dB.
+
 The wake-up sequencer is judged by its own testbench and by the stock OpenROAD flow.
 
 .. include:: datasheet_sequencer.rst

@@ -226,7 +226,7 @@ The start-up ratio is 0.99972 to 1.00000, and the glitch bench shows no fall of 
 Model
 -----
 
-hayloft/model.py computes S21, S11, the noise factor and IIP3 of the whole amplifier from the technique's equations, after "A triple path noise cancellation LNA with transformer output using 45 nm CMOS technology" (Sections 2.1 to 2.3), with every conductance written as an admittance so that L1, the node capacitances and the complex source admittance enter. With OUT at AC ground the paths give A_Y = (g12 - y1)/D_Y and A_Wsc = (g34 - y3)/D_W, and the combining stage gives G_m = (gm5 - y5) A_Y + (gm6 - y2) A_Wsc. Here y1 is RF1 with CF1 and the gate branches between X and Y, and y2 is RF2 with CF2 between W and OUT. The input admittance is Y_X + y1 (1 + A_Y) + y3 (1 + A_Wsc) less the feedback through OUT, which reduces to R_in = (RF1 + R_Y)/(1 + g12 R_Y) for a real RF1. The cancellation condition is (gm6 - y2) A_Wsc = (gm5 - y5)(1 + (Y_S + Y_X + y3 (1 + A_Wsc))/y1), and the model reports the ratio of its two sides. The noise factor has one term for each source (L1's loss, the X resistor, RF1, each pair's channel noise, RF2, the gate-bias resistors and the output termination), each referred to the source EMF. For IIP3 each stage adds (3/4) a3 |v|^2 v at its output, referred to the input like its noise, so the matching pair's distortion cancels as its noise does.
+hayloft/model.py computes S21, S11, the noise factor and IIP3 of the whole amplifier from the technique's equations, after "A triple path noise cancellation LNA with transformer output using 45 nm CMOS technology" (Sections 2.1 to 2.3), with every conductance written as an admittance so that L1, the node capacitances and the complex source admittance enter. With OUT at AC ground the paths give A_Y = (g12 - y1)/D_Y and A_Wsc = (g34 - y3)/D_W, and the combining stage gives G_m = (gm5 - y5) A_Y + (gm6 - y2) A_Wsc. Here y1 is RF1 with CF1 and the gate branches between X and Y, and y2 is RF2 with CF2 between W and OUT. The input admittance is Y_X + y1 (1 + A_Y) + y3 (1 + A_Wsc) less the feedback through OUT, which reduces to R_in = (RF1 + R_Y)/(1 + g12 R_Y) for a real RF1. The cancellation condition is (gm6 - y2) A_Wsc = (gm5 - y5)(1 + (Y_S + Y_X + y3 (1 + A_Wsc))/y1), and the model reports the ratio of its two sides. The noise factor has one term for each source (L1's loss, the X resistor, RF1, each pair's channel noise, RF2, the gate-bias resistors and the output termination), each referred to the source EMF. For IIP3 each stage adds ``(3/4) a3 |v|^2 v`` at its output, referred to the input like its noise, so the matching pair's distortion cancels as its noise does.
 
 The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm and transcapacitance, RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma), and a 200 MHz tone at 20 and 40 mV with the other ports held gives a1 and a3. L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 30 s a corner) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference.
 

@@ -29,7 +29,7 @@ AMPLIFIER = [
 ]
 
 SEQUENCER = [
-    ("sequencer_bench", "Testbench failures against the reference model", "RTL, Icarus", "sequencer"),
+    ("sequencer_bench", "Testbench failures against the reference model", "RTL and gates, Icarus", "sequencer"),
     ("sequencer_reset", "Outputs unknown after reset", "RTL and gates, Icarus", "sequencer"),
     ("flow_setup", "Worst setup slack", "slow and fast, 5% derate", "flow"),
     ("flow_hold", "Worst hold slack", "slow and fast, 5% derate", "flow"),
@@ -62,7 +62,7 @@ def read_values(path):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def spread(rows, name):

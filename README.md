@@ -40,7 +40,7 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
 
 ## Results
 
-The noise-cancelling core (lna_core) is drawn, and every figure below is from the extracted core (capacitance only) with the other blocks on their schematics. Each comes from one `signoff sim signoff/hayloft.toml BENCH --corner CORNER` run per bench and corner, at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). The worst corner is named. `signoff run` repeats every row in CI.
+The noise-cancelling core (lna_core) is drawn, and every amplifier figure below is from the extracted core (capacitance only) with the other blocks on their schematics, unless the table says otherwise. All come from one run, `signoff run signoff/hayloft.toml` at commit d6a6b57 (as `make test` runs it), at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). The worst corner is named. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of each row.
 
 | Row | Limit | Worst figure | Corner | Netlist |
 |---|---|---|---|---|
@@ -51,20 +51,22 @@ The noise-cancelling core (lna_core) is drawn, and every figure below is from th
 | S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 9.54 dB | ss_cold | extracted |
 | Two-tone gain after ready, whole circuit | 9 dB or more | 10.52 dB (13.18 dB at tt) | ss_cold | extracted |
 | Wake-up, enable to ready | 2 us or less | 1.56 us | ss_cold | extracted |
-| Stage bias error at ready | 2% or less | 0.90% | ss_cold | extracted |
-| Bias start-up, current ratio | 0.98 to 1.02 | 0.99978 | ff_cold | schematic (bias cell alone) |
+| Stage bias error at ready | 2% or less | 0.89% | ss_cold | extracted |
+| Bias start-up, current ratio | 0.98 to 1.02 | 0.9998 | every corner | schematic (bias cell alone) |
 | Power-down current, VDDA and VDDD | 5 uA or less | 0.435 uA | ff_hot | extracted |
 | Active power at 1.8 V | 12 mW or less | 11.64 mW | tt | extracted |
-| Core alone, mu between X and OUT | above 1 | run by `signoff run signoff/core.toml` | every corner | extracted |
+| Model S21 at 2.4 GHz against the transistors | 0.5 dB or less | 0.146 dB | ss_cold | model and extracted |
+| Sequencer testbench failures, reset unknowns | 0 | 0 and 0 | RTL and gates | Icarus |
+| Sequencer setup and hold slack, 5% derate | 0 ns or more | 2.162 and 0.103 ns | slow and fast Liberty | routed |
+| Sequencer routing and antenna violations | 0 | 0 | routed | routed |
+| IIP3 at 2.4 GHz (stretch) | -8 dBm or more | -5.08 dBm | ss_hot | model |
 | NF at tt (stretch) | 3.5 dB or less | 3.82 dB, missed | tt | extracted |
 
-The system bench was run at ss_cold and tt on the final sizes, and the power-down bench at ff_hot, outside CI. The core measures 136 by 337 um (45838 um2) and passes the kit's KLayout DRC, Magic's DRC and LVS in `signoff run signoff/core.toml`.
+`signoff run signoff/core.toml` passes the drawn core's DRC, LVS, extraction and the core's own stability row at every corner. The core measures 136 by 337 um (45838 um2).
 
-The project adds rows of its own. S22 is -11.51 dB at tt and -8.24 dB at worst (ss_hot), against -10 and -8 dB. The power-on reset releases at 1.379 V at worst over 50 samples at ss_cold (1.42 V or less). The rows for short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are judged by `signoff run` at every corner. Four rows stay open with their attempts recorded as out of reach: the spread of each stage current over the 50 ss_cold samples (10.8, 12.1 and 11.2% against 8%) and the sigma of S21 at 2.4 GHz (0.74 dB against 0.6 dB).
+The model's IIP3 is 4.3 dB above the -8.87 dBm that a two-tone transistor run at tt reads (`make iip3`), so the transistors miss the stretch goal of -8 dBm. The project adds rows of its own. S22 is -11.51 dB at tt and -8.24 dB at worst (ss_hot), against -10 and -8 dB. The power-on reset releases at 1.379 V at worst over 50 samples at ss_cold (1.42 V or less). The rows for short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. Four rows stay open with their attempts recorded as out of reach: the spread of each stage current over the 50 ss_cold samples (10.8, 12.1 and 11.2% against 8%) and the sigma of S21 at 2.4 GHz (0.74 dB against 0.6 dB). `signoff run signoff/hayloft.toml` therefore ends SIGNOFF OPEN.
 
-The noise cancellation works only in part on the extracted core (a residual of 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt), and the cancelling pair sets most of the noise. The design notes (Noise) give the noise by stage, and the design failures (Signal path) the attempts.
-
-The model, the sequencer's own bench and its OpenROAD flow, and the datasheet are not built yet. signoff/pending lists them with every other open item, and `signoff run` ends SIGNOFF OPEN until they are done. The figures at tt are plotted in doc/figures/sparam_tt.png, which `make sim` writes, and the layout in doc/figures/lna_core_layout.png.
+The noise cancellation works only in part on the extracted core (a residual of 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt), and the cancelling pair sets most of the noise. The design notes (Noise) give the noise by stage, and the design failures (Signal path) the attempts. signoff/pending lists every open item. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and the layout (`make layout-plot`).
 
 ## Use
 
@@ -79,7 +81,7 @@ The model, the sequencer's own bench and its OpenROAD flow, and the datasheet ar
 | `make datasheet-tables` | the datasheet's characteristics tables, from the values of the last whole `signoff run signoff/hayloft.toml` |
 | `make touchstone` | one Touchstone file a corner (build/touchstone/hayloft_lna_CORNER.s2p) from the extracted sparam runs |
 
-`signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic and Netgen (through signoff), Yosys with read_slang, Icarus Verilog, KLayout's Python module under `$PYTHON_EXE` for the layout, and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `make sim` and `make test` first install the pinned Python packages of requirements.txt (`make setup`), and `.ci/run` runs the same step before the whole check. The kit is sky130A under `$PDK_ROOT`.
+`signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic and Netgen (through signoff), Yosys with read_slang, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow, with OpenROAD and KLayout) for the sequencer's flow, KLayout's Python module under `$PYTHON_EXE` for the layout, and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `make sim` and `make test` first install the pinned Python packages of requirements.txt (`make setup`), and `.ci/run` runs the same step before the whole check. The kit is sky130A under `$PDK_ROOT`.
 
 ## Contents
 
