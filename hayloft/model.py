@@ -237,11 +237,7 @@ def intercept_amplitude(a1, a3):
 
 def fit_shunt(omega, admittance):
     """Conductance and capacitance of G + j omega C, by least squares."""
-    omega, admittance = _sweep(omega, admittance)
-    conductance = float(np.mean(admittance.real))
-    capacitance = float(np.sum(omega * admittance.imag) / np.sum(omega ** 2))
-    _check_fit(admittance, conductance + 1j * omega * capacitance, "shunt")
-    return conductance, capacitance
+    return _fit_real_and_reactive(omega, admittance, "shunt")
 
 
 def fit_feedback(omega, admittance):
@@ -268,11 +264,16 @@ def fit_feedback(omega, admittance):
 
 def fit_series(omega, impedance):
     """Resistance and inductance of R + j omega L, by least squares."""
-    omega, impedance = _sweep(omega, impedance)
-    resistance = float(np.mean(impedance.real))
-    inductance = float(np.sum(omega * impedance.imag) / np.sum(omega ** 2))
-    _check_fit(impedance, resistance + 1j * omega * inductance, "series")
-    return resistance, inductance
+    return _fit_real_and_reactive(omega, impedance, "series")
+
+
+def _fit_real_and_reactive(omega, values, what):
+    """a and b of a + j omega b, by least squares."""
+    omega, values = _sweep(omega, values)
+    real = float(np.mean(values.real))
+    reactive = float(np.sum(omega * values.imag) / np.sum(omega ** 2))
+    _check_fit(values, real + 1j * omega * reactive, what)
+    return real, reactive
 
 
 def _sweep(omega, values):
