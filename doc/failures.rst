@@ -45,6 +45,7 @@ Signal path
 - **Capacitor across RF1 (budget not met).** A 0.1 pF capacitor across RF1 gave path A the lag of W and 0.13, 0.17 and 0.43 on the schematic, but raised NF at ss_hot from 3.79 to 4.23 dB. On the extracted core it gave 0.02, 0.25 and 0.64 with S21 of 9.0 dB at ss_cold. A sweep of 50 to 130 fF with M5P of 128 to 192 um and RF1 of 700 to 1140 ohm found no point that met 0.25 at 0.8 GHz and kept S21 at ss_cold. The best kept point (75 fF, M5P 176 um, RF1 880 ohm) gave 0.39, 0.39 and 0.54 at tt, and 8.54 dB of S21 at ss_cold with the present bias, under the 9 dB row, so it was not kept.
 - **NF at ss_hot, four attempts on the schematic (budget of 3.5 dB not met).** With the capacitor across RF1, NF at ss_hot was 4.33 dB. NMOS at L = 0.25 um gave 4.69 dB, stage 2 at 28% more current 4.25 dB, and M3P at 400 and 480 um 4.36 and 4.46 dB. The cancelling pair sets most of the noise factor (0.6 to 0.8 at 1.6 GHz). The extracted core now gives 4.44 dB at ss_hot.
 - **S21 margin at ss_cold.** With the output termination, S21 at ss_cold was 9.53 dB, the worst mismatch sample 8.26 dB and the system gain 9.33 dB (sparam and system ss_cold), each within 0.5 dB of its row. A 141 ohm termination took S22 at ss_hot to -7.83 dB, over the -8 dB row. M6N went from 60 to 72 um (stage 3 at 1.74 mA at tt) and RF2 from 1.1 to 1.32 kohm, which gives 10.73 dB, 9.54 dB and 10.52 dB for 0.49 mW more at tt.
+- **S11 at ss_hot on the schematic, three attempts (budget of -10 dB not met).** The worst point is at 0.8 GHz, where the input impedance is 99 - 7j ohm (``signoff sim signoff/hayloft.toml sparam --corner ss_hot --schematic --samples 0``, -9.59 dB), so R_in sits high because the matching pair's gm falls at 105 C. L1 at 4.3 and 5.6 nH (with a Q of 10) gave -9.50 and -9.25 dB, because its loss adds to R_in. RF1 at 650 ohm gave -10.06 dB with NF at ss_hot rising from 4.54 to 4.68 dB, and at 600 ohm -10.58 dB with 4.84 dB. Both budgets of the row budgets pull RF1 in opposite directions, and 650 ohm would meet S11 on the schematic by 0.06 dB only, with about 0.2 dB less on the extracted core. RF1 stays at 700 ohm, which meets the locked -7 dB row by 2.4 dB on the extracted core.
 - **Bias mismatch, three attempts (budget not met).** Over the 50 ss_cold samples, 8 um diodes at 200 uA spread the stage currents by 9.3% with sigma(S21) of 0.71 dB, and 16 um diodes at 400 uA by 8.2 to 8.6% but at 12.56 mW. As the diodes grow the stage currents correlate by up to 0.75, so the rest comes from the reference. A reference at four times W and L, with the mirrors at L = 2 um, gave 7.7 to 7.8% and 0.47 dB, but the larger gate load on PB delayed ready to 2.47 us at ss_cold (system ss_cold), over the 2 us row.
 
 Drawn core
