@@ -345,22 +345,27 @@ def core_elements(frequency, matrix):
 
 # STAGE COEFFICIENTS FROM A TONE
 
-def harmonics(time, signal, frequency, count=5):
-    """Phasors of harmonics 1 to count of a periodic signal, by least squares on its own time points.
+def phasors(time, signal, frequencies):
+    """Phasors of a signal at the given frequencies, by least squares on its own time points.
 
     The points need not be evenly spaced, so no resampling adds distortion. A phasor P stands
-    for Re(P exp(j k omega t)).
+    for Re(P exp(j omega t)), and a constant is fitted beside them.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 4 * count + 2:
-        raise DataError("too few time points for the harmonics")
-    omega = 2 * math.pi * frequency
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 4 * len(frequencies) + 2:
+        raise DataError("too few time points for the phasors")
     columns = [np.ones_like(time)]
-    for k in range(1, count + 1):
-        columns += [np.cos(k * omega * time), np.sin(k * omega * time)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
-    return np.array([solution[2 * k - 1] - 1j * solution[2 * k] for k in range(1, count + 1)])
+    return np.array([solution[2 * k - 1] - 1j * solution[2 * k] for k in range(1, len(frequencies) + 1)])
+
+
+def harmonics(time, signal, frequency, count=5):
+    """Phasors of harmonics 1 to count of a periodic signal."""
+    return phasors(time, signal, [k * frequency for k in range(1, count + 1)])
 
 
 def stage_coefficients(tones, frequency):

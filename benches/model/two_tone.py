@@ -31,17 +31,13 @@ def amplitudes(deck):
 
 
 def products(time, signal):
-    """Phasors at the steps of the spacing, by least squares over one period of the beat."""
+    """Phasors at the steps of the spacing, over one period of the beat."""
     keep = time >= SETTLE
     time, signal = time[keep], signal[keep]
     if time[-1] - time[0] < 0.999 / SPACING:
         raise DataError("the run is shorter than one period of the beat")
-    columns = [np.ones_like(time)]
-    for step in STEPS[1:]:
-        phase = 2 * math.pi * step * SPACING * time
-        columns += [np.cos(phase), np.sin(phase)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
-    return {step: solution[2 * index - 1] - 1j * solution[2 * index] for index, step in enumerate(STEPS[1:], start=1)}
+    found = model.phasors(time, signal, [step * SPACING for step in STEPS[1:]])
+    return dict(zip(STEPS[1:], found))
 
 
 def dbm(amplitude):
