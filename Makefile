@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings flow iip3 clean
+.PHONY: all setup rtl layout layout-plot sim figures sparam-corners datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings flow iip3 clean
 
 all: rtl layout
 
@@ -43,10 +43,13 @@ FIVE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 DATASHEET_RUNS := build/datasheet
 DATASHEET_JOBS ?= 5
 
-datasheet-runs: setup rtl layout
-	rm -rf $(DATASHEET_RUNS)
+sparam-corners: setup rtl layout
+	rm -rf $(DATASHEET_RUNS)/sparam
 	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/sparam \
-		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
+		|| echo "sparam-corners: signoff sim reported a missed row or a failed run"
+
+datasheet-runs: sparam-corners
+	rm -rf $(DATASHEET_RUNS)/system
 	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt --samples 0 --out $(DATASHEET_RUNS)/system \
 		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
 
@@ -61,11 +64,9 @@ datasheet-tables: setup
 	$(PYTHON) scripts/datasheet_table.py build/signoff/hayloft/spec/values.csv "$(DATASHEET_RUN)" doc
 
 # One .s2p for each corner in build/touchstone, from the extracted sparam runs.
-touchstone: setup rtl layout
+touchstone: sparam-corners
 	rm -rf build/touchstone
-	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner $(FIVE_CORNERS) --samples 0 -j 5 --out build/touchstone/sim \
-		|| echo "touchstone: signoff sim reported a missed row or a failed run"
-	$(PYTHON) scripts/touchstone.py build/touchstone/sim/spec/sparam build/touchstone
+	$(PYTHON) scripts/touchstone.py $(DATASHEET_RUNS)/sparam/spec/sparam build/touchstone
 
 # CI
 test: setup rtl layout pytest signoff

@@ -79,7 +79,7 @@ The noise cancellation works only in part on the extracted core (a residual of 0
 | `make flow` | the sequencer through the stock OpenROAD flow (sky130hd) into build/flow, printing its slack and violations |
 | `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam bench at the five corners and the system bench at tt on the extracted core, then the datasheet's plots in doc/figures |
 | `make datasheet-tables` | the datasheet's characteristics tables, from the values of the last whole `signoff run signoff/hayloft.toml` |
-| `make touchstone` | one Touchstone file a corner (build/touchstone/hayloft_lna_CORNER.s2p) from the extracted sparam runs |
+| `make touchstone` | one Touchstone file a corner (build/touchstone/hayloft_lna_CORNER.s2p) from the extracted sparam runs at the five corners (`make sparam-corners`, which `make datasheet-runs` also runs) |
 
 `signoff` is the project's sign-off tool and must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. The other tools are ngspice 45, Magic and Netgen (through signoff), Yosys with read_slang, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow, with OpenROAD and KLayout) for the sequencer's flow, KLayout's Python module under `$PYTHON_EXE` for the layout, and Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest. `make sim` and `make test` first install the pinned Python packages of requirements.txt (`make setup`), and `.ci/run` runs the same step before the whole check. The kit is sky130A under `$PDK_ROOT`.
 
