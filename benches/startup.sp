@@ -65,7 +65,7 @@ xref ra rd 0 ren ri rok startup_copy
 
 .control
 save i(vfi) i(vsi) i(vei) i(vri)
-tran 10n 1.3m 0 2u
+tran 10n 1.3m 0 0.1u
 
 * A measure that fails leaves its zero in place, so the figure fails too.
 let i_fast = 0

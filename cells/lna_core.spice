@@ -20,7 +20,7 @@ xcf1_1 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; CF1 = 5 pF in four units, 40 
 xcf1_2 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf1_3 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcf1_4 F1 X sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=4 ; 4.9 k holds X at 0 V, 180 ns with the 37 pF at X behind a 22 pF source block, F of 0.01
+xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=2 ; 2.5 k holds X at 0 V, 90 ns with the 37 pF at X behind a 22 pF source block
 
 * CANCELLING PAIR
 * M3P shares the nwell of M1P, which is tied to VDD1, so its bulk and that of xmsw3p are VDD1.

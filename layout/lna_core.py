@@ -40,7 +40,7 @@ RESISTORS = {  # res_high_po_0p35 unless a width is given (res_generic_po)
     "rb4n": dict(length=20),
     "rb5p": dict(length=20),
     "rb6n": dict(length=20),
-    "rxdc": dict(length=4),
+    "rxdc": dict(length=2),
     "rf1": dict(length=13.5, width=1.0),
     "rf2": dict(length=12, width=0.5),
 }
