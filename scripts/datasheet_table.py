@@ -4,7 +4,9 @@ import math
 import sys
 from pathlib import Path
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hayloft.corners import CORNERS  # noqa: E402
 
 # row, parameter, conditions, netlist, bench
 AMPLIFIER = [

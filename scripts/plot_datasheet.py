@@ -10,14 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hayloft import rf, wrdata  # noqa: E402
+from hayloft.corners import CORNERS  # noqa: E402
 
-CORNERS = {
-    "tt": "tt, 1.8 V, 27 C",
-    "ss_cold": "ss, 1.62 V, -40 C",
-    "ss_hot": "ss, 1.62 V, 105 C",
-    "ff_hot": "ff, 1.98 V, 105 C",
-    "ff_cold": "ff, 1.98 V, -40 C",
-}
 BAND_GHZ = (0.8, 2.5)
 
 
@@ -82,7 +76,7 @@ def wakeup(run, out):
     current_axis.set_xlabel("time (us)")
     current_axis.legend(loc="lower right")
     current_axis.grid(True, alpha=0.4)
-    figure.suptitle("hayloft-lna wake-up, extracted core, tt, 1.8 V, 27 C")
+    figure.suptitle(f"hayloft-lna wake-up, extracted core, {CORNERS['tt']}")
     save(figure, Path(out) / "wakeup_tt.png")
 
 

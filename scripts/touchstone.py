@@ -4,8 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hayloft import rf, wrdata  # noqa: E402
-
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+from hayloft.corners import CORNERS  # noqa: E402
 
 
 def main(root, out):
