@@ -14,24 +14,16 @@ SCRIPT = ROOT / "benches" / "sequencer" / "run.py"
 FAULT = ROOT / "tests" / "faults" / "count_holds_on_bias_loss.patch"
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} not found on PATH")
-    return path
-
-
-def figure(log, name):
-    values = re.findall(rf"^{name} = (\d+)$", log, re.M)
-    assert len(values) == 1, f"expected one '{name} = N' line in the log:\n{log}"
-    return int(values[0])
-
-
 def load_script():
     spec = importlib.util.spec_from_file_location("sequencer_run", SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+SEQUENCER = load_script()
+tool = SEQUENCER.tool
+figure = SEQUENCER.figure
 
 
 # COPIES OF THE DESIGN
@@ -69,11 +61,11 @@ def smoke_log(tmp_path_factory):
 
 
 def test_sequence_timing_and_resets(smoke_log):
-    assert figure(smoke_log, "failures") == 0, smoke_log
+    assert figure(smoke_log, "failures", "smoke test") == 0, smoke_log
 
 
 def test_no_unknown_output_after_reset(smoke_log):
-    assert figure(smoke_log, "reset_unknowns") == 0, smoke_log
+    assert figure(smoke_log, "reset_unknowns", "smoke test") == 0, smoke_log
 
 
 # COMMAND BENCH
@@ -81,8 +73,8 @@ def test_clean_design_passes(tmp_path):
     run = bench(ROOT, tmp_path / "work")
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
-    assert figure(run.stdout, "failures") == 0, log
-    assert figure(run.stdout, "reset_unknowns") == 0, log
+    assert figure(run.stdout, "failures", "bench") == 0, log
+    assert figure(run.stdout, "reset_unknowns", "bench") == 0, log
     for name in ("rtl_bench", "rtl_reset", "gate_bench", "gate_reset"):
         assert re.search(rf"^{name}: 0 failures", run.stdout, re.M), log
     assert " 0 with ready" not in run.stdout, log
@@ -95,7 +87,7 @@ def test_planted_fault_is_caught(tmp_path):
     run = bench(root, tmp_path / "work")
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
-    assert figure(run.stdout, "failures") > 0, log
+    assert figure(run.stdout, "failures", "bench") > 0, log
     assert not re.search(r"^(rtl|gate)_bench: 0 failures", run.stdout, re.M), log
 
 
@@ -107,7 +99,7 @@ def test_unreset_counter_leaves_unknowns(tmp_path):
     run = bench(root, tmp_path / "work")
     log = run.stdout + run.stderr
     assert run.returncode == 0, log
-    assert figure(run.stdout, "reset_unknowns") > 0, log
+    assert figure(run.stdout, "reset_unknowns", "bench") > 0, log
     assert re.search(r"^gate_reset: \d+ failures, [1-9]\d* unknown outputs", run.stdout, re.M), log
 
 
@@ -141,7 +133,7 @@ def test_missing_rtl_fails(tmp_path):
 
 # FIGURE LINES
 def test_figure_reading():
-    script = load_script()
+    script = SEQUENCER
     assert script.figure("x\nfailures = 12\n", "failures", "log") == 12
     assert script.figure("reset_unknowns = 3\nfailures = 0\n", "reset_unknowns", "log") == 3
     with pytest.raises(script.BenchError):
