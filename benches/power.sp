@@ -32,6 +32,8 @@ set num_threads=1
 run
 meas tran idda avg i(vdda) from=1.5u to=2u
 let active = -idda * supply * 1e3
+let supply_current = -idda * 1e3
 echo "active_mw = $&active"
+echo "idd_ma = $&supply_current"
 .endc
 .end
