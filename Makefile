@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures sparam-corners datasheet-runs datasheet-figures datasheet-tables touchstone test pytest signoff gmid crossings flow iip3 clean
+.PHONY: all setup rtl layout layout-plot sim figures sparam-corners datasheet-runs datasheet-figures datasheet-tables datasheet-power touchstone test pytest signoff gmid crossings flow iip3 clean
 
 all: rtl layout
 
@@ -36,9 +36,10 @@ figures: setup
 	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures "extracted core"
 
 # DATASHEET
-# Extracted sparam runs at the five corners and the wake-up run at tt, outside CI. signoff sim
-# exits non-zero when a row misses at a corner that the row does not name (s22_typical away
-# from tt), so a missed row is reported and the plots then read only the runs that finished.
+# Extracted sparam and power runs at the five corners and the wake-up run at tt, outside CI.
+# signoff sim exits non-zero when a row misses at a corner that the row does not name
+# (s22_typical or active_power away from tt), so a missed row is reported and the plots and
+# the power table then read only the runs that finished.
 FIVE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 DATASHEET_RUNS := build/datasheet
 DATASHEET_JOBS ?= 5
@@ -49,8 +50,10 @@ sparam-corners: setup rtl layout
 		|| echo "sparam-corners: signoff sim reported a missed row or a failed run"
 
 datasheet-runs: sparam-corners
-	rm -rf $(DATASHEET_RUNS)/system
+	rm -rf $(DATASHEET_RUNS)/system $(DATASHEET_RUNS)/power
 	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt --samples 0 --out $(DATASHEET_RUNS)/system \
+		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
+	$(SIGNOFF) sim signoff/hayloft.toml power --corner $(FIVE_CORNERS) --samples 0 -j 2 --out $(DATASHEET_RUNS)/power \
 		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
 
 datasheet-figures: setup
@@ -62,6 +65,12 @@ DATASHEET_RUN ?= signoff run signoff/hayloft.toml at commit $(shell git rev-pars
 
 datasheet-tables: setup
 	$(PYTHON) scripts/datasheet_table.py build/signoff/hayloft/spec/values.csv "$(DATASHEET_RUN)" doc
+
+# The power table comes from the power runs of datasheet-runs.
+POWER_RUN ?= signoff sim signoff/hayloft.toml power --corner $(FIVE_CORNERS) --samples 0 at commit $(shell git rev-parse --short HEAD)
+
+datasheet-power: setup
+	$(PYTHON) scripts/datasheet_power.py $(DATASHEET_RUNS)/power/spec/power "$(POWER_RUN)" doc
 
 # One .s2p for each corner in build/touchstone, from the extracted sparam runs.
 touchstone: sparam-corners
