@@ -66,6 +66,13 @@ The wake-up sequencer is judged by its own testbench and by the stock OpenROAD f
 
 .. include:: datasheet_sequencer.rst
 
+Supply current
+--------------
+
+The amplifier draws the currents below from VDDA once enabled, with the mute released and no RF input. They come from the power bench on the extracted core at the five corners (``make datasheet-runs`` and ``make datasheet-power``), and the run is named in the first line of the table. VDDD, which feeds the sequencer and the EN levels, is not included. The specification's 12 mW limit on active power applies at tt.
+
+.. include:: datasheet_power.rst
+
 Power-down and wake-up
 ----------------------
 
