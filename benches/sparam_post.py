@@ -8,25 +8,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hayloft import netlist, rf, wrdata  # noqa: E402
+from hayloft.noise import device_totals, flicker_shares  # noqa: E402
 
 BAND = (0.8e9, 2.5e9)
 STABILITY_BAND = (0.1e9, 10e9)
 SPOTS = (0.8e9, 1.6e9, 2.5e9)
 BLOCKS = ("l1", "output", "bias", "ctrl")
-
-
-def device_totals(names):
-    """Per-device output noise columns, leaving out the components listed under each device."""
-    present = set(names)
-    totals = []
-    for name in names:
-        if not name.startswith("onoise") or name == "onoise_spectrum":
-            continue
-        parent = max(name.rsplit(".", 1)[0], name.rsplit("_", 1)[0], key=len)
-        if parent in present:
-            continue
-        totals.append(name)
-    return totals
 
 
 def main():
@@ -65,14 +52,19 @@ def main():
     # Core devices are grouped by stage from the netlist that was simulated, since an
     # extracted core is renumbered finger by finger.
     stages = netlist.core_stages(run / "cells.spice")
+    transistors = netlist.core_transistors(run / "cells.spice")
     groups = {stage: [] for stage in netlist.STAGE_NETS}
     groups.update({block: [] for block in BLOCKS})
+    devices = {device: [] for stage in netlist.STAGE_DEVICES.values() for device in stage.values()}
     for name in device_totals(names):
         path = name.split(".")
         if "xcore" in path[:-1]:
-            stage = stages.get(path[path.index("xcore") + 1])
+            instance = path[path.index("xcore") + 1]
+            stage = stages.get(instance)
             if stage:
                 groups[stage].append(name)
+            if instance in transistors:
+                devices[transistors[instance]].append(name)
             continue
         for block in BLOCKS:
             if f"x{block}" in path:
@@ -102,6 +94,15 @@ def main():
     for spot in SPOTS:
         label = f"{spot / 1e9:g}".replace(".", "p")
         figures[f"cancel_residual_{label}g"] = rf.value_at(inject_frequency, residual, spot)
+
+    # FLICKER NOISE
+    # The shares are of the whole output noise, for every device together and for each stage transistor.
+    flicker_total, flicker_devices = flicker_shares(names, noise, devices)
+    for spot in SPOTS:
+        label = f"{spot / 1e9:g}".replace(".", "p")
+        figures[f"noise_share_flicker_{label}g"] = rf.value_at(noise_frequency, flicker_total, spot)
+        for device, share in flicker_devices.items():
+            figures[f"noise_share_flicker_{device}_{label}g"] = rf.value_at(noise_frequency, share, spot)
 
     wrdata.print_figures(figures)
     return 0

@@ -11,6 +11,13 @@ STAGE_NETS = {
     "combine": {"out", "g5p", "g6n", "f2"},
 }
 
+# TRANSISTORS OF EACH STAGE
+STAGE_DEVICES = {
+    "input": {"pfet": "m1p", "nfet": "m2n"},
+    "cancel": {"pfet": "m3p", "nfet": "m4n"},
+    "combine": {"pfet": "m5p", "nfet": "m6n"},
+}
+
 
 def subcircuit_lines(text, name):
     """Element lines of one subcircuit, with continuation lines joined."""
@@ -73,3 +80,22 @@ def core_stages(path, name="lna_core"):
         raise DataError(f"no devices found in stage {', '.join(sorted(missing))}")
     return stages
 
+
+
+def core_transistors(path, name="lna_core"):
+    """Schematic name (m1p to m6n) of every stage transistor of the core in a netlist file.
+
+    An extracted core numbers each finger apart, so a name usually holds many instances.
+    """
+    stages = core_stages(path, name)
+    devices = instance_nets(Path(path).read_text(), name)
+    transistors = {}
+    for instance, stage in stages.items():
+        model = devices[instance][1]
+        for kind, device in STAGE_DEVICES[stage].items():
+            if f"__{kind}_" in model:
+                transistors[instance] = device
+    missing = {device for stage in STAGE_DEVICES.values() for device in stage.values()} - set(transistors.values())
+    if missing:
+        raise DataError(f"no instances of {', '.join(sorted(missing))} found")
+    return transistors

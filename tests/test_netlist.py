@@ -56,3 +56,16 @@ def test_device_without_kit_model_fails(tmp_path):
     path.write_text(open(CASE).read().replace("X3 W g4n VSS VSS sky130_fd_pr__nfet_01v8", "X3 W g4n VSS VSS nfet"))
     with pytest.raises(DataError, match="x3 in lna_core has no kit model"):
         netlist.core_stages(path)
+
+
+def test_transistor_names_by_stage_and_polarity(tmp_path):
+    path = tmp_path / "six.spice"
+    path.write_text(open(CASE).read().replace("C0 Y VSS 1f", "X10 OUT g6n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 Y VSS 1f"))
+    assert netlist.core_transistors(path) == {
+        "x0": "m1p", "x1": "m2n", "x2": "m3p", "x3": "m4n", "x4": "m5p", "x10": "m6n",
+    }
+
+
+def test_missing_transistor_fails():
+    with pytest.raises(DataError, match="no instances of m6n"):
+        netlist.core_transistors(CASE)
