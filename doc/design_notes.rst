@@ -170,6 +170,8 @@ The sparam bench splits the output noise by block, and the core's devices by sta
 
 The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gave path A the same lag on the schematic, but raised NF at ss_hot, and closing this is open work.
 
+The bench also sums the flicker component of every device apart (figures ``noise_share_flicker_*``). At tt on the extracted core (``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0``) flicker noise is 17.3, 9.8 and 6.3% of the output noise at 0.8, 1.6 and 2.5 GHz, and M4N alone carries 15.7, 7.7 and 3.6%, which is about a fifth of the cancelling pair's noise at 0.8 GHz. M2N and M6N add 0.4 to 1.5% each, and every PMOS less than 0.05%.
+
 Bias and control
 ----------------
 
