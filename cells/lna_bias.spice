@@ -9,13 +9,22 @@ xmp1 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=20
 xmp2 NB PB SP VDDA sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=73.28 ps=82.44 ; K = 4, IR = VSG1 - VSG2 sets 10 uA
 xrs VDDA SP VSS sky130_fd_pr__res_high_po w=1 l=22 ; 7.4 kohm, 10 uA at tt
 
-* MIRROR OUTPUTS
-xmo1 VBN1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
-xmo2 VBN2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
-xmo3 VBN3 PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=160 l=1 nf=40 ad=23.2 as=24.36 pd=183.2 ps=192.36 ; 10 x xmp1, 100 uA
-xd1 VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.18 pd=4.6 ps=9.18 ; 25 uA/um, the stage L and finger width, 0.6 um2 of gate
-xd2 VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.18 pd=4.6 ps=9.18 ; 25 uA/um, the stage L and finger width, 0.6 um2 of gate
-xd3 VBN3 VBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.18 pd=4.6 ps=9.18 ; 25 uA/um, the stage L and finger width, 0.6 um2 of gate
+* REFERENCE MIRRORS
+xmnt M NB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=2.9 as=3.48 pd=22.9 ps=27.48 ; 5 x xmn1, 50 uA against the sense PMOS
+xmnl VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; 2 x xmn1, 20 uA load of the driver
+
+* STAGE REPLICA
+xmpr T GR VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; stage PMOS copy, 12.5 uA/um
+xrgr GR T VSS sky130_fd_pr__res_high_po_0p35 l=2 ; self-bias as in the stages
+xmnr T VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.18 pd=4.6 ps=9.18 ; stage NMOS copy, 25 uA/um
+
+* SENSE AND DRIVER
+xmpm M GR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half of xmpr
+xmcs VB M VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=3 ad=1.74 as=2.32 pd=13.16 ps=17.48 ; sits M at the level of T
+xcm M VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; dominant pole
+xrv1 VB VBN1 VSS sky130_fd_pr__res_high_po_0p35 l=2 ; keeps the stages apart at RF
+xrv2 VB VBN2 VSS sky130_fd_pr__res_high_po_0p35 l=2
+xrv3 VB VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=2
 
 * START-UP
 xms PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so it only injects current and cannot clamp PB while the loop regenerates
@@ -26,9 +35,9 @@ xmsd ST PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd
 * POWER-DOWN SWITCHES
 xpdp PB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns every PMOS mirror off
 xpdn NB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns every NMOS mirror off
-xpd1 VBN1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN1 to VSS
-xpd2 VBN2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN2 to VSS
-xpd3 VBN3 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN3 to VSS
+xpdv VB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VB to VSS
+xpdm M PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; driver off
+xpdg GR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica off
 
 * STARTED FLAG
 * A fixed pull-up works against a copy of the reference, so OKB falls once the reference
