@@ -20,10 +20,12 @@ rtl:
 # LAYOUT
 layout:
 	$(PYTHON_EXE) layout/lna_core.py build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/lna_bias.py build/layout/lna_bias.gds
 
 # The PNG is generated from the GDS and committed for the documents.
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/lna_core.gds doc/figures/lna_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/lna_bias.gds doc/figures/lna_bias_layout.png
 
 # TYPICAL RUN WITH FIGURES
 sim: setup rtl layout

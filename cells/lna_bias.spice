@@ -47,12 +47,4 @@ xokn OKB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 xokip BIAS_OK OKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one standard-cell input, L = 0.25 cuts its ff_hot leakage in power-down from 0.1 uA to 10 pA
 xokin BIAS_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; drives one standard-cell input
 
-* ESTIMATED WIRE LOADS
-cwire_pb PB VSS 20f
-cwire_nb NB VSS 10f
-cwire_vbn1 VBN1 VSS 10f
-cwire_vbn2 VBN2 VSS 10f
-cwire_vbn3 VBN3 VSS 10f
-cwire_bias_ok BIAS_OK VSS 20f
-
 .ends lna_bias

@@ -117,6 +117,9 @@ def draw_segment(canvas, x0, y0, fingers, width, length, pitch, nets, dummy):
     canvas.box("npc", first - 0.185, bar + 0.24, last + 0.185, bar + 0.61)
     canvas.box("li", first - 0.165, bar + 0.34, last + 0.165, bar + 0.51)
     canvas.box("m1", first - 0.165, bar + 0.28, last + 0.165, bar + 0.60)
+    if dummy:
+        # Past a short pitch the columns no longer reach the bar, so it spans them all.
+        canvas.box("m1", x0 - 0.13, bar + 0.28, right + 0.16, bar + 0.60)
     for index in range(fingers):
         centre = x0 + (index + 0.5) * pitch
         canvas.square("licon", centre, bar + 0.425, 0.17)
@@ -197,9 +200,8 @@ def draw_block(canvas, design, block, x0, y0, wires):
     straps = []  # tap strips across the ring between rows, for the latch-up distance
     for row in block["rows"]:
         sizes = [segment_size(design, name, row) for name in row]
-        width = max(size["width"] for size in sizes)
-        uniform = all(size["width"] == width for size in sizes)
-        if not uniform and not block.get("mixed_widths"):
+        width = sizes[0]["width"]
+        if any(size["width"] != width for size in sizes):
             raise SystemExit(f"{block['name']}: every segment in a row needs the same finger width, not {row}")
         if any(size["width"] < 0.8 and size["fingers"] > 1 for size in sizes):
             raise SystemExit(f"{block['name']}: fingers under 0.8 um leave no room for two met2 rails")
@@ -218,17 +220,13 @@ def draw_block(canvas, design, block, x0, y0, wires):
         for name, size in zip(row, sizes):
             nets = (block["ring"],) * 3 if name == "D" else design.nets[name]
             x += 0.145
-            more_up, more_down = draw_segment(canvas, x, diff_y, size["fingers"], size["width"], size["length"],
+            more_up, more_down = draw_segment(canvas, x, diff_y, size["fingers"], width, size["length"],
                                               size["pitch"], nets, name == "D")
-            if not uniform:
-                canvas.box(doped, x - 0.145 - 0.125, diff_y - 0.125,
-                           x + size["fingers"] * size["pitch"] + 0.145 + 0.125, diff_y + size["width"] + 0.125)
             up += more_up
             down += more_down
             x += size["fingers"] * size["pitch"] + 0.145 + SEGMENT_GAP
         row_right = x - SEGMENT_GAP
-        if uniform:
-            canvas.box(doped, inner_x0 + 0.6 - 0.125, diff_y - 0.125, row_right + 0.125, diff_y + width + 0.125)
+        canvas.box(doped, inner_x0 + 0.6 - 0.125, diff_y - 0.125, row_right + 0.125, diff_y + width + 0.125)
         for stub_x, stub_y, net in up:
             stub(canvas, stub_x, stub_y, upper_y[net])
         for stub_x, stub_y, net in down:
