@@ -62,7 +62,9 @@ xref ra 0 rpd rpdb ri rok bias_copy
 
 .control
 save i(vfi) i(vsi) i(vei) i(vri)
-tran 10n 1.3m 0 2u
+* A largest step of 2 us left a slow false tail in the replica loop after the enable
+* edge (0.9916 at tt, against 1.0000 at 0.1 us and 0.9998 at 0.2 us).
+tran 10n 1.3m 0 0.1u
 
 * A measure that fails leaves its zero in place, so the figure fails too.
 let i_fast = 0

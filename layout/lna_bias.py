@@ -94,8 +94,8 @@ BLOCKS = [
 ]
 
 # SPINE
-# M and VB sit between VDDA and the VBN ports, away from NB and PB.
-SPINE = ["PD", "ST", "NB", "VSS", "PB", "SP", "PDB", "OKB", "BIAS_OK", "GR", "T", "VDDA", "M", "VB",
+# VDDA runs between M and VB, so that the driver's gate and drain columns do not couple.
+SPINE = ["PD", "ST", "NB", "VSS", "PB", "SP", "OKB", "BIAS_OK", "GR", "T", "PDB", "M", "VDDA", "VB",
          "VBN1", "VBN2", "VBN3"]
 PORTS = ["VDDA", "VSS", "PD", "PDB", "VBN1", "VBN2", "VBN3", "BIAS_OK"]
 SUPPLIES = {"VSS", "VDDA"}
