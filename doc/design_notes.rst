@@ -177,6 +177,52 @@ The reference is a beta multiplier with its res_high_po resistor in the PMOS sou
 
 lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD are high enough. Its detector diodes and the upper devices of its stack are 40 um wide and run below threshold. The lower supply at release is 1.149 V at tt, 1.379 V at worst over 50 samples at ss_cold and 0.861 V at ff_hot (``signoff sim signoff/hayloft.toml por --corner CORNER``). At ff_hot the sequencer's flip-flops still count the 32 MHz clock at a VDDD of 0.64 V and keep their state down to 0.13 V, measured on the synthesised netlist with the kit's cells, so the row por_release_fast asks for 0.75 V.
 
+Drawn bias cell
+---------------
+
+lna_bias is drawn by layout/lna_bias.py from the size and connection tables at its top, into build/layout/lna_bias.gds (``make layout``). It measures 57.3 by 203.1 um (11638 um2). The plot is doc/figures/lna_bias_layout.png (``make layout-plot``). The script shares the core's drawing of finger rows, tap rings, poly resistors, MIM units and the met3 spine (layout/draw.py), so a resized or added device is one line in each table. A KLayout XOR of every layer of the core's GDS against the one built before the move gave no difference.
+
+- The NMOS block holds every mirror on NB as single 4/2 um fingers. xmn1, xmn2, xmnt (T) and xmnl (L) form a 3 x 3 in which xmnt and xmnl are common-centroid about the centre unit and xmn1 and xmn2 sit either side of it. xmsn and xokn take the next row.
+
+  .. code-block:: text
+
+     T L T
+     1 T 2
+     T L T
+
+- The PMOS block holds xmp1 (A) and xmp2 (B) in units of two 4/1 um fingers as B B A B B over B B A B B, which keeps the ratio of 4 about one centre. The replica and sense PMOS follow as R M R, xmpr (R) either side of xmpm (M), with xmcs beside them.
+- A dummy closes each end of every array row, and each block sits in its own tap ring (VSS for the NMOS, VDDA for the PMOS) with tap strips between the rows. Start-up, flag and power-down devices take rows of their own inside the rings.
+- The resistors sit above the arrays and the 30 by 30 um compensation MIM above them, with its met3 bottom plate on VDDA. VDDA runs on the spine between M and VB, so the driver's gate and drain columns are not neighbours.
+
+The wiring that the extraction adds (``signoff extract signoff/bias.toml lna_bias``, capacitors summed by net) is below. In all it adds 729 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To supplies (fF)
+     - Largest other couplings (fF)
+   * - M
+     - 122 (93 to VDDA)
+     - VB 5.5, T 4.4, GR 2.7
+   * - VB
+     - 39
+     - M 5.5, VBN1 2.6, VBN2 2.5
+   * - T
+     - 15
+     - M 4.4, GR 4.1, BIAS_OK 1.7
+   * - GR
+     - 9
+     - T 4.1, M 2.7, BIAS_OK 2.1
+   * - NB
+     - 47
+     - PB 7.0, SP 5.6, ST 5.0
+   * - PB
+     - 36
+     - SP 11.5, NB 7.0, OKB 1.9
+
+The capacitance on M sits beside xcm itself, and PB to SP beside the gate of xmp2. With M and VB side by side on the spine, the driver's gate to drain coupling was 15.6 fF. signoff/bias.toml signs the cell off alone: DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, and the row bias_cell_start on the extracted cell at the five corners. Its bench (benches/bias.sp) drives PD and PDB as CMOS levels on VDDA through 1 kohm into 1 pF and loads each VBN port with the gate network of the startup bench. ``signoff run signoff/bias.toml`` gives a current ratio of 1.0000 to 1.0001 over the five corners.
+
 Crossings
 ---------
 

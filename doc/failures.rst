@@ -56,6 +56,12 @@ Drawn core
 - **Latch-up spacing in tall rows.** Routing the drains out below each row made the rows about 3 um taller, and Magic's LU.3 rule (P diffusion within 15 um of an N tap) failed in the middle row of the PMOS block. Tap strips joined to the ring now run between rows.
 - **Seven dB of gain lost to wiring.** The first compact floorplan, with the capacitors over the arrays, gave 8.4 dB of S21 at 2.5 GHz at tt for the whole amplifier against 15.7 dB on the schematic (``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0``, with and without ``--schematic``). The wiring added about 190 fF from Y and 210 fF from W to the supplies, 160 fF from X to VSS, and 10 to 35 fF from each input gate to its own drain, which the stage gain multiplies. Removing the extracted capacitors of one net at a time gave back 2.8 dB (W), 2.2 dB (Y) and about 1 dB for each input gate. The capacitors moved off the arrays, the drains now leave each row downwards while gates and supplies leave upwards, each column's met1 covers only its own rail, and no drain column runs beside its own gate column. Y and W fell to 103 and 130 fF, the gate-to-drain couplings to 2 to 10 fF, and S21 at 2.5 GHz rose to 11.3 dB at tt with the same sizes.
 
+Drawn bias cell
+---------------
+
+- **Dummies of long devices left floating.** The first extraction of lna_bias held 20 NMOS and 15 PMOS against 12 and 11 in the schematic (parallel ones counted as one), with nets of one gate and one column each (``signoff extract signoff/bias.toml lna_bias``). A dummy joins its gate to its columns through the met1 of the gate bar, and at the 2.3 um and 1.3 um pitch of the L = 2 and L = 1 um fingers the bar no longer reached the outer columns. A dummy's bar now spans all its columns, which leaves the core's GDS as it was.
+- **A false tail after the enable edge.** With the startup bench's largest step of 2 us, the enable copy of the bias bench read 0.9916 of the started copy at tt. At 0.5 us VB was still drifting 150 us after the edge, while at 0.05 us it settled within a few us. At 0.2 us the ratio was 0.9998 and at 0.1 us 1.0000, so the bench now steps at 0.1 us (about 25 s a corner).
+
 Testbenches
 -----------
 
