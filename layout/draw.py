@@ -41,6 +41,16 @@ class Design:
             raise SystemExit(f"devices without connections: {' '.join(missing)}")
 
 
+def check_placement(design, blocks):
+    """Every transistor of the table sits in some row, and every row holds known devices only."""
+    placed = {name for block in blocks for row in block["rows"] for name in row if name != "D"}
+    unknown = sorted(placed - set(design.transistors))
+    unplaced = sorted(set(design.transistors) - placed)
+    if unknown or unplaced:
+        raise SystemExit(f"rows name unknown devices: {' '.join(unknown) or 'none'}; "
+                         f"devices in no row: {' '.join(unplaced) or 'none'}")
+
+
 def snap(value):
     return round(value / GRID) * GRID
 

@@ -1,7 +1,8 @@
 import sys
 from pathlib import Path
 
-from draw import REACH, Canvas, Design, capacitor_size, draw_block, draw_capacitor, draw_resistors, draw_spine
+from draw import (REACH, Canvas, Design, capacitor_size, check_placement, draw_block, draw_capacitor, draw_resistors,
+                  draw_spine)
 
 # DEVICE TABLE
 # Every size of the drawn bias cell lives here, for one segment. The schematic
@@ -110,6 +111,7 @@ DESIGN = Design(TRANSISTORS, NETS, SPINE, SUPPLIES, RESISTORS, CAPACITORS, DUMMY
 
 def build(path):
     canvas = Canvas("lna_bias")
+    check_placement(DESIGN, BLOCKS)
     met1_wires, met4_wires = [], []  # (net, y, x from) into the spine
 
     # arrays and resistors

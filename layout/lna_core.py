@@ -1,7 +1,8 @@
 import sys
 from pathlib import Path
 
-from draw import REACH, Canvas, Design, capacitor_size, draw_block, draw_capacitor, draw_resistors, draw_spine
+from draw import (REACH, Canvas, Design, capacitor_size, check_placement, draw_block, draw_capacitor, draw_resistors,
+                  draw_spine)
 
 # DEVICE TABLE
 # Every size of the drawn core lives here. The schematic (cells/lna_core.spice) must
@@ -139,6 +140,7 @@ def draw_capacitor_row(canvas, row, near_right, y0, met4_wires, met5_wires):
 # TOP LEVEL
 def build(path):
     canvas = Canvas("lna_core")
+    check_placement(DESIGN, BLOCKS)
     met1_wires, met4_wires, met5_wires = [], [], []  # (net, y, x from) into the spine
 
     # arrays and resistors
