@@ -37,7 +37,7 @@ xrv3 VB VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=2
 
 * START-UP
 xms PB ST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, so it only injects current and cannot clamp PB while the loop regenerates
-xmsp ST PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4.1 uA pull-up at tt, off in power-down, so the reference starts within 0.4 us of ENA at ss_cold
+xmsp ST PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4.1 uA pull-up at tt, off in power-down, since 1.1 uA delayed ready by 0.25 us at ss_cold
 xmsn ST NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; copy of xmn1, pulls ST down against xmsp once started
 xmsd ST PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds xms off in power-down
 
