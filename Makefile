@@ -104,10 +104,19 @@ crossings: setup rtl layout
 flow: setup
 	bash flow/run.sh build/flow
 
-# TWO-TONE IIP3, OUTSIDE CI
+# TWO-TONE IIP3 AND P1DB, OUTSIDE CI
+# The model bench gives each corner's netlists and parameters, and linearity.py then runs the
+# whole amplifier with tones 1 and 5 MHz apart and a single-tone sweep, about 35 minutes on two cores.
+IIP3_CORNERS := tt,ss_hot
+IIP3_JOBS ?= 2
+IIP3_RUNS := build/iip3
+
 iip3: setup rtl layout
-	$(SIGNOFF) sim signoff/hayloft.toml model --corner tt
-	$(PYTHON) benches/model/two_tone.py build/signoff/hayloft.sim.model/spec/model/tt
+	rm -rf $(IIP3_RUNS)
+	$(SIGNOFF) sim signoff/hayloft.toml model --corner $(IIP3_CORNERS) --samples 0 -j $(IIP3_JOBS) \
+		--out $(IIP3_RUNS)/model || echo "iip3: signoff sim reported a missed row or a failed run"
+	$(PYTHON) benches/model/linearity.py --jobs $(IIP3_JOBS) $(IIP3_RUNS)/linearity.rst \
+		$(IIP3_RUNS)/model/spec/model $(IIP3_CORNERS)
 
 # GENERATED TABLES
 gmid:

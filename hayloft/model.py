@@ -19,19 +19,19 @@ from hayloft.wrdata import DataError
 PARAMETERS = {
     "l1": ("inductance", "resistance"),
     "x": ("conductance", "capacitance"),
-    "y": ("conductance", "capacitance"),
-    "w": ("conductance", "capacitance"),
-    "out": ("conductance", "capacitance"),
+    "y": ("conductance", "capacitance", "a3", "q3"),  # cubic of the node's own voltage
+    "w": ("conductance", "capacitance", "a3", "q3"),
+    "out": ("conductance", "capacitance", "a3", "q3"),
     "x_y": ("conductance", "capacitance"),      # matching pair gate bias and gate-drain, besides RF1
     "x_w": ("conductance", "capacitance"),      # cancelling pair gate bias and gate-drain
     "y_out": ("conductance", "capacitance"),    # M5P gate bias and gate-drain
     "w_out": ("conductance", "capacitance"),    # M6N gate-drain, besides RF2
     "rf1": ("resistance", "capacitance"),       # with CF1 in series
     "rf2": ("resistance", "capacitance"),       # with CF2 in series
-    "matching": ("gm", "transcapacitance", "gamma", "a1", "a3"),
-    "cancelling": ("gm", "transcapacitance", "gamma", "a1", "a3"),
-    "combining_p": ("gm", "transcapacitance", "gamma", "a1", "a3"),
-    "combining_n": ("gm", "transcapacitance", "gamma", "a1", "a3"),
+    "matching": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
+    "cancelling": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
+    "combining_p": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
+    "combining_n": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
     "output": ("coupling_capacitance", "termination_conductance", "termination_capacitance"),
 }
 STAGE_INPUTS = {"matching": "x", "cancelling": "x", "combining_p": "y", "combining_n": "w"}
@@ -194,17 +194,24 @@ def respond(parameters, frequency):
     }
 
     # THIRD-ORDER INTERCEPT
-    # Each stage adds (3/4) a3 |v|^2 v at 2 f1 - f2, referred like its noise, so the matching
-    # pair's distortion at Y is cancelled exactly as its noise is.
+    # Each stage draws a3 v^3 + a21 v^2 u + a12 v u^2 from its output node, v being its input
+    # and u its output, and as much again with q in place of a as charge. Each of Y, W and OUT
+    # draws a3 u^3 and q3 u^3 of its own. The products at 2 f1 - f2 are referred like the
+    # noise, so the matching pair's distortion at Y is cancelled exactly as its noise is.
     voltage = {"x": gain_x}
     voltage["out"] = gain_out * gain_x
     voltage["y"] = (-(g12 - y1) * gain_x + y5 * voltage["out"]) / d_y
     voltage["w"] = (-(g34 - y3) * gain_x + y2 * voltage["out"]) / d_w
-    distortion = 0
+
+    def cubic(block, key):
+        return p[block]["a" + key] + 1j * omega * p[block]["q" + key]
+
+    drawn = {node: intermodulation(cubic(node, "3"), 0, 0, voltage[node], 0) for node in ("y", "w", "out")}
     for stage, node in STAGE_INPUTS.items():
-        drive = voltage[node]
-        current = -0.75 * p[stage]["a3"] * abs(drive) ** 2 * drive
-        distortion += referred(**{STAGE_OUTPUTS[stage]: current})
+        output = STAGE_OUTPUTS[stage]
+        coefficients = (cubic(stage, key) for key in ("3", "21", "12"))
+        drawn[output] += intermodulation(*coefficients, voltage[node], voltage[output])
+    distortion = referred(y=-drawn["y"], w=-drawn["w"], out=-drawn["out"])
     if distortion == 0:
         iip3_dbm = math.inf
     else:
@@ -224,6 +231,14 @@ def respond(parameters, frequency):
         noise_factor=float(1 + sum(terms.values())),
         iip3_dbm=iip3_dbm,
     )
+
+
+def intermodulation(a3, a21, a12, v, u):
+    """Phasor at 2 f1 - f2 of a3 v^3 + a21 v^2 u + a12 v u^2, for two equal tones of phasors v and u."""
+    v, u = complex(v), complex(u)
+    return (0.75 * a3 * abs(v) ** 2 * v
+            + 0.25 * a21 * (v * v * u.conjugate() + 2 * abs(v) ** 2 * u)
+            + 0.25 * a12 * (u * u * v.conjugate() + 2 * abs(u) ** 2 * v))
 
 
 def intercept_amplitude(a1, a3):
@@ -396,3 +411,53 @@ def stage_coefficients(tones, frequency):
     a3 = (third[0] * large - third[1] * small) / (large - small)
     a1 = first[int(np.argmin(amplitudes))]
     return float(a1), float(a3)
+
+
+def third_order_terms(patterns, terms, frequency, tolerance=0.1):
+    """Third-order part of a current, as a sum of products of node voltages, from tones.
+
+    Each product draws a conductive current a m(v) and a charge current d(q m(v))/dt, and the
+    result is (a, q) for each product, named by its three nodes (as "xxy" for v_x^2 v_y).
+    patterns holds, for each way of driving the ports, two runs at two amplitudes, each run
+    being (time, voltages, current) with voltages a table of node name to samples. A product of
+    three tones of phasors V1, V2 and V3 has the third harmonic V1 V2 V3 / 4, which the charge
+    turns by j 3 omega. Each pattern is scaled by its largest drive and extrapolated to zero
+    amplitude, as in stage_coefficients, and (a, q) are solved over every pattern by least
+    squares. The result is refused where a term is not separated by the patterns, or where the
+    tones do not fit a quasi-static cubic within the tolerance.
+    """
+    if not terms or any(len(term) != 3 for term in terms):
+        raise DataError("every third-order term is a product of three node voltages")
+    omega = 2 * math.pi * frequency
+    rows, targets = [], []
+    for pattern in patterns:
+        if len(pattern) != 2:
+            raise DataError("each drive pattern needs tones of exactly two amplitudes")
+        scaled = []
+        for time, voltages, current in pattern:
+            missing = {node for term in terms for node in term} - set(voltages)
+            if missing:
+                raise DataError(f"a tone run lacks the voltages of {sorted(missing)}")
+            drive = {node: harmonics(time, voltages[node], frequency)[0] for node in voltages}
+            scale = max(abs(value) for value in drive.values())
+            if scale == 0:
+                raise DataError("a tone run has no drive")
+            third = harmonics(time, current, frequency)[2]
+            scaled.append((scale, {node: value / scale for node, value in drive.items()}, third / scale ** 3))
+        (small, drive, low), (large, _, high) = sorted(scaled, key=lambda run: run[0])
+        if not large ** 2 > 1.5 * small ** 2:
+            raise DataError("the two tone amplitudes are too close to extrapolate")
+        products = [np.prod([drive[node] for node in term]) / 4 for term in terms]
+        rows.append(products + [1j * product for product in products])
+        targets.append((low * large ** 2 - high * small ** 2) / (large ** 2 - small ** 2))
+    rows, targets = np.array(rows), np.array(targets)
+    system = np.concatenate([rows.real, rows.imag])
+    target = np.concatenate([targets.real, targets.imag])
+    if np.linalg.matrix_rank(system, tol=1e-3 * np.abs(system).max()) < 2 * len(terms):
+        raise DataError("the drive patterns do not separate every third-order term")
+    solution, *_ = np.linalg.lstsq(system, target, rcond=None)
+    miss = np.linalg.norm(system @ solution - target) / np.linalg.norm(target)
+    if not miss <= tolerance:
+        raise DataError(f"the tones miss a quasi-static cubic by {100 * miss:.1f}%")
+    count = len(terms)
+    return {term: (float(solution[k]), float(solution[count + k] / (3 * omega))) for k, term in enumerate(terms)}

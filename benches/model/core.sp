@@ -50,8 +50,10 @@ foreach port y w o
 end
 
 * STAGE COEFFICIENTS
-* Two amplitudes of a 200 MHz tone at each stage input, every other port held. The ports
-* go through 10 nF here, because 1 F stalls the transient once X is driven.
+* Two amplitudes of a 200 MHz tone on each port alone, every other port held, then on each
+* stage input together with its output 90 degrees later, which separates the terms in which
+* the output swing takes part. The ports go through 10 nF here, because 1 F stalls the
+* transient once X is driven.
 option reltol=1e-5
 alter cport_x 10n
 alter cport_y 10n
@@ -61,22 +63,87 @@ foreach level 1 2
   let amplitude = 0.02 * $level
   alter @vport_x[sin] = [ 0 $&amplitude 200e6 ]
   tran 50p 40n 0 50p
-  wrdata tone_x$level v(x) v(y) v(w) i(vport_y) i(vport_w) i(vport_o)
+  wrdata tone_x$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
 end
 alter @vport_x[sin] = [ 0 0 200e6 ]
 foreach level 1 2
   let amplitude = 0.02 * $level
   alter @vport_y[sin] = [ 0 $&amplitude 200e6 ]
   tran 50p 40n 0 50p
-  wrdata tone_y$level v(x) v(y) v(w) i(vport_y) i(vport_w) i(vport_o)
+  wrdata tone_y$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
 end
 alter @vport_y[sin] = [ 0 0 200e6 ]
 foreach level 1 2
   let amplitude = 0.02 * $level
   alter @vport_w[sin] = [ 0 $&amplitude 200e6 ]
   tran 50p 40n 0 50p
-  wrdata tone_w$level v(x) v(y) v(w) i(vport_y) i(vport_w) i(vport_o)
+  wrdata tone_w$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
 end
 alter @vport_w[sin] = [ 0 0 200e6 ]
+foreach level 1 2
+  let amplitude = 0.02 * $level
+  alter @vport_o[sin] = [ 0 $&amplitude 200e6 ]
+  tran 50p 40n 0 50p
+  wrdata tone_o$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
+end
+alter @vport_o[sin] = [ 0 0 200e6 ]
+foreach level 1 2
+  let amplitude = 0.02 * $level
+  alter @vport_x[sin] = [ 0 $&amplitude 200e6 ]
+  alter @vport_y[sin] = [ 0 $&amplitude 200e6 1.25e-9 ]
+  alter @vport_w[sin] = [ 0 $&amplitude 200e6 1.25e-9 ]
+  tran 50p 40n 0 50p
+  wrdata tone_xq$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
+end
+alter @vport_x[sin] = [ 0 0 200e6 ]
+alter @vport_y[sin] = [ 0 0 200e6 ]
+alter @vport_w[sin] = [ 0 0 200e6 ]
+foreach level 1 2
+  let amplitude = 0.02 * $level
+  alter @vport_y[sin] = [ 0 $&amplitude 200e6 ]
+  alter @vport_o[sin] = [ 0 $&amplitude 200e6 1.25e-9 ]
+  tran 50p 40n 0 50p
+  wrdata tone_yq$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
+end
+alter @vport_y[sin] = [ 0 0 200e6 ]
+alter @vport_o[sin] = [ 0 0 200e6 ]
+foreach level 1 2
+  let amplitude = 0.02 * $level
+  alter @vport_w[sin] = [ 0 $&amplitude 200e6 ]
+  alter @vport_o[sin] = [ 0 $&amplitude 200e6 1.25e-9 ]
+  tran 50p 40n 0 50p
+  wrdata tone_wq$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
+end
+alter @vport_w[sin] = [ 0 0 200e6 ]
+alter @vport_o[sin] = [ 0 0 200e6 ]
+foreach level 1 2
+  let amplitude = 0.02 * $level
+  alter @vport_x[sin] = [ 0 $&amplitude 200e6 ]
+  alter @vport_y[sin] = [ 0 $&amplitude 200e6 ]
+  alter @vport_w[sin] = [ 0 $&amplitude 200e6 ]
+  tran 50p 40n 0 50p
+  wrdata tone_xi$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
+end
+alter @vport_x[sin] = [ 0 0 200e6 ]
+alter @vport_y[sin] = [ 0 0 200e6 ]
+alter @vport_w[sin] = [ 0 0 200e6 ]
+foreach level 1 2
+  let amplitude = 0.02 * $level
+  alter @vport_y[sin] = [ 0 $&amplitude 200e6 ]
+  alter @vport_o[sin] = [ 0 $&amplitude 200e6 ]
+  tran 50p 40n 0 50p
+  wrdata tone_yi$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
+end
+alter @vport_y[sin] = [ 0 0 200e6 ]
+alter @vport_o[sin] = [ 0 0 200e6 ]
+foreach level 1 2
+  let amplitude = 0.02 * $level
+  alter @vport_w[sin] = [ 0 $&amplitude 200e6 ]
+  alter @vport_o[sin] = [ 0 $&amplitude 200e6 ]
+  tran 50p 40n 0 50p
+  wrdata tone_wi$level v(x) v(y) v(w) v(out) i(vport_y) i(vport_w) i(vport_o)
+end
+alter @vport_w[sin] = [ 0 0 200e6 ]
+alter @vport_o[sin] = [ 0 0 200e6 ]
 .endc
 .end

@@ -19,7 +19,8 @@ FREQUENCY = 2.4e9
 TONE = 200e6
 PORTS = ("x", "y", "w", "o")
 PORT_CURRENTS = [f"i(vport_{port})" for port in PORTS]
-TONE_COLUMNS = ["v(x)|real", "v(y)|real", "v(w)|real", "i(vport_y)|real", "i(vport_w)|real", "i(vport_o)|real"]
+TONE_NODES = {"x": "v(x)", "y": "v(y)", "w": "v(w)", "o": "v(out)"}
+TONE_COLUMNS = [f"{name}|real" for name in (*TONE_NODES.values(), "i(vport_y)", "i(vport_w)", "i(vport_o)")]
 PASSIVE_CURRENTS = ["i(vl1_a)", "i(vl1_b)", "i(vout_a)", "i(vout_b)"]
 # Stage, the port that holds its output, the port that drives its input, and its devices.
 STAGES = {
@@ -27,6 +28,16 @@ STAGES = {
     "cancelling": ("w", "x", "cancel", None),
     "combining_p": ("o", "y", "combine", "pfet"),
     "combining_n": ("o", "w", "combine", "nfet"),
+}
+# Third-order terms of the current drawn from each held port, as products of port voltages,
+# the tone patterns of core.sp that separate them, and the parameter that each term becomes.
+THIRD_ORDER = {
+    "y": (("x", "y", "xq", "xi"), {"xxx": ("matching", "3"), "xxy": ("matching", "21"), "xyy": ("matching", "12"), "yyy": ("y", "3")}),
+    "w": (("x", "w", "xq", "xi"), {"xxx": ("cancelling", "3"), "xxw": ("cancelling", "21"), "xww": ("cancelling", "12"), "www": ("w", "3")}),
+    "o": (("y", "w", "o", "yq", "wq", "yi", "wi"), {
+        "yyy": ("combining_p", "3"), "yyo": ("combining_p", "21"), "yoo": ("combining_p", "12"),
+        "www": ("combining_n", "3"), "wwo": ("combining_n", "21"), "woo": ("combining_n", "12"),
+        "ooo": ("out", "3")}),
 }
 # Linear branches between the same two ports as each stage.
 BRANCHES = {"matching": ("x_y", "rf1"), "cancelling": ("x_w", None), "combining_p": ("y_out", None), "combining_n": ("w_out", "rf2")}
@@ -36,10 +47,17 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 
 # SIMULATION
 
-def simulate(name, folder, header, cells):
-    """Runs benches/model/NAME.sp on the given header and cells, in folder, and returns its log."""
+def simulate(name, folder, header, cells, values=None, run_name=None):
+    """Runs benches/model/NAME.sp on the given header and cells, in folder, and returns its log.
+
+    values replaces each $KEY of the deck, and run_name names the deck and log in folder.
+    """
     title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT))
+    for key, value in {"ROOT": str(ROOT), **(values or {})}.items():
+        body = body.replace(f"${key}", str(value))
+    if unset := re.search(r"\$[A-Z]+\b", body):
+        raise DataError(f"{name}.sp: {unset.group(0)} is not set")
+    name = run_name or name
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}")
     log = folder / f"{name}.log"
@@ -123,15 +141,20 @@ def stage_noise(folder, cells, temperature_c):
     return densities, thermal
 
 
-def tone_runs(folder, port, drive):
+def tone_runs(folder, port, pattern):
+    """Both amplitudes of a tone pattern, as (time, port voltages, current drawn from the port)."""
     runs = []
     for level in (1, 2):
-        time, columns = wrdata.read_wrdata(folder / f"tone_{drive}{level}", TONE_COLUMNS)
+        time, columns = wrdata.read_wrdata(folder / f"tone_{pattern}{level}", TONE_COLUMNS)
         # Only the last four of eight periods are read, once the ports have settled.
         keep = time >= time[-1] - 4 / TONE * (1 + 1e-9)
-        current = -columns[f"i(vport_{port})"]
-        runs.append((time[keep], columns[f"v({drive})"][keep], current[keep]))
+        voltages = {node: columns[name][keep] for node, name in TONE_NODES.items()}
+        runs.append((time[keep], voltages, -columns[f"i(vport_{port})"][keep]))
     return runs
+
+
+def single_drive(runs, node):
+    return [(time, voltages[node], current) for time, voltages, current in runs]
 
 
 def branch_conductance(elements, stage, frequency):
@@ -158,13 +181,16 @@ def parameters(folder, header, cells, temperature_c):
     densities, thermal = stage_noise(folder, cells, temperature_c)
     for stage, (port, drive, _, _) in STAGES.items():
         elements[stage]["gamma"] = densities[stage] / (thermal * elements[stage]["gm"])
-        a1, a3 = model.stage_coefficients(tone_runs(folder, port, drive), TONE)
+        a1, _ = model.stage_coefficients(single_drive(tone_runs(folder, port, drive), drive), TONE)
         # The held port also carries the linear branch beside the stage, which is added back.
         a1 += branch_conductance(elements, stage, TONE)
         if abs(a1 - elements[stage]["gm"]) > 0.05 * elements[stage]["gm"]:
             raise DataError(f"{stage}: a1 of {a1 * 1e3:.2f} mS from the tones is not its gm of {elements[stage]['gm'] * 1e3:.2f} mS")
         elements[stage]["a1"] = a1
-        elements[stage]["a3"] = a3
+    for port, (patterns, terms) in THIRD_ORDER.items():
+        found = model.third_order_terms([tone_runs(folder, port, pattern) for pattern in patterns], list(terms), TONE)
+        for term, (block, order) in terms.items():
+            elements[block]["a" + order], elements[block]["q" + order] = found[term]
     elements["temperature_c"] = temperature_c
     return elements
 
