@@ -106,7 +106,7 @@ flow: setup
 
 # TWO-TONE IIP3 AND P1DB, OUTSIDE CI
 # The model bench gives each corner's netlists and parameters, and linearity.py then runs the
-# whole amplifier with tones 1 and 5 MHz apart and a single-tone sweep, about 35 minutes on two cores.
+# whole amplifier with tones 1 and 5 MHz apart and a single-tone sweep, about an hour on two cores.
 IIP3_CORNERS := tt,ss_hot
 IIP3_JOBS ?= 2
 IIP3_RUNS := build/iip3

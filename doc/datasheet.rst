@@ -60,11 +60,35 @@ Every figure below comes from one run, ``signoff run signoff/hayloft.toml``, nam
 
 .. include:: datasheet_characteristics.rst
 
-The IIP3 in the table is the model's. A two-tone run of the whole amplifier at tt (``make iip3``, tones at 2.400 and 2.405 GHz) reads -8.87 dBm, so the model is 4.3 dB optimistic there, and the design notes (Model) say why. The noise figure at tt is 3.82 dB against the 3.5 dB goal of the specification. The stage currents spread by 10.8 to 12.1% (sigma over mean) over the 50 mismatch samples at ss_cold, and S21 at 2.4 GHz by a sigma of 0.74 dB.
+The IIP3 in the table is the model's, and the transistors' figures are given under Linearity. The noise figure at tt is 3.82 dB against the 3.5 dB goal of the specification. The stage currents spread by 10.8 to 12.1% (sigma over mean) over the 50 mismatch samples at ss_cold, and S21 at 2.4 GHz by a sigma of 0.74 dB.
 
 The wake-up sequencer is judged by its own testbench and by the stock OpenROAD flow.
 
 .. include:: datasheet_sequencer.rst
+
+Linearity
+---------
+
+The intercept and compression of the whole amplifier at 2.4 GHz were run on the extracted core at tt and ss_hot (``make iip3`` at commit d6405c8), with the model's IIP3 from the same run beside them. The intercept depends on the tone spacing, because the gate-bias networks respond at the difference frequency, so it is given for tones 1 and 5 MHz apart. The model follows the 1 MHz figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3, tones 1 MHz apart (dBm)
+     - IIP3, tones 5 MHz apart (dBm)
+     - IIP3, model (dBm)
+     - Input P1dB (dBm)
+   * - tt
+     - -6.43
+     - -8.13
+     - -6.26
+     - -10.81
+   * - ss_hot
+     - -5.24
+     - -7.78
+     - -4.63
+     - -12.48
 
 Power-down and wake-up
 ----------------------

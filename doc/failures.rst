@@ -73,4 +73,7 @@ Model
 - **An alter that did nothing.** ``alter @vport_$port[sin]`` inside a ``foreach`` loop left every tone run without a drive. The extraction refused the runs, because both amplitudes gave the same result, and the bench now writes one alter line for each port.
 - **A fit check that passed a NaN.** The check of each fitted element divided 0 by 0 for an absent element and let the NaN through. It now fails unless the error is known to lie within its tolerance.
 - **Two-tone levels outside the cubic region.** The first ``make iip3`` run at -35, -30 and -25 dBm a tone read an IM3 slope of 2.46, so the extrapolated intercepts (-7.9 to -5.3 dBm) meant nothing. The run now uses -45, -40 and -35 dBm at a reltol of 1e-5, and the script fails unless the slopes between the two lowest levels are 1 and 3 within 0.1 and 0.3.
-- **Model IIP3 4.3 dB above the transistors (open).** The model gives -4.54 dBm at tt and the two-tone run -8.87 dBm. Each stage's third-order coefficient is measured with its output held at AC ground, so the distortion of the swings at Y and W, four to five times that at X, is probably missing. No run has yet shown this cause.
+- **Two-tone products read before the bias had settled.** The first two-tone run read its products from 20 ns, and gave -8.87 dBm at tt with an IM3 slope of 2.88. The gate-bias networks (tau of 40 to 73 ns) were still taking up the rectified current of the tones. The same run carried on to 620 ns reads -8.12 dBm from 220 ns and -8.13 dBm from 420 ns, with slopes of 1.00 and 2.99. linearity.py drops the first 300 ns and fails unless the IM3 of two successive beats at 5 MHz agrees within 0.1 dB.
+- **Model IIP3 4.3 dB above the transistors.** With each stage's a3 taken with its output held at AC ground, the model gave -4.54 dBm at tt. The tone bench now also drives each stage's output, alone and together with its input in phase and a quarter period later, and the model adds the terms in which the output swing takes part (Design notes, Model). The same bench now gives -6.26 dBm at tt.
+- **An output term 36 times the input term.** The first quadrature tones started at a phase of 90 degrees, so each driven output port stepped to its peak at time zero. The 10 nF port capacitor then recovered slowly through the node, and the harmonic fit read that recovery as a third harmonic that grew in proportion to the drive (the normalised value fell by 3.2 times from 20 to 40 mV). The fit gave a12 of 0.68 A/V^3 for the matching pair and a model IIP3 of -19.7 dBm. The quadrature ports now start a quarter period late, and a12 is 0.008 A/V^3.
+- **Model IIP3 against the transistors with tones 5 MHz apart (budget not met).** The model gives -6.26 dBm at tt and -4.63 dBm at ss_hot. The transistors read -6.43 and -5.24 dBm with tones 1 MHz apart, within the 1 dB budget, but -8.13 and -7.78 dBm with tones 5 MHz apart, 1.87 and 3.15 dB under the model (``make iip3``, extracted core). The model is quasi-static, so it cannot follow the spacing. The gate-bias networks have their corners at 2 to 4 MHz, and above them the products at f2 - f1 that the stages make reach each gate and mix with the tones once more. A scratch run at tt, with a copy of the extracted core whose six gate resistors were cut to a tenth of their length (corners above 20 MHz), read -5.95 dBm at 5 MHz (-45 dBm a tone, products from 220 ns). Tones 25 and 50 MHz apart, in a short run with only 20 ns of settling, read about -11 dBm. Matching the model at 5 MHz would need the second-order terms of each stage and the impedance of every node at f2 - f1, which the model does not have.

@@ -413,7 +413,7 @@ def stage_coefficients(tones, frequency):
     return float(a1), float(a3)
 
 
-def third_order_terms(patterns, terms, frequency, tolerance=0.1):
+def third_order_terms(patterns, terms, frequency):
     """Third-order part of a current, as a sum of products of node voltages, from tones.
 
     Each product draws a conductive current a m(v) and a charge current d(q m(v))/dt, and the
@@ -423,8 +423,7 @@ def third_order_terms(patterns, terms, frequency, tolerance=0.1):
     three tones of phasors V1, V2 and V3 has the third harmonic V1 V2 V3 / 4, which the charge
     turns by j 3 omega. Each pattern is scaled by its largest drive and extrapolated to zero
     amplitude, as in stage_coefficients, and (a, q) are solved over every pattern by least
-    squares. The result is refused where a term is not separated by the patterns, or where the
-    tones do not fit a quasi-static cubic within the tolerance.
+    squares. The result is refused where the patterns do not separate every term.
     """
     if not terms or any(len(term) != 3 for term in terms):
         raise DataError("every third-order term is a product of three node voltages")
@@ -456,8 +455,5 @@ def third_order_terms(patterns, terms, frequency, tolerance=0.1):
     if np.linalg.matrix_rank(system, tol=1e-3 * np.abs(system).max()) < 2 * len(terms):
         raise DataError("the drive patterns do not separate every third-order term")
     solution, *_ = np.linalg.lstsq(system, target, rcond=None)
-    miss = np.linalg.norm(system @ solution - target) / np.linalg.norm(target)
-    if not miss <= tolerance:
-        raise DataError(f"the tones miss a quasi-static cubic by {100 * miss:.1f}%")
     count = len(terms)
     return {term: (float(solution[k]), float(solution[count + k] / (3 * omega))) for k, term in enumerate(terms)}

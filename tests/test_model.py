@@ -16,12 +16,24 @@ from hayloft.wrdata import DataError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELSIUS_T0 = T0 - 273.15
+CUBIC = {"a3": 0.0, "a21": 0.0, "a12": 0.0, "q3": 0.0, "q21": 0.0, "q12": 0.0}
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+
+
+def load_linearity_script():
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    try:
+        spec = importlib.util.spec_from_file_location("model_linearity", ROOT / "benches" / "model" / "linearity.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        sys.path.remove(str(ROOT / "benches" / "model"))
+    return module
 
 
 def load_run_script():
@@ -34,23 +46,23 @@ def load_run_script():
 def single_stage(gm=0.06, output_resistance=1000.0, feedback=700.0, gamma=1.0):
     """The matching pair alone, a common-source stage with RF1, read at Y through an ideal M5P."""
     idle = {"conductance": 0.0, "capacitance": 0.0}
-    silent = {"gm": 0.0, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.0, "a3": 0.0}
+    silent = {"gm": 0.0, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.0, **CUBIC}
     return {
         "temperature_c": CELSIUS_T0,
         "l1": {"inductance": 0.0, "resistance": 0.0},
         "x": dict(idle),
-        "y": {"conductance": 1 / output_resistance, "capacitance": 0.0},
-        "w": {"conductance": 1e-3, "capacitance": 0.0},
-        "out": dict(idle),
+        "y": {"conductance": 1 / output_resistance, "capacitance": 0.0, "a3": 0.0, "q3": 0.0},
+        "w": {"conductance": 1e-3, "capacitance": 0.0, "a3": 0.0, "q3": 0.0},
+        "out": {**idle, "a3": 0.0, "q3": 0.0},
         "x_y": dict(idle),
         "x_w": dict(idle),
         "y_out": dict(idle),
         "w_out": dict(idle),
         "rf1": {"resistance": feedback, "capacitance": 1.0},
         "rf2": {"resistance": 1e15, "capacitance": 1.0},
-        "matching": {"gm": gm, "transcapacitance": 0.0, "gamma": gamma, "a1": gm, "a3": 0.0},
+        "matching": {"gm": gm, "transcapacitance": 0.0, "gamma": gamma, "a1": gm, **CUBIC},
         "cancelling": dict(silent),
-        "combining_p": {"gm": 0.02, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.02, "a3": 0.0},
+        "combining_p": {"gm": 0.02, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.02, **CUBIC},
         "combining_n": dict(silent),
         "output": {"coupling_capacitance": 1.0, "termination_conductance": 0.0, "termination_capacitance": 0.0},
     }
@@ -101,7 +113,7 @@ def cancelling_amplifier(inductance):
     parameters["x"]["conductance"] = 2e-4
     parameters["w"]["conductance"] = 4e-3
     parameters["rf2"] = {"resistance": 1300.0, "capacitance": 1.0}
-    parameters["cancelling"] = {"gm": 0.04, "transcapacitance": 0.0, "gamma": 1.5, "a1": 0.04, "a3": 0.0}
+    parameters["cancelling"] = {"gm": 0.04, "transcapacitance": 0.0, "gamma": 1.5, "a1": 0.04, **CUBIC}
     parameters["combining_p"]["gm"] = 0.009
     return parameters
 
@@ -230,9 +242,21 @@ def cubic_run(tmp_path_factory):
 
 def test_tone_bench_recovers_a_known_cubic_stage(cubic_run):
     run = load_run_script()
-    a1, a3 = model.stage_coefficients(run.tone_runs(cubic_run, "y", "x"), run.TONE)
+    a1, a3 = model.stage_coefficients(run.single_drive(run.tone_runs(cubic_run, "y", "x"), "x"), run.TONE)
     assert a1 == pytest.approx(0.02, rel=2e-3)
     assert a3 == pytest.approx(-0.5, rel=0.02)
+
+
+def test_tone_bench_recovers_the_output_terms(cubic_run):
+    run = load_run_script()
+    patterns = [run.tone_runs(cubic_run, "y", pattern) for pattern in ("x", "y", "xq", "xi")]
+    found = model.third_order_terms(patterns, ["xxx", "xxy", "xyy", "yyy"], run.TONE)
+    assert found["xxx"][0] == pytest.approx(-0.5, rel=0.01)
+    assert found["xxx"][1] == pytest.approx(50e-12, rel=0.02)
+    assert found["xxy"][0] == pytest.approx(0.3, rel=0.05)
+    assert found["xyy"][0] == pytest.approx(-0.2, rel=0.05)
+    assert found["yyy"][0] == pytest.approx(0.1, rel=0.01)
+    assert abs(found["yyy"][1]) < 1e-12
 
 
 def test_missing_tone_file_fails(cubic_run, tmp_path):
@@ -240,6 +264,208 @@ def test_missing_tone_file_fails(cubic_run, tmp_path):
     (tmp_path / "tone_x1").write_text((cubic_run / "tone_x1").read_text())
     with pytest.raises(DataError):
         run.tone_runs(tmp_path, "y", "x")
+
+
+# THIRD-ORDER TERMS WITH THE OUTPUT SWINGING
+
+def two_tone_product(function, v, u, samples=4096):
+    """Phasor at 2 f1 - f2 of function(v(t), u(t)) for two equal tones, by a discrete Fourier sum."""
+    time = np.arange(samples) / samples
+    first, second = 40, 41
+    carrier = np.exp(2j * math.pi * first * time) + np.exp(2j * math.pi * second * time)
+    signal = function((v * carrier).real, (u * carrier).real)
+    return 2 * np.mean(signal * np.exp(-2j * math.pi * (2 * first - second) * time))
+
+
+@pytest.mark.parametrize("a3, a21, a12, v, u", [
+    (-0.05, 0.0, 0.0, 0.3 - 0.1j, 0.0),
+    (0.0, 0.2, 0.0, 0.1 + 0.2j, -0.5 + 0.9j),
+    (0.0, 0.0, -0.7, 0.25j, 1.1 - 0.4j),
+    (0.03, -0.1, 0.4, -0.2 + 0.05j, 0.3 + 0.7j),
+])
+def test_intermodulation_of_a_known_cubic(a3, a21, a12, v, u):
+    def cubic(input, output):
+        return a3 * input ** 3 + a21 * input ** 2 * output + a12 * input * output ** 2
+    assert model.intermodulation(a3, a21, a12, v, u) == pytest.approx(two_tone_product(cubic, v, u), abs=1e-12)
+
+
+def pattern_runs(coefficients, charges, drives, frequency=200e6, fifth=1.5, seed=5):
+    """Runs at 20 and 40 mV of i = sum of a m(v) + d(q m(v))/dt over the products m, with a fifth-order term."""
+    generator = np.random.default_rng(seed)
+    omega = 2 * math.pi * frequency
+    runs = []
+    for amplitude in (0.02, 0.04):
+        time = np.sort(generator.uniform(0, 4 / frequency, 900))
+        phasors = {node: amplitude * drives.get(node, 0) for node in "xy"}
+        voltages = {node: (phasor * np.exp(1j * omega * time)).real for node, phasor in phasors.items()}
+        slopes = {node: (1j * omega * phasor * np.exp(1j * omega * time)).real for node, phasor in phasors.items()}
+        current = 0.02 * voltages["x"] + 3e-3 * voltages["y"] + fifth * voltages["x"] ** 5
+        for term in coefficients:
+            product = np.prod([voltages[node] for node in term], axis=0)
+            slope = sum(slopes[node] * np.prod([voltages[other] for other in term[:k] + term[k + 1:]], axis=0)
+                        for k, node in enumerate(term))
+            current = current + coefficients[term] * product + charges[term] * slope
+        runs.append((time, voltages, current))
+    return runs
+
+
+STAGE_TERMS = {"xxx": -0.02, "xxy": 0.01, "xyy": -0.3, "yyy": 0.008}
+STAGE_CHARGES = {"xxx": -1e-11, "xxy": 2e-11, "xyy": 0.0, "yyy": -4e-12}
+STAGE_PATTERNS = ({"x": 1}, {"y": 1}, {"x": 1, "y": -1j}, {"x": 1, "y": 1})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_third_order_terms_of_a_known_stage(sign):
+    terms = {term: sign * value for term, value in STAGE_TERMS.items()}
+    charges = {term: -sign * value for term, value in STAGE_CHARGES.items()}
+    patterns = [pattern_runs(terms, charges, drives) for drives in STAGE_PATTERNS]
+    found = model.third_order_terms(patterns, list(terms), 200e6)
+    for term in terms:
+        assert found[term][0] == pytest.approx(terms[term], abs=1e-3 * abs(terms[term]) + 1e-5), term
+        assert found[term][1] == pytest.approx(charges[term], abs=1e-3 * abs(charges[term]) + 2e-14), term
+
+
+def test_third_order_terms_need_a_pattern_that_separates_them():
+    patterns = [pattern_runs(STAGE_TERMS, STAGE_CHARGES, drives) for drives in STAGE_PATTERNS[:3]]
+    with pytest.raises(DataError, match="separate"):
+        model.third_order_terms(patterns, list(STAGE_TERMS), 200e6)
+
+
+def test_third_order_terms_need_two_amplitudes():
+    patterns = [pattern_runs(STAGE_TERMS, STAGE_CHARGES, drives)[:1] for drives in STAGE_PATTERNS]
+    with pytest.raises(DataError, match="two amplitudes"):
+        model.third_order_terms(patterns, list(STAGE_TERMS), 200e6)
+
+
+def test_third_order_terms_need_every_voltage():
+    patterns = [pattern_runs(STAGE_TERMS, STAGE_CHARGES, drives) for drives in STAGE_PATTERNS]
+    patterns[2] = [(time, {"x": voltages["x"]}, current) for time, voltages, current in patterns[2]]
+    with pytest.raises(DataError, match="lacks"):
+        model.third_order_terms(patterns, list(STAGE_TERMS), 200e6)
+
+
+def output_cubic_path(**coefficients):
+    """The cubic path, its third-order terms set by coefficients of the cancelling stage and node W."""
+    parameters = cubic_path(0.0)
+    parameters["rf2"]["resistance"] = 1e15
+    for key, value in coefficients.items():
+        block, name = key.split("_")
+        parameters["w" if block == "w" else "cancelling"][name] = value
+    return model.checked_parameters(parameters)
+
+
+def test_charge_term_reads_as_its_conductance_times_omega():
+    frequency = 1e9
+    conductive = model.respond(output_cubic_path(stage_a3=-0.05), frequency).iip3_dbm
+    charge = model.respond(output_cubic_path(stage_q3=-0.05 / (2 * math.pi * frequency)), frequency).iip3_dbm
+    assert charge == pytest.approx(conductive, abs=1e-9)
+
+
+def test_output_terms_follow_the_phasors_at_x_and_w():
+    """With a12 and W's own a3 only, and no RF2, the intercept follows the phasors at X and W."""
+    frequency = 1e9
+    parameters = output_cubic_path(stage_a12=0.4, w_a3=-0.02)
+    response = model.respond(parameters, frequency)
+    reference = model.respond(output_cubic_path(stage_a3=-0.05), frequency)
+    y_source = 1 / (Z0 + parameters["l1"]["resistance"])
+    v_x = y_source / (y_source + response.input_admittance)
+    ratio = 10 ** ((reference.iip3_dbm - response.iip3_dbm) / 10)
+    v_w = -response.gain_w * v_x
+    drawn = model.intermodulation(0, 0, 0.4, v_x, v_w) + model.intermodulation(-0.02, 0, 0, v_w, 0)
+    assert ratio == pytest.approx(abs(drawn) / abs(model.intermodulation(-0.05, 0, 0, v_x, 0)), rel=1e-6)
+
+
+# TRANSISTOR RUNS OF MAKE IIP3
+
+def output_tones(fundamental_dbm, intermodulation_dbm, spacing, settle=300e-9, beats=1, ripple=0.0):
+    """v(rfout) of two tones 2.4 GHz and spacing apart with their IM3 products, and a slow beat term."""
+    time = np.arange(0, settle + beats / spacing, 12e-12)
+    amplitude = math.sqrt(2 * Z0 * 1e-3 * 10 ** (fundamental_dbm / 10))
+    product = math.sqrt(2 * Z0 * 1e-3 * 10 ** (intermodulation_dbm / 10))
+    signal = 0.01 * np.cos(2 * math.pi * spacing * time) + ripple * time
+    for frequency, level in ((2.4e9, amplitude), (2.4e9 + spacing, amplitude),
+                             (2.4e9 - spacing, product), (2.4e9 + 2 * spacing, product)):
+        signal = signal + level * np.cos(2 * math.pi * frequency * time + 0.3)
+    return time, signal
+
+
+@pytest.mark.parametrize("spacing", [1e6, 5e6])
+def test_two_tone_products_of_known_tones(spacing):
+    linearity = load_linearity_script()
+    time, signal = output_tones(-26.4, -94.7, spacing)
+    fundamental, intermodulation = linearity.two_tone_products(time, signal, spacing, 300e-9)
+    assert fundamental == pytest.approx(-26.4, abs=1e-3)
+    assert intermodulation == pytest.approx(-94.7, abs=0.02)
+
+
+def test_two_tone_run_shorter_than_a_beat_fails():
+    linearity = load_linearity_script()
+    time, signal = output_tones(-26.4, -94.7, 5e6)
+    with pytest.raises(DataError):
+        linearity.two_tone_products(time, signal, 5e6, 350e-9)
+
+
+def cubic_rows(iip3_dbm, levels=(-45.0, -40.0, -35.0), gain_db=13.5, slope=3.0):
+    return [(level, level + gain_db, level + gain_db - 2 * (iip3_dbm - level) + (slope - 3) * (level + 45)) for level in levels]
+
+
+@pytest.mark.parametrize("iip3", [-8.12, -5.85])
+def test_intercept_of_cubic_rows_in_both_orders(iip3):
+    linearity = load_linearity_script()
+    rows = cubic_rows(iip3)
+    for ordered in (rows, rows[::-1]):
+        found, fundamental_slope, intermodulation_slope = linearity.intercept(ordered)
+        assert found == pytest.approx(iip3, abs=1e-9)
+        assert (fundamental_slope, intermodulation_slope) == pytest.approx((1.0, 3.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("slope", [2.5, 3.5])
+def test_intercept_outside_the_cubic_region_fails(slope):
+    linearity = load_linearity_script()
+    with pytest.raises(DataError, match="slopes"):
+        linearity.intercept(cubic_rows(-8.0, slope=slope))
+
+
+def test_intercept_needs_two_levels():
+    linearity = load_linearity_script()
+    with pytest.raises(DataError):
+        linearity.intercept(cubic_rows(-8.0, levels=(-45.0,)))
+
+
+def compressing_rows(p1db_dbm, levels=(-30.0, *range(-20, -3, 2))):
+    """Gain of 13.5 dB that falls as 10 log10(1 + (P/Pc)^2), so that it is 1 dB down at p1db_dbm."""
+    knee = p1db_dbm - 10 * math.log10(math.sqrt(10 ** 0.1 - 1))
+    return [(level, 13.5 - 10 * math.log10(1 + 10 ** ((level - knee) / 5))) for level in levels]
+
+
+@pytest.mark.parametrize("p1db", [-11.1, -7.0])
+def test_compression_point_of_a_known_curve_in_both_orders(p1db):
+    linearity = load_linearity_script()
+    rows = compressing_rows(p1db)
+    for ordered in (rows, rows[::-1]):
+        assert linearity.compression_point(ordered) == pytest.approx(p1db, abs=0.03)
+
+
+def test_compression_beyond_the_sweep_fails():
+    linearity = load_linearity_script()
+    with pytest.raises(DataError, match="P1dB"):
+        linearity.compression_point(compressing_rows(0.0))
+
+
+def test_netlist_kind_reads_the_extraction_line(tmp_path):
+    linearity = load_linearity_script()
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* The cells of bench model\n* lna_core, extracted by Magic\n.subckt lna_core X\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("* The cells of bench model\n.subckt lna_core X\n")
+    assert linearity.netlist_kind(extracted) == "extracted core"
+    assert linearity.netlist_kind(schematic) == "schematic core"
+
+
+def test_linearity_needs_the_model_run(tmp_path):
+    linearity = load_linearity_script()
+    with pytest.raises(DataError, match="missing"):
+        linearity.corner(tmp_path / "model" / "spec" / "model" / "tt")
 
 
 # ELEMENT FITS

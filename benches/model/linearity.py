@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -19,15 +21,18 @@ from hayloft.wrdata import DataError  # noqa: E402
 import run  # noqa: E402
 
 FREQUENCY = 2.400e9
-SPACINGS = (1e6, 5e6)
-# Available power of each tone, from its EMF behind 50 ohm.
-TWO_TONE_DBM = (-45.0, -40.0, -35.0)
+# Available power of each tone, from its EMF behind 50 ohm. A beat at 1 MHz is 1 us long, so
+# that spacing runs only the two levels that the slopes need.
+TWO_TONE_DBM = {1e6: (-45.0, -40.0), 5e6: (-45.0, -40.0, -35.0)}
 COMPRESSION_DBM = (-30.0, *np.arange(-20.0, -3.0, 2.0))
 # The gate-bias networks (tau of 40 to 73 ns) take up the rectified current of the tones. The
-# first 300 ns are dropped, and at 5 MHz two beats are compared to show that this is enough.
+# first 300 ns are dropped, and two beats are compared at 5 MHz to show that this is enough,
+# since the bias settles alike at either spacing.
 SETTLE = 300e-9
+BEATS = {1e6: 1, 5e6: 2}
 SETTLED_DB = 0.1
 COMPRESSION_WINDOW = 20e-9
+REUSE = False
 
 
 # SIGNALS
@@ -83,10 +88,10 @@ def compression_point(rows):
     if len(rows) < 3:
         raise DataError("a compression sweep needs three or more levels")
     compression = rows[:, 1] - rows[0, 1]
+    curve = PchipInterpolator(rows[:, 0], compression + 1)
     for index in range(1, len(rows)):
         if compression[index] <= -1:
-            low, high = compression[index - 1], compression[index]
-            return rows[index - 1, 0] + (rows[index, 0] - rows[index - 1, 0]) * (-1 - low) / (high - low)
+            return brentq(curve, rows[index - 1, 0], rows[index, 0])
     raise DataError(f"the gain falls by only {-compression.min():.2f} dB up to {rows[-1, 0]:.1f} dBm, so no P1dB is read")
 
 
@@ -94,10 +99,11 @@ def compression_point(rows):
 
 def two_tone(folder, header, cells, spacing, level):
     name = f"two_tone_{spacing / 1e6:g}MHz_{-level:g}dBm"
-    beats = 2 if spacing == max(SPACINGS) else 1
-    run.simulate("two_tone", folder, header, cells, run_name=name, values={
-        "AMPLITUDE": f"{emf(level):.6g}", "SECOND": f"{FREQUENCY + spacing:.10g}",
-        "STOP": f"{SETTLE + beats / spacing:.6g}", "OUTPUT": name})
+    beats = BEATS[spacing]
+    if not (REUSE and (folder / name).exists()):
+        run.simulate("two_tone", folder, header, cells, run_name=name, values={
+            "AMPLITUDE": f"{emf(level):.6g}", "SECOND": f"{FREQUENCY + spacing:.10g}",
+            "STOP": f"{SETTLE + beats / spacing:.6g}", "OUTPUT": name})
     time, columns = wrdata.read_wrdata(folder / name, ["v(rfout)|real"])
     windows = [two_tone_products(time, columns["v(rfout)"], spacing, SETTLE + beat / spacing) for beat in range(beats)]
     if beats == 2 and abs(windows[1][1] - windows[0][1]) > SETTLED_DB:
@@ -108,8 +114,9 @@ def two_tone(folder, header, cells, spacing, level):
 
 def compression(folder, header, cells, level):
     name = f"compression_{-level:g}dBm"
-    run.simulate("compression", folder, header, cells, run_name=name, values={
-        "AMPLITUDE": f"{emf(level):.6g}", "STOP": f"{SETTLE + COMPRESSION_WINDOW:.6g}", "OUTPUT": name})
+    if not (REUSE and (folder / name).exists()):
+        run.simulate("compression", folder, header, cells, run_name=name, values={
+            "AMPLITUDE": f"{emf(level):.6g}", "STOP": f"{SETTLE + COMPRESSION_WINDOW:.6g}", "OUTPUT": name})
     time, columns = wrdata.read_wrdata(folder / name, ["v(rfout)|real"])
     early = fundamental_dbm(time, columns["v(rfout)"], SETTLE - COMPRESSION_WINDOW, COMPRESSION_WINDOW)
     late = fundamental_dbm(time, columns["v(rfout)"], SETTLE, COMPRESSION_WINDOW)
@@ -150,11 +157,11 @@ def write_table(path, results, source, netlist):
         "   :header-rows: 1",
         "",
         "   * - Corner",
-        *[f"     - IIP3, tones {spacing / 1e6:g} MHz apart, transistors (dBm)" for spacing in SPACINGS],
+        *[f"     - IIP3, tones {spacing / 1e6:g} MHz apart, transistors (dBm)" for spacing in TWO_TONE_DBM],
         "     - IIP3, model (dBm)",
         "     - Input P1dB, transistors (dBm)",
     ]
-    keys = [f"{spacing / 1e6:g}MHz" for spacing in SPACINGS] + ["model", "p1db"]
+    keys = [f"{spacing / 1e6:g}MHz" for spacing in TWO_TONE_DBM] + ["model", "p1db"]
     for result in results:
         lines += [f"   * - {result['corner']}"] + [f"     - {result[key]:.2f}" for key in keys]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -166,7 +173,10 @@ def main():
     parser.add_argument("runs", help="folder that holds the model bench's run of each corner")
     parser.add_argument("corners", help="corners, separated by commas")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in the folders instead of simulating them again")
     arguments = parser.parse_args()
+    global REUSE
+    REUSE = arguments.reuse
 
     corners = [corner(Path(arguments.runs) / name) for name in arguments.corners.split(",")]
     source = commit()
@@ -181,10 +191,9 @@ def main():
     # The longest runs go first, so that the pool empties evenly.
     tasks = []
     for folder, header, cells, _, _ in corners:
-        for spacing in SPACINGS:
-            for level in TWO_TONE_DBM[:3 if spacing == max(SPACINGS) else 2]:
-                tasks.append((SETTLE + (2 if spacing == max(SPACINGS) else 1) / spacing, folder, spacing,
-                              (two_tone, folder, header, cells, spacing, level)))
+        for spacing, levels in TWO_TONE_DBM.items():
+            for level in levels:
+                tasks.append((SETTLE + BEATS[spacing] / spacing, folder, spacing, (two_tone, folder, header, cells, spacing, level)))
         for level in COMPRESSION_DBM:
             tasks.append((SETTLE + COMPRESSION_WINDOW, folder, None, (compression, folder, header, cells, level)))
     tasks.sort(key=lambda task: -task[0])
@@ -197,7 +206,7 @@ def main():
     for folder, _, _, parameters, _ in corners:
         result = {"corner": folder.name}
         print(f"== {folder.name}")
-        for spacing in SPACINGS:
+        for spacing in TWO_TONE_DBM:
             rows = [row for where, step, row in finished if where == folder and step == spacing]
             print(f"tones {spacing / 1e6:g} MHz apart: input (dBm), fundamental out (dBm), IM3 out (dBm), IIP3 from this level (dBm)")
             for available, fundamental, intermodulation in sorted(rows):
