@@ -15,22 +15,23 @@ xmpc VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.5
 xmcb VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; dense diode, VC sits 0.23 to 0.59 V above NB
 
 * REFERENCE MIRRORS
-xmnt MC NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 5 x xmn1, 50 uA that the replica must match
-xmntc M VC MC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; cascode, M follows VDDA and MC must not
+xmnt MC NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 ; 10 x xmn1, 100 uA that the sensed replica current must match
+xmntc M VC MC VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 ; cascode, M follows VDDA and MC must not
 xmnl VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 2 x xmn1, load of the driver
 
 * STAGE REPLICA
-* A 1/18 copy of the matching stage. Its drain T sits where the stage drains sit at every
+* A 1/4.5 copy of the matching stage, sized so that its mismatch keeps the stage currents
+* within 8% over the ss_cold samples. Its drain T sits where the stage drains sit at every
 * supply, and the loop holds its NMOS at the mirrored reference current.
-xmpr T GR VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; stage PMOS copy, 12.5 uA/um at tt
+xmpr T GR VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; stage PMOS copy, 12.5 uA/um at tt
 xrgr GR T VSS sky130_fd_pr__res_high_po_0p35 l=2 ; self-bias to its own drain, as in the stages
-xmnr T VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; stage NMOS copy, 25 uA/um at tt
+xmnr T VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; stage NMOS copy, 25 uA/um at tt
 
 * LOOP
 * M rises when the sensed replica current exceeds the mirror, and xmcs then lowers VB.
-xmpm M GR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; senses half of the replica current
+xmpm M GR VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; senses a quarter of the replica current
 xmcs VB M VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.25 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; VSG close to that of xmpr, so xmpm sees the VSD of xmpr
-xcm M VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.9 pF, dominant pole
+xcm M VDDA sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6.3 pF, dominant pole
 xrv1 VB VBN1 VSS sky130_fd_pr__res_high_po_0p35 l=2 ; keeps the stage gates apart at RF
 xrv2 VB VBN2 VSS sky130_fd_pr__res_high_po_0p35 l=2
 xrv3 VB VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=2

@@ -10,20 +10,20 @@ from draw import (REACH, Canvas, Design, capacitor_size, check_placement, draw_b
 TRANSISTORS = {
     "xmn1": dict(fingers=1, width=4.0, length=4.0),  # reference NMOS, 2 segments
     "xmn2": dict(fingers=1, width=4.0, length=4.0),  # 2 segments
-    "xmnt": dict(fingers=1, width=4.0, length=4.0),  # 10 segments
+    "xmnt": dict(fingers=1, width=4.0, length=4.0),  # 20 segments
     "xmnl": dict(fingers=1, width=4.0, length=4.0),  # 4 segments
     "xmsn": dict(fingers=1, width=4.0, length=4.0),  # 2 segments
     "xokn": dict(fingers=1, width=4.0, length=4.0),  # 2 segments
     "xmn2c": dict(fingers=1, width=2.0, length=1.0),
-    "xmntc": dict(fingers=5, width=2.0, length=1.0),
+    "xmntc": dict(fingers=10, width=2.0, length=1.0),
     "xmcb": dict(fingers=1, width=0.5, length=8.0),
     "xmp1": dict(fingers=2, width=4.0, length=2.0),  # 4 segments
     "xmp2": dict(fingers=2, width=4.0, length=2.0),  # 16 segments
     "xmpc": dict(fingers=2, width=4.0, length=2.0),
-    "xmpr": dict(fingers=1, width=4.0, length=0.15),  # 2 segments
-    "xmpm": dict(fingers=1, width=4.0, length=0.15),  # 1 segment
+    "xmpr": dict(fingers=1, width=4.0, length=0.15),  # 8 segments
+    "xmpm": dict(fingers=1, width=4.0, length=0.15),  # 2 segments
     "xmcs": dict(fingers=3, width=4.0, length=0.25),
-    "xmnr": dict(fingers=2, width=2.0, length=0.15),
+    "xmnr": dict(fingers=8, width=2.0, length=0.15),
     "xpdp": dict(fingers=1, width=2.0, length=0.15),
     "xpdn": dict(fingers=1, width=1.0, length=0.15),
     "xpdv": dict(fingers=1, width=1.0, length=0.15),
@@ -39,7 +39,7 @@ TRANSISTORS = {
 DUMMY_FINGERS = 2
 
 CAPACITORS = {  # square MIM units of side um, top plate net first
-    "xcm": dict(side=30, units=1, columns=1),
+    "xcm": dict(side=55, units=1, columns=1),
 }
 
 RESISTORS = {  # res_high_po_0p35 unless a width is given
@@ -73,19 +73,21 @@ NETS = {
 
 # ARRAYS
 # NMOS mirrors on NB, one 4/4 finger a unit, as three rows mirrored about the centre:
-#   T L T T L T
-#   1 T 2 2 T 1
-#   T L T T L T
-# so xmnt (T, 10), xmnl (L, 4), xmn1 (1, 2) and xmn2 (2, 2) share one centroid.
+#   T T L T L T T
+#   T 1 T T T 2 T
+#   T 2 T T T 1 T
+#   T T L T L T T
+# so xmnt (T, 20), xmnl (L, 4), xmn1 (1, 2) and xmn2 (2, 2) share one centroid.
 # The reference PMOS, 2 fingers a unit, as four rows of B B A B B, with xmp1 (A) in the
-# middle column and xmp2 (B) around it. The replica and sense PMOS as R M R, xmpr (R) either
-# side of xmpm (M). A dummy (D) closes every array row. Start-up, flag and power-down
+# middle column and xmp2 (B) around it. The replica and sense PMOS as R R R M R R M R R R,
+# so xmpr (R, 8) and xmpm (M, 2) share one centroid. A dummy (D) closes every array row. Start-up, flag and power-down
 # devices take rows of their own inside the same rings.
 BLOCKS = [
     dict(name="nmos", well=None, ring="VSS", rows=[
-        ["D", "xmnt", "xmnl", "xmnt", "xmnt", "xmnl", "xmnt", "D"],
-        ["D", "xmn1", "xmnt", "xmn2", "xmn2", "xmnt", "xmn1", "D"],
-        ["D", "xmnt", "xmnl", "xmnt", "xmnt", "xmnl", "xmnt", "D"],
+        ["D", "xmnt", "xmnt", "xmnl", "xmnt", "xmnl", "xmnt", "xmnt", "D"],
+        ["D", "xmnt", "xmn1", "xmnt", "xmnt", "xmnt", "xmn2", "xmnt", "D"],
+        ["D", "xmnt", "xmn2", "xmnt", "xmnt", "xmnt", "xmn1", "xmnt", "D"],
+        ["D", "xmnt", "xmnt", "xmnl", "xmnt", "xmnl", "xmnt", "xmnt", "D"],
         ["D", "xmsn", "xokn", "xokn", "xmsn", "D"],
         ["D", "xmntc", "D"],
         ["xmn2c"],
@@ -100,7 +102,8 @@ BLOCKS = [
         ["D", "xmp2", "xmp2", "xmp1", "xmp2", "xmp2", "D"],
         ["D", "xmp2", "xmp2", "xmp1", "xmp2", "xmp2", "D"],
         ["D", "xmpc", "D"],
-        ["D", "xmpr", "xmpm", "xmpr", "D", "xmcs", "D"],
+        ["D", "xmpr", "xmpr", "xmpr", "xmpm", "xmpr", "xmpr", "xmpm", "xmpr", "xmpr", "xmpr", "D"],
+        ["D", "xmcs", "D"],
         ["xpdp"],
         ["xpdm", "xpdg", "xokip"],
         ["xmsp", "xokp"]]),
