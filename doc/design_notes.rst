@@ -3,12 +3,12 @@ Design notes
 
 The amplifier is three current-reuse stages between X (behind the input inductor) and OUT. The matching pair (M1P/M2N) is a resistive-feedback inverter from X to Y with RF1. The cancelling pair (M3P/M4N) is a common-source inverter from X to W. The combining stage drives M5P from Y and M6N from W, and RF2 closes shunt feedback from OUT to W. The matching pair's channel noise appears at X and Y in phase while the signal is inverted, so the two paths into OUT add the signal and subtract that noise.
 
-Every gate takes its signal through a MIM coupling capacitor and its bias through a res_high_po resistor. The NMOS gates take VBN1 to VBN3 from the constant-gm cell, and each PMOS gate is tied through its resistor to its own stage's drain, so each drain settles one PMOS VGS below the supply without a common-mode loop.
+Every gate takes its signal through a MIM coupling capacitor and its bias through a res_high_po resistor. The NMOS gates take VBN1 to VBN3 from the bias cell, and each PMOS gate is tied through its resistor to its own stage's drain, so each drain settles one PMOS VGS below the supply without a common-mode loop.
 
 Sizing
 ------
 
-Every stage NMOS and its VBN diode in lna_bias have L = 0.15 um and 2 um fingers, so the mirror ratio holds over process. Each diode is 4 um wide and carries 100 uA (25 uA per um), and each stage NMOS is sized to that density. The matching and cancelling pairs share one L in each common-centroid array. All transistors of the core are at L = 0.15 um, because the wiring of the drawn core left no room for the extra capacitance of 0.18 um devices. Currents are from ``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0`` on the extracted core.
+Every stage NMOS and the replica NMOS in lna_bias have L = 0.15 um and 2 um fingers, so the ratio holds over process. The replica is 16 um wide and carries 400 uA (25 uA per um), and each stage NMOS is sized to that density. The matching and cancelling pairs share one L in each common-centroid array. All transistors of the core are at L = 0.15 um, because the wiring of the drawn core left no room for the extra capacitance of 0.18 um devices. Currents are from ``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0`` with both drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -21,35 +21,35 @@ Every stage NMOS and its VBN diode in lna_bias have L = 0.15 um and 2 um fingers
    * - M1P
      - 144 / 0.15
      - 36 x 4 um
-     - 1.80
+     - 1.74
      - g12 for the input match, small drain and gate load on Y and X
    * - M2N
      - 72 / 0.15
      - 36 x 2 um
-     - 1.80
+     - 1.74
      - stage 1 current from VBN1, R_in at 0.8 GHz at ss_hot
    * - M3P
      - 192 / 0.15
      - 48 x 4 um
-     - 2.59
+     - 2.50
      - below the NMOS gm/ID to hold C_X and the pole at W
    * - M4N
      - 104 / 0.15
      - 52 x 2 um
-     - 2.59
+     - 2.50
      - stage 2 current from VBN2
    * - M5P
      - 88 / 0.15
      - 22 x 4 um
-     - 1.74
+     - 1.68
      - narrow, since its gate sets most of the pole at Y
    * - M6N
      - 72 / 0.15
      - 36 x 2 um
-     - 1.74
+     - 1.68
      - stage 3 current from VBN3, most of S21 through path B and the S21 margin at ss_cold
 
-RF1 is 700 ohm and RF2 1.32 kohm (res_generic_po). CF1 and CF2 are 5 pF and the output block CO is 9.8 pF. L1 is 3.3 nH with 4.98 ohm in series (Q of 10 at 2.4 GHz), which tunes out part of C_X. The X resistor is 4.9 kohm, so that X recovers in 180 ns with the 37 pF that a 22 pF source block adds.
+RF1 is 700 ohm and RF2 1.32 kohm (res_generic_po). CF1 and CF2 are 5 pF and the output block CO is 9.8 pF. L1 is 3.3 nH with 4.98 ohm in series (Q of 10 at 2.4 GHz), which tunes out part of C_X. The X resistor is 2.5 kohm, so that X recovers in 90 ns with the 37 pF that a 22 pF source block adds.
 
 RF2 alone leaves R_out near 150 ohm, because gm6 times the resistance at W is only about 5. Lowering RF2 to 550 ohm took S22 only to -4.4 dB and cost 1 dB of S21, so RFOUT is terminated by 128 ohm to VSS behind CO. The shunt carries no DC and costs about 2.3 dB of S21 and 0.03 of the noise factor.
 
@@ -126,7 +126,7 @@ Each gate couples to its own drain by 2.0 to 4.4 fF. The first floorplan, with t
 Noise
 -----
 
-The sparam bench splits the output noise by block, and the core's devices by stage from the netlist that was simulated. The contributions to the noise factor at 1.6 GHz are below (``signoff sim signoff/hayloft.toml sparam --corner CORNER --samples 0``, extracted core).
+The sparam bench splits the output noise by block, and the core's devices by stage from the netlist that was simulated. The contributions to the noise factor at 1.6 GHz are below (``signoff run signoff/hayloft.toml`` at commit 27bde22, both drawn cells extracted).
 
 .. list-table::
    :header-rows: 1
@@ -138,65 +138,98 @@ The sparam bench splits the output noise by block, and the core's devices by sta
      - L1
      - Output termination
    * - tt
-     - 0.24
-     - 0.71
-     - 0.11
-     - 0.10
-     - 0.019
-   * - ss_cold
-     - 0.25
-     - 0.50
+     - 0.26
+     - 0.73
      - 0.12
-     - 0.08
-     - 0.026
-   * - ss_hot
-     - 0.35
-     - 0.83
-     - 0.16
-     - 0.13
-     - 0.026
-   * - ff_hot
-     - 0.27
-     - 1.01
-     - 0.14
-     - 0.13
-     - 0.019
-   * - ff_cold
-     - 0.18
-     - 0.62
+     - 0.10
+     - 0.020
+   * - ss_cold
+     - 0.23
+     - 0.49
      - 0.09
      - 0.08
-     - 0.014
+     - 0.017
+   * - ss_hot
+     - 0.34
+     - 0.82
+     - 0.14
+     - 0.13
+     - 0.022
+   * - ff_hot
+     - 0.29
+     - 1.06
+     - 0.16
+     - 0.13
+     - 0.025
+   * - ff_cold
+     - 0.20
+     - 0.66
+     - 0.12
+     - 0.08
+     - 0.022
 
-The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gave path A the same lag on the schematic, but raised NF at ss_hot, and closing this is open work.
+The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.37, 0.73 and 1.04 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gives path A the same lag, but with the supply-held bias it still left 0.37 at 1.6 GHz at 100 fF, cost up to 2.2 dB of S21 at ss_cold and did not lower NF, so it was not added (Design failures, Signal path).
 
-The bench also sums the flicker component of every device apart (figures ``noise_share_flicker_*``). At tt on the extracted core (``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0``) flicker noise is 17.3, 9.8 and 6.3% of the output noise at 0.8, 1.6 and 2.5 GHz, and M4N alone carries 15.7, 7.7 and 3.6%, which is about a fifth of the cancelling pair's noise at 0.8 GHz. M2N and M6N add 0.4 to 1.5% each, and every PMOS less than 0.05%.
+The bench also sums the flicker component of every device apart (figures ``noise_share_flicker_*``). At tt on the extracted core, before the bias cell was replaced (``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0``), flicker noise is 17.3, 9.8 and 6.3% of the output noise at 0.8, 1.6 and 2.5 GHz, and M4N alone carries 15.7, 7.7 and 3.6%, which is about a fifth of the cancelling pair's noise at 0.8 GHz. M2N and M6N add 0.4 to 1.5% each, and every PMOS less than 0.05%. With both drawn cells extracted the flicker share at 0.8 GHz is 17.1% at tt and 10.4 to 28.3% over the other corners (``signoff run signoff/hayloft.toml`` at commit 27bde22).
 
 Bias and control
 ----------------
 
-The reference is a beta multiplier with its res_high_po resistor in the PMOS source, set for 10 uA at tt. Each PMOS mirror copies 100 uA into its VBN diode. The stage currents at ss_cold are 52% of those at tt, and at ff_hot 168%. BIAS_OK rises once the reference passes 30 to 42% of its final current.
+The reference is a beta multiplier with its res_high_po resistor in the PMOS source, set for 10.1 uA at tt, 7.0 uA at ss_cold and 14.3 uA at ff_hot. Its devices are long (NMOS 8/4 um, PMOS at L = 2 um), and xmn2 has a cascode, so that the reference moves by about 1% over the supply range. BIAS_OK rises once the reference passes 30 to 42% of its final current.
+
+VB, which feeds VBN1 to VBN3 through 2 kohm each, comes from a loop around a replica of the matching stage. The replica is a quarter of that stage, with its PMOS self-biased through a resistor to its own drain T as in the core, so T sits where the stage drains sit at every supply and corner. A sense PMOS of a quarter of the replica PMOS mirrors the replica current into M, where a cascoded mirror of the reference sinks 100 uA. When the replica draws too much, M rises and the driver (xmcs) lowers VB. The driver's VSG is close to the replica's, so M sits near T and the sense PMOS sees the replica's VSD. The loop has 50 to 55 dB of gain, and its dominant pole is the 6.3 pF on M.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Stage current change, VDDA from 1.98 to 1.62 V, worst stage (%)
+     - 2.23
+     - 2.11
+     - 1.83
+     - 2.71
+     - 3.23
+   * - Phase margin (degrees)
+     - 76.1
+     - 78.2
+     - 77.5
+     - 74.3
+     - 75.7
+   * - Unity-gain frequency (MHz)
+     - 42
+     - 33
+     - 33
+     - 53
+     - 53
+
+The change is from ``signoff sim signoff/hayloft.toml supply`` and the margin from ``signoff sim signoff/hayloft.toml loop``, both cells extracted. The loop bench breaks the drawn cell's netlist at the gates of the replica NMOS, which the extraction names by their labels, feeds them through a 1 MH choke and measures the return at VB with the three stages as load. Before the loop, a droop from 1.8 to 1.62 V at tt cut every stage current by 12%.
 
 lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD are high enough. Its detector diodes and the upper devices of its stack are 40 um wide and run below threshold. The lower supply at release is 1.149 V at tt, 1.379 V at worst over 50 samples at ss_cold and 0.861 V at ff_hot (``signoff sim signoff/hayloft.toml por --corner CORNER``). At ff_hot the sequencer's flip-flops still count the 32 MHz clock at a VDDD of 0.64 V and keep their state down to 0.13 V, measured on the synthesised netlist with the kit's cells, so the row por_release_fast asks for 0.75 V.
 
 Drawn bias cell
 ---------------
 
-lna_bias is drawn by layout/lna_bias.py from the size and connection tables at its top, into build/layout/lna_bias.gds (``make layout``). It measures 57.3 by 203.1 um (11638 um2). The plot is doc/figures/lna_bias_layout.png (``make layout-plot``). The script shares the core's drawing of finger rows, tap rings, poly resistors, MIM units and the met3 spine (layout/draw.py), so a resized or added device is one line in each table. A KLayout XOR of every layer of the core's GDS against the one built before the move gave no difference.
+lna_bias is drawn by layout/lna_bias.py from the size and connection tables at its top, into build/layout/lna_bias.gds (``make layout``). It measures 88.2 by 315.3 um (27809 um2). The plot is doc/figures/lna_bias_layout.png (``make layout-plot``). The script shares the core's drawing of finger rows, tap rings, poly resistors, MIM units and the met3 spine (layout/draw.py), so a resized or added device is one line in each table. A KLayout XOR of every layer of the core's GDS against the one built before the move gave no difference.
 
-- The NMOS block holds every mirror on NB as single 4/2 um fingers. xmn1, xmn2, xmnt (T) and xmnl (L) form a 3 x 3 in which xmnt and xmnl are common-centroid about the centre unit and xmn1 and xmn2 sit either side of it. xmsn and xokn take the next row.
+- The NMOS block holds every mirror on NB as single 4/4 um fingers. xmnt (T), xmnl (L), xmn1 (1) and xmn2 (2) form four rows mirrored about the centre, so all four share one centroid. The start-up and flag copies, the cascodes and the replica NMOS take the next rows.
 
   .. code-block:: text
 
-     T L T
-     1 T 2
-     T L T
+     T T L T L T T
+     T 1 T T T 2 T
+     T 2 T T T 1 T
+     T T L T L T T
 
-- The PMOS block holds xmp1 (A) and xmp2 (B) in units of two 4/1 um fingers as B B A B B over B B A B B, which keeps the ratio of 4 about one centre. The replica and sense PMOS follow as R M R, xmpr (R) either side of xmpm (M), with xmcs beside them.
+- The PMOS block holds xmp1 (A) and xmp2 (B) in units of two 4/2 um fingers as four rows of B B A B B, which keeps the ratio of 4 about one centre. The replica and sense PMOS follow as R R R M R R M R R R, xmpr (R) and xmpm (M) about one centre, with the driver xmcs in a row of its own.
 - A dummy closes each end of every array row, and each block sits in its own tap ring (VSS for the NMOS, VDDA for the PMOS) with tap strips between the rows. Start-up, flag and power-down devices take rows of their own inside the rings.
-- The resistors sit above the arrays and the 30 by 30 um compensation MIM above them, with its met3 bottom plate on VDDA. VDDA runs on the spine between M and VB, so the driver's gate and drain columns are not neighbours.
+- The resistors sit above the arrays and the 55 by 55 um compensation MIM above them, with its met3 bottom plate on VDDA. VDDA runs on the spine between M and VB, so the driver's gate and drain columns are not neighbours.
 
-The wiring that the extraction adds (``signoff extract signoff/bias.toml lna_bias``, capacitors summed by net) is below. In all it adds 729 fF.
+The wiring that the extraction adds (``signoff extract signoff/bias.toml lna_bias``, capacitors summed by net) is below. In all it adds 1775 fF.
 
 .. list-table::
    :header-rows: 1
@@ -205,25 +238,25 @@ The wiring that the extraction adds (``signoff extract signoff/bias.toml lna_bia
      - To supplies (fF)
      - Largest other couplings (fF)
    * - M
-     - 122 (93 to VDDA)
-     - VB 5.5, T 4.4, GR 2.7
+     - 315 (284 to VDDA, beside xcm)
+     - T 7.1, VB 2.9, MC 2.5
    * - VB
-     - 39
-     - M 5.5, VBN1 2.6, VBN2 2.5
+     - 64
+     - NB 4.7, VBN1 2.9, M 2.9
    * - T
-     - 15
-     - M 4.4, GR 4.1, BIAS_OK 1.7
+     - 31
+     - M 7.1, GR 5.3, BIAS_OK 2.8
    * - GR
-     - 9
-     - T 4.1, M 2.7, BIAS_OK 2.1
+     - 19
+     - T 5.3, BIAS_OK 3.5, M 2.4
    * - NB
-     - 47
-     - PB 7.0, SP 5.6, ST 5.0
+     - 115
+     - PB 18.2, SP 14.0, MC 12.0
    * - PB
-     - 36
-     - SP 11.5, NB 7.0, OKB 1.9
+     - 96
+     - SP 33.3, NB 18.2, VC 2.4
 
-The capacitance on M sits beside xcm itself, and PB to SP beside the gate of xmp2. With M and VB side by side on the spine, the driver's gate to drain coupling was 15.6 fF. signoff/bias.toml signs the cell off alone: DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, and the row bias_cell_start on the extracted cell at the five corners. Its bench (benches/bias.sp) drives PD and PDB as CMOS levels on VDDA through 1 kohm into 1 pF and loads each VBN port with the gate network of the startup bench. ``signoff run signoff/bias.toml`` gives a current ratio of 1.0000 to 1.0001 over the five corners.
+signoff/bias.toml signs the cell off alone: DRC in the kit's KLayout deck and Magic's rules, LVS, extraction, and the row bias_cell_start on the extracted cell at the five corners. Its bench (benches/bias.sp) drives PD and PDB as CMOS levels on VDDA through 1 kohm into 1 pF and loads each VBN port with the gate network of the startup bench. ``signoff run signoff/bias.toml`` gives a current ratio of 0.99999 to 1.00001 over the five corners.
 
 Crossings
 ---------

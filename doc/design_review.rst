@@ -178,3 +178,107 @@ The first cut was read again with its netlists, benches, the sparam and system r
      - A 6 dB tee attenuator deck run by pytest through ngspice under signoff's init settings and the bench's own post-processing.
      - tests/test_noise_ngspice.py
      - Met. NF equals the loss at 16.85 C and 10 log10(1 + (L - 1) T / T0) at 105 C and -40 C within 0.01 dB.
+
+Review of the plan for supply-held bias
+---------------------------------------
+
+The plan to hold the stage currents against the supply was reviewed before it was built, by reading and by hand calculation. Status gives ``signoff run signoff/hayloft.toml`` at commit 27bde22 with both drawn cells extracted, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - V1
+     - A bias that holds gm draws current in proportion to absolute temperature, so 16 mW at ff_hot cannot hold with the gain kept at ss_cold.
+     - major
+     - No power budget at ff_hot. Power at every corner goes into the datasheet.
+     - power bench at the five corners (``make datasheet-runs datasheet-power``)
+     - Run. The datasheet's supply current table gives every corner.
+   * - V2
+     - The excess noise factor at the hot corners follows absolute temperature, so 3.5 dB at tt and 4.0 dB at every corner disagree.
+     - major
+     - NF budgets of 3.5 dB at tt and 4.1 dB at every corner.
+     - rows nf_typical (stretch) and nf_budget, sparam at every corner
+     - Open. 3.89 dB at tt and 4.67 dB at ff_hot (listed).
+   * - V3
+     - A constant-gm pair made of stage fingers has four times the threshold mismatch of the present reference.
+     - major
+     - The reference stays long and large. The replica is sized so that its mismatch adds nothing to the spread.
+     - rows stage1_spread to stage3_spread, s21_spread and mismatch_s21_budget, 50 samples at ss_cold
+     - Partly met. The reference is now 8/4 um. The stage spread is 8.2, 8.3 and 8.1% against 8% (out of reach, three attempts), sigma(S21) is 0.56 dB against 0.6 dB, and the worst sample is 11.46 dB against the 10 dB budget.
+   * - V4
+     - The ss_cold gain loss comes from drain voltages that follow the supply, which a gm-holding reference would not see.
+     - major
+     - VBN from a loop that holds a scaled replica of a whole stage, with its self-biased PMOS, at the mirrored reference current.
+     - supply bench (rows supply_stage1 to supply_stage3, every corner), row s21_cold
+     - Met. Each stage current moves 1.4 to 3.2% for VDDA from 1.98 to 1.62 V (5% budget), against 12% before for 1.8 to 1.62 V at tt. The loop keeps 74 to 78 degrees of phase margin (row bias_loop_margin).
+   * - V5
+     - The capacitor across RF1 alone reached a residual of 0.64 at 2.5 GHz, against 0.45.
+     - minor
+     - Raise the pole at W as well.
+     - rows cancel_residual_0p8g to cancel_residual_2p5g at tt
+     - Open. The capacitor across RF1 and a lower RF2 were tried again on the new bias (Design failures, Signal path). 0.37, 0.73 and 1.04 at tt (listed).
+
+Review of the drawn core
+------------------------
+
+The drawn core was read again with its netlists, layout script, extraction, benches and a CI run on a clean clone. Status gives ``signoff run signoff/hayloft.toml`` at commit 27bde22 with both drawn cells extracted, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - D1
+     - The stage currents follow the supply: S21 at ss, -40 C was 10.73 dB at 1.62 V and 13.26 dB at 1.98 V, and a droop from 1.8 to 1.62 V at tt cut every stage current by 12%.
+     - major
+     - A replica of the matching stage in a loop sets VB, and VBN1 to VBN3 through 2 kohm each. The NMOS mirrors of the reference are cascoded, since the loop's sense node follows VDDA.
+     - supply bench, rows supply_stage1 to supply_stage3, bias_loop_margin, s21_cold, bias_start and the bias cell's own bias_cell_start
+     - Met. 1.4 to 3.2% at every corner, S21 at ss_cold 12.5 dB (budget 12 dB), phase margin 74 to 78 degrees, and the start-up ratio 1.0000 at every corner.
+   * - D2
+     - The datasheet gave the active power at tt only, while the power at the other corners ranges from 5.5 to 21.4 mW.
+     - minor
+     - Supply current and power at every corner in the datasheet, from a named run. 11.4 mW or less at tt.
+     - ``make datasheet-runs datasheet-power``, row power_budget
+     - Partly met. The table is in the datasheet. 11.63 mW at tt against the 11.4 mW budget (listed), since the replica that meets s21_spread draws 0.5 mA.
+   * - D3
+     - The noise cancellation fails at the top of the band: residual 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt.
+     - major
+     - Spend the recovered gain on the lag of path A and raise the pole at W.
+     - rows cancel_residual_0p8g to cancel_residual_2p5g at tt, printed at every corner
+     - Open. A capacitor across RF1 of 50 to 100 fF reached 0.15 to 0.24 at 0.8 GHz but no better than 0.37 at 1.6 GHz, for 1.2 to 2.2 dB of S21 at ss_cold, and it did not lower NF (listed).
+   * - D4
+     - NF is 3.82 dB at tt and 4.47 dB at ff_hot, and flicker noise is 16% of the output noise at 0.9 GHz.
+     - major
+     - NF budgets of 3.5 dB at tt and 4.1 dB at every corner. The noise split shows flicker apart, and its device gets gate area where that pays.
+     - sparam noise split (noise_share_flicker_*), row nf_budget
+     - Partly met. Flicker is 17% of the output noise at 0.8 GHz, nearly all from M4N. M2N and M4N at L = 0.18 um cut it to 13% but raised NF at tt from 3.89 to 3.98 dB, so they stay at 0.15 um (listed).
+   * - D5
+     - The model's IIP3 was 4.3 dB above the two-tone transistor run, and the compression is abrupt.
+     - major
+     - Each stage's third-order term takes its real load, and ``make iip3`` runs at tt and ss_hot with tones 1 and 5 MHz apart and a single-tone sweep.
+     - ``make iip3`` (outside CI), model bench in CI
+     - Run. The model is within 1 dB at 1 MHz. At 5 MHz the transistors read 1.9 to 3.2 dB lower, and a run with the gate-bias resistors cut to a tenth shows the cause (Design failures, Model).
+   * - D6
+     - The output is matched by a 128 ohm shunt that costs 2.3 dB of S21, while the technique matches through RF2.
+     - minor
+     - Try the match through RF2 once with the new bias, and keep the shunt only where the numbers say so.
+     - sparam at tt, ss_cold and ss_hot without the shunt
+     - Run. RF2 of 700 and 500 ohm without the shunt gave S22 of -4.3 and -5.2 dB at tt against the -8 dB row, so the shunt stays (Design failures, Signal path).
+   * - D7
+     - The corner names stood in three scripts, and the sequencer test kept its own copies of the bench's helpers.
+     - minor
+     - One place for each.
+     - tests/test_corners.py and tests/test_sequencer_rtl.py
+     - Met. hayloft/corners.py reads the corners from the limits file.

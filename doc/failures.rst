@@ -27,6 +27,14 @@ Bias cell and control
 - **Flip-flop holding level read too low.** With VDDD held low for 3 us the count survived down to 0.03 V at ff_hot, because the latch nodes had no time to leak. A dwell of 100 us loses the state at 0.12 V and keeps it at 0.13 V.
 - **A failed measure hid a start-up case.** The worst-case pick silently used the remaining cases when one measure failed. A failed measure now leaves a ratio of 0, which fails the row.
 
+- **Stage currents that followed the supply.** The stage drains sit one PMOS VSG below VDDA, while each VBN diode saw only its own VGS, so the stages drew 0.74 to 1.19 of the mirror ratio and a droop from 1.8 to 1.62 V at tt cut every stage current by 12%. A replica of the matching stage, with its PMOS self-biased to its own drain, now sits in a loop that holds its NMOS at the mirrored reference current, and VB feeds the three VBN ports.
+- **Replica loop still 9% off over the supply.** The first loop moved the stage currents by 9.6% at ss_cold for VDDA from 1.62 to 1.98 V (``signoff sim signoff/hayloft.toml supply --corner ss_cold``). Half came from the reference itself and half from the 2 um NMOS mirror into the sense node, whose drain follows VDDA. The reference and its mirrors went to L = 4 um, and the mirror xmnt and the reference's xmn2 got cascodes biased from a dense diode, which brought the change to 1.5%.
+- **Driver that moved the sense node.** With a 2/0.15 um driver, M moved 55 mV against T over the supply, and the sense PMOS read the replica current 5% differently. The driver became 12/0.25 um, whose VSG stays close to the replica's.
+- **Settling at ready of 2.16% at ss_cold.** With the loop, VB reached its final value within 20 ns of the reference, so the stages switched on hard, W fell to 0.02 V and CF1 kicked X by -156 mV, which the X resistor (4.9 kohm, 180 ns) let recover too slowly (system ss_cold, stage 2). A smaller compensation capacitor gave 1.71% for 12 degrees of phase margin. The X resistor became 2.5 kohm (90 ns), which gave 0.24%.
+- **Wake-up 0.25 us later with the drawn bias cell.** The extracted cell made ready rise at 1.81 us at ss_cold and ss_hot against 1.59 us with its schematic, because the 0.42/10 um start-up pull-up charged ST too slowly for the larger NB and PB loads. A 0.42/4 um pull-up and a 1/4 um injector brought ready back to 1.56 us, and 1.59 us with the final replica (system ss_cold).
+- **Stage spread of 14% with a small replica.** One replica at 1/18 of the matching stage set all three stage currents, so its mismatch was common to them, and the stage spread rose from about 11% to 14.2% extracted, with sigma(S21) of 0.97 dB. The replica became a quarter of the matching stage, at 0.5 mA more, and the three attempts are kept as doc/attempts/bias_spread_replica_small.txt, bias_spread_replica_half_sense.txt and bias_spread_replica_quarter_sense.txt. The attempts on the old diode bias stay in doc/attempts as well.
+- **Phase margin of 51 degrees once drawn.** The larger replica's layout put more capacitance on VB and T, and with 1.9 pF on M the extracted loop kept 51 to 58 degrees (``signoff sim signoff/hayloft.toml loop``). The compensation capacitor became 6.3 pF, and the margin is 74 to 78 degrees.
+
 Signal path
 -----------
 
@@ -47,6 +55,10 @@ Signal path
 - **S21 margin at ss_cold.** With the output termination, S21 at ss_cold was 9.53 dB, the worst mismatch sample 8.26 dB and the system gain 9.33 dB (sparam and system ss_cold), each within 0.5 dB of its row. A 141 ohm termination took S22 at ss_hot to -7.83 dB, over the -8 dB row. M6N went from 60 to 72 um (stage 3 at 1.74 mA at tt) and RF2 from 1.1 to 1.32 kohm, which gives 10.73 dB, 9.54 dB and 10.52 dB for 0.49 mW more at tt.
 - **S11 at ss_hot on the schematic, three attempts (budget of -10 dB not met).** The worst point is at 0.8 GHz, where the input impedance is 99 - 7j ohm (``signoff sim signoff/hayloft.toml sparam --corner ss_hot --schematic --samples 0``, -9.59 dB), so R_in sits high because the matching pair's gm falls at 105 C. L1 at 4.3 and 5.6 nH (with a Q of 10) gave -9.50 and -9.25 dB, because its loss adds to R_in. RF1 at 650 ohm gave -10.06 dB with NF at ss_hot rising from 4.54 to 4.68 dB, and at 600 ohm -10.58 dB with 4.84 dB. Both budgets of the row budgets pull RF1 in opposite directions, and 650 ohm would meet S11 on the schematic by 0.06 dB only, with about 0.2 dB less on the extracted core. RF1 stays at 700 ohm, which meets the locked -7 dB row by 2.4 dB on the extracted core.
 - **Bias mismatch, three attempts (budget not met).** Over the 50 ss_cold samples, 8 um diodes at 200 uA spread the stage currents by 9.3% with sigma(S21) of 0.71 dB, and 16 um diodes at 400 uA by 8.2 to 8.6% but at 12.56 mW. As the diodes grow the stage currents correlate by up to 0.75, so the rest comes from the reference. A reference at four times W and L, with the mirrors at L = 2 um, gave 7.7 to 7.8% and 0.47 dB, but the larger gate load on PB delayed ready to 2.47 us at ss_cold (system ss_cold), over the 2 us row.
+
+- **Cancellation with the supply-held bias, three more attempts (budget not met).** With S21 at ss_cold back to 12.5 dB, a capacitor across RF1 (a lumped capacitor beside the extracted core, ``signoff sim`` of the sparam bench with one added line) gave residuals at tt of 0.24, 0.50 and 0.81 at 50 fF, 0.19, 0.42 and 0.75 at 75 fF and 0.15, 0.37 and 0.73 at 100 fF, with S21 at ss_cold of 11.3, 10.8 and 10.3 dB and NF at tt of 3.91, 3.93 and 4.04 dB. Without the output shunt and with RF2 at 500 ohm, less resistance at W gave 0.32, 0.59 and 0.91. The pole at W keeps path B behind path A above 1 GHz, and the noise figure, set by the cancelling pair, did not fall at any point, so the capacitor was not added.
+- **Output match through RF2, once more on the new bias (budget not met).** Without the 128 ohm shunt, RF2 of 700 ohm gave S22 of -4.3, -3.4 and -3.2 dB at tt, ss_cold and ss_hot, and 500 ohm -5.2, -4.1 and -3.8 dB, against the -8 dB row, with S21 of 14.8 and 14.1 dB at tt (``signoff sim signoff/hayloft.toml sparam``, both cells extracted). R_out stays near 170 ohm, since gm6 times the resistance at W is about 5. The shunt costs 1.0 to 1.7 dB of S21 and about 0.2 dB of NF at tt against these points, and it stays.
+- **Gate area on the flicker device (not kept).** M4N carries nearly all the flicker noise (15.7% of the output noise at 0.8 GHz at tt). M2N and M4N at L = 0.18 um with 20% more width each cut the flicker share from 17.3 to 13.0%, and NF at ff_hot from 4.67 to 4.55 dB, but NF at tt rose from 3.89 to 3.98 dB and S21 at tt fell by 0.4 dB, because the wider gates load X and W. Both stay at L = 0.15 um.
 
 Drawn core
 ----------
@@ -70,6 +82,9 @@ Testbenches
 - **Slow power-on reset bench.** The first por bench ran the whole circuit and took 17 s a run, about 14 CPU-minutes for the 50 samples. It now runs lna_ctrl and lna_bias on transistors with the stages' switch gates, the sequencer's inputs and the mute gate as capacitors of their size, at 2.4 s a run. Its first 8 samples on the whole circuit read 1.370 to 1.375 V, inside the 1.370 to 1.379 V that the 50 samples of the short bench give.
 - **A .param inside .control.** A ``let`` line that divided by ``{vdd}`` voided the first por run. The release is now taken from the last rising edge of ENA against VDDA/2, which needs no parameter.
 - **CI over its 30-minute aim.** The extracted core has 260 transistors, one for each drawn finger, against 12 in the schematic. At a 0.1 ns largest step the glitch, ramp and powerdown benches took 520, 696 and 570 s at tt (``signoff sim signoff/hayloft.toml BENCH --corner tt --samples 0``, four at once), and a clean-clone CI took 31 to 33 minutes. The glitch, ramp and system benches now take a largest step of 1 ns, since the step control follows the clock edges and the 2.4 GHz tone on its own. The powerdown bench keeps its 0.04 ns step but averages 16 clock periods from 0.25 us, because its operating point is already the power-down state. The same runs then took 125, 164 and 213 s, and the system bench 139 s. No figure moved: glitch 0 falls and 0%, ramp 0.0001% and powerdown 0.218 uA at tt, system 13.184 dB, 1.4682 us and 0.1614% at tt and 10.518 dB, 1.5625 us and 0.894% at ss_cold, and powerdown 0.435 uA at ff_hot.
+
+- **Start-up bench too coarse for the bias loop.** At a 2 us largest step the startup bench read 0.957 for the enable case at ss_cold, while a run at a 5 ns step settled to the started copy within 2 us of the edge. The bench now steps at 0.1 us, which reads 1.0000.
+- **A circuit fault that the drawn bias cell hid.** The planted fault that cut the start-up device's drain patched cells/lna_bias.spice, which no bench simulates once the cell is drawn, and a layout patch voided the startup bench instead of failing it, because a layout fault keeps only the top cell's labels and the bench's initial conditions name inner nodes. The circuit fault is now mute_on_pdb, a mute NOR that takes PDB for PD in lna_ctrl, which row s21_band catches.
 
 Model
 -----

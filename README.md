@@ -9,7 +9,7 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
             +-- X --[cancelling pair M3P/M4N]-- W ---------> M6N --+            |
                                                 \___RF2, CF2 (OUT to W)___/  mute shunt
  EN --> lna_ctrl (power-on reset, EN filter) --> ENA, PD, PDB, MUTE
- lna_bias (constant-gm) --> VBN1..3, BIAS_OK
+ lna_bias (constant-gm reference, stage replica loop) --> VBN1..3, BIAS_OK
  CLK --> lna_wake_seq (clock gate, synchronisers, counter) --> MUTE_REQ, READY
 ```
 
@@ -35,49 +35,57 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
 | Supplies | VDDA and VDDD, each 1.62 to 1.98 V |
 | Temperature | -40 to 105 C |
 | Input inductor | 3.3 nH, Q of 10 at 2.4 GHz, off the drawn core |
-| Bias | constant-gm reference with start-up and power-down |
+| Bias | constant-gm reference with start-up and power-down, and a loop around a replica of the matching stage that holds the stage currents against VDDA |
 | Wake-up clock | 32 MHz, ready 40 cycles after the bias has started |
 
 ## Results
 
-The noise-cancelling core (lna_core) is drawn, and every amplifier figure below is from the extracted core (capacitance only) with the other blocks on their schematics, unless the table says otherwise. All come from one run, `signoff run signoff/hayloft.toml` at commit d6a6b57 (as `make test` runs it), at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). The worst corner is named. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of each row.
+The noise-cancelling core (lna_core) and the bias cell (lna_bias) are drawn, and every amplifier figure below is from both extracted cells (capacitance only) with the other blocks on their schematics, unless the table says otherwise. All come from one run, `signoff run signoff/hayloft.toml` at commit 27bde22 (as `make test` runs it), at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). The worst corner is named. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of each row.
 
 | Row | Limit | Worst figure | Corner | Netlist |
 |---|---|---|---|---|
-| S21, 0.8 to 2.5 GHz | 9 dB or more | 10.73 dB (13.38 dB at tt) | ss_cold | extracted |
-| NF, 0.8 to 2.5 GHz | 5.0 dB or less | 4.47 dB | ff_hot | extracted |
-| S11, 0.8 to 2.5 GHz | -7 dB or less | -9.40 dB | ss_hot | extracted |
-| mu, 0.1 to 10 GHz | above 1 | 2.16 | ss_hot | extracted |
-| S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 9.54 dB | ss_cold | extracted |
-| Two-tone gain after ready, whole circuit | 9 dB or more | 10.52 dB (13.18 dB at tt) | ss_cold | extracted |
-| Wake-up, enable to ready | 2 us or less | 1.56 us | ss_cold | extracted |
-| Stage bias error at ready | 2% or less | 0.89% | ss_cold | extracted |
-| Bias start-up, current ratio | 0.98 to 1.02 | 0.9998 | every corner | schematic (bias cell alone) |
-| Power-down current, VDDA and VDDD | 5 uA or less | 0.435 uA | ff_hot | extracted |
-| Active power at 1.8 V | 12 mW or less | 11.64 mW | tt | extracted |
-| Model S21 at 2.4 GHz against the transistors | 0.5 dB or less | 0.146 dB | ss_cold | model and extracted |
+| S21, 0.8 to 2.5 GHz | 9 dB or more | 12.19 dB (13.11 dB at tt) | ff_cold | extracted core and bias |
+| NF, 0.8 to 2.5 GHz | 5.0 dB or less | 4.67 dB | ff_hot | extracted core and bias |
+| S11, 0.8 to 2.5 GHz | -7 dB or less | -9.79 dB | ss_hot | extracted core and bias |
+| mu, 0.1 to 10 GHz | above 1 | 2.19 | ss_hot | extracted core and bias |
+| S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 11.46 dB | ss_cold | extracted core and bias |
+| Two-tone gain after ready, whole circuit | 9 dB or more | 12.02 dB (12.93 dB at tt) | ff_cold | extracted core and bias |
+| Wake-up, enable to ready | 2 us or less | 1.59 us | ss_cold | extracted core and bias |
+| Stage bias error at ready | 2% or less | 0.26% | ss_cold | extracted core and bias |
+| Bias start-up, current ratio, whole bias and control | 0.98 to 1.02 | 1.0000 | every corner | extracted bias |
+| Bias start-up, current ratio, bias cell alone | 0.98 to 1.02 | 0.99999 to 1.00001 | every corner | extracted bias (signoff/bias.toml) |
+| Power-down current, VDDA and VDDD | 5 uA or less | 0.438 uA | ff_hot | extracted core and bias |
+| Active power at 1.8 V | 12 mW or less | 11.63 mW | tt | extracted core and bias |
+| Model S21 at 2.4 GHz against the transistors | 0.5 dB or less | 0.133 dB | ss_hot | model and extracted |
+| Stage current spread, 50 samples | 8% or less | 8.2, 8.3 and 8.1%, out of reach | ss_cold | extracted core and bias |
+| Sigma of S21 at 2.4 GHz, 50 samples | 0.6 dB or less | 0.56 dB | ss_cold | extracted core and bias |
 | Sequencer testbench failures, reset unknowns | 0 | 0 and 0 | RTL and gates | Icarus |
 | Sequencer setup and hold slack, 5% derate | 0 ns or more | 2.162 and 0.103 ns | slow and fast Liberty | routed |
 | Sequencer routing and antenna violations | 0 | 0 | routed | routed |
-| IIP3 at 2.4 GHz (stretch) | -8 dBm or more | -5.08 dBm | ss_hot | model |
-| NF at tt (stretch) | 3.5 dB or less | 3.82 dB, missed | tt | extracted |
+| IIP3 at 2.4 GHz (stretch) | -8 dBm or more | -7.17 dBm | ff_cold | model |
+| NF at tt (stretch) | 3.5 dB or less | 3.89 dB, missed | tt | extracted core and bias |
 
-`signoff run signoff/core.toml` passes the drawn core's DRC, LVS, extraction and the core's own stability row at every corner. The core measures 136 by 337 um (45838 um2).
+`signoff run signoff/core.toml` and `signoff run signoff/bias.toml` each end SIGNOFF PASS: DRC, LVS, extraction and the cell's own row (the core's stability, the bias cell's start-up) at every corner. The core measures 136 by 337 um (45838 um2) and the bias cell 88.2 by 315.3 um (27809 um2).
 
-The model's IIP3 is 4.3 dB above the -8.87 dBm that a two-tone transistor run at tt reads (`make iip3`), so the transistors miss the stretch goal of -8 dBm. The project adds rows of its own. S22 is -11.51 dB at tt and -8.24 dB at worst (ss_hot), against -10 and -8 dB. The power-on reset releases at 1.379 V at worst over 50 samples at ss_cold (1.42 V or less). The rows for short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. Four rows stay open with their attempts recorded as out of reach: the spread of each stage current over the 50 ss_cold samples (10.8, 12.1 and 11.2% against 8%) and the sigma of S21 at 2.4 GHz (0.74 dB against 0.6 dB). `signoff run signoff/hayloft.toml` therefore ends SIGNOFF OPEN.
+The bias cell holds the stage currents against the supply. A replica of the matching stage, in a loop with 74 to 78 degrees of phase margin, sets VB, so each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (budget 5%), where it moved by 12% for 1.8 to 1.62 V before. S21 at ss_cold is 12.49 dB (budget 12 dB). The project's own rows on S22 (-11.43 dB at tt and -8.40 dB at worst, ss_hot, against -10 and -8 dB), the power-on reset (1.379 V at worst over 50 samples at ss_cold, 1.42 V or less), short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. `signoff run signoff/hayloft.toml` ends SIGNOFF OPEN, and every open item is in signoff/pending:
 
-The noise cancellation works only in part on the extracted core (a residual of 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt), and the cancelling pair sets most of the noise. The design notes (Noise) give the noise by stage, and the design failures (Signal path) the attempts. signoff/pending lists every open item. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and the layout (`make layout-plot`).
+- the three stage spread rows, 3% over their 8% limit and recorded as out of reach, since the replica that met them on the schematic draws 11.81 mW;
+- the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.67 dB at ff_hot), and the cancellation residual at tt (0.37, 0.73 and 1.04 against 0.25, 0.25 and 0.45), each with its attempts in the design failures.
+
+The model's IIP3 is given beside the transistors' two-tone and compression runs in the datasheet (Linearity, `make iip3`). The design notes (Noise) give the noise by stage, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the sequencer and the core layout, runs the sparam, system and power benches at tt on the extracted core and prints their figures, then plots doc/figures/sparam_tt.png |
-| `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ (hayloft.toml for the whole amplifier, core.toml for the drawn core) |
-| `make layout` | draws the noise-cancelling core into build/layout/lna_core.gds; `make layout-plot` redraws doc/figures/lna_core_layout.png |
+| `make sim` | builds the sequencer and both layouts, runs the sparam, system and power benches at tt on the extracted cells and prints their figures, then plots doc/figures/sparam_tt.png |
+| `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ (hayloft.toml for the whole amplifier, core.toml and bias.toml for the drawn cells) |
+| `make layout` | draws the noise-cancelling core and the bias cell into build/layout/lna_core.gds and lna_bias.gds; `make layout-plot` redraws their plots in doc/figures |
 | `make crossings` | outside CI: the shortest bench of each block at the crossings of the supply, temperature and process ranges, collected in build/crossings/table.md |
 | `make flow` | the sequencer through the stock OpenROAD flow (sky130hd) into build/flow, printing its slack and violations |
-| `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam bench at the five corners and the system bench at tt on the extracted core, then the datasheet's plots in doc/figures |
+| `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam and power benches at the five corners and the system bench at tt on the extracted cells, then the datasheet's plots in doc/figures |
+| `make datasheet-power` | the datasheet's supply current table (doc/datasheet_power.rst) from the power runs of `make datasheet-runs` |
+| `make iip3` | outside CI: the model bench, two-tone runs 1 and 5 MHz apart and a single-tone compression sweep at tt and ss_hot, into build/iip3/linearity.rst |
 | `make datasheet-tables` | the datasheet's characteristics tables, from the values of the last whole `signoff run signoff/hayloft.toml` |
 | `make touchstone` | one Touchstone file a corner (build/touchstone/hayloft_lna_CORNER.s2p) from the extracted sparam runs at the five corners (`make sparam-corners`, which `make datasheet-runs` also runs) |
 
@@ -88,13 +96,13 @@ The noise cancellation works only in part on the extracted core (a residual of 0
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block (lna_core holds the three stages), and lna_analog, which ties them together |
-| layout/ | the layout script of lna_core, with its size tables, and the layout plot |
+| layout/ | the layout scripts of lna_core and lna_bias, each with its size tables, their shared drawing code and the plot script |
 | crossings/ | the configuration and collector of the crossing runs |
 | rtl/ | the wake-up sequencer and its synthesis to kit standard cells (build/rtl) |
 | flow/ | the stock OpenROAD flow's configuration, SDC and scripts for the sequencer |
 | scripts/ | the plot, datasheet-table and Touchstone scripts |
 | benches/ | ngspice testbenches and their post scripts, and the sequencer's SystemVerilog testbench with its reference model |
-| hayloft/ | measurement code (S-parameters, mu, noise figure, settling, tones, noise by stage) and the gm/ID tables with their generator (`make gmid`) |
+| hayloft/ | measurement code (S-parameters, mu, noise figure, flicker share, loop margins, settling, tones, noise by stage), the model, and the gm/ID tables with their generator (`make gmid`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suite, test inputs (cases) and planted faults |
 | doc/ | datasheet, design notes, design review, failures and plots |
