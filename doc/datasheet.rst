@@ -1,7 +1,7 @@
 hayloft-lna datasheet
 =====================
 
-hayloft-lna is a wideband noise-cancelling low-noise amplifier for SKY130, delivered as a hard macro with a drawn core. One single-ended 50 ohm input covers 0.8 to 2.5 GHz, which holds the 868/915 MHz and the 2.4 GHz bands of a multi-band industrial sensor radio. The matching pair sets the input resistance through RF1, the cancelling pair senses the same input voltage, and the combining stage adds both paths so that the matching pair's noise cancels at the output. The three stages are current-reuse complementary pairs. A constant-gm bias cell sets their gate biases, a power-down pulls the gates to the rails and mutes the output, and a wake-up sequencer releases the mute and raises READY once the bias has settled.
+hayloft-lna is a wideband noise-cancelling low-noise amplifier for SKY130, delivered as a hard macro with a drawn core and bias cell. One single-ended 50 ohm input covers 0.8 to 2.5 GHz, which holds the 868/915 MHz and the 2.4 GHz bands of a multi-band industrial sensor radio. The matching pair sets the input resistance through RF1, the cancelling pair senses the same input voltage, and the combining stage adds both paths so that the matching pair's noise cancels at the output. The three stages are current-reuse complementary pairs. A constant-gm bias cell sets their gate biases through a loop around a replica of the matching stage, which holds the stage currents against the supply, a power-down pulls the gates to the rails and mutes the output, and a wake-up sequencer releases the mute and raises READY once the bias has settled.
 
 Block diagram
 -------------
@@ -14,7 +14,7 @@ Block diagram
                +-- X --[cancelling pair M3P/M4N]-- W ---------> M6N --+            |
                                                    \___RF2, CF2 (OUT to W)___/  mute shunt
     EN --> lna_ctrl (power-on reset, EN filter) --> ENA, PD, PDB, MUTE
-    lna_bias (constant-gm) --> VBN1..3, BIAS_OK
+    lna_bias (constant-gm reference, stage replica loop) --> VBN1..3, BIAS_OK
     CLK --> lna_wake_seq (clock gate, synchronisers, counter) --> MUTE_REQ, READY
 
 L1 (3.3 nH with a Q of 10 at 2.4 GHz) sits outside the drawn core. lna_core holds the three stages with RF1, RF2, their capacitors, the gate networks and the power-down switches.
@@ -56,11 +56,11 @@ Absolute maximum ratings have not been characterised. No stress or reliability r
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run, ``signoff run signoff/hayloft.toml``, named in the first line of the table. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C) and ff_hot and ff_cold (ff, 1.98 V, 105 and -40 C). Least and greatest are taken over the corners at which a row is run, or over its mismatch samples. The netlist column says whether a figure comes from the extracted core (capacitance only, with the other blocks on their schematics), a schematic or the model.
+Every figure below comes from one run, ``signoff run signoff/hayloft.toml``, named in the first line of the table. The five corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 105 C) and ff_hot and ff_cold (ff, 1.98 V, 105 and -40 C). Least and greatest are taken over the corners at which a row is run, or over its mismatch samples. The netlist column says whether a figure comes from the extracted core and bias cell (capacitance only, with the other blocks on their schematics), a schematic or the model.
 
 .. include:: datasheet_characteristics.rst
 
-The IIP3 in the table is the model's, and the transistors' figures are given under Linearity. The noise figure at tt is 3.82 dB against the 3.5 dB goal of the specification. The stage currents spread by 10.8 to 12.1% (sigma over mean) over the 50 mismatch samples at ss_cold, and S21 at 2.4 GHz by a sigma of 0.74 dB.
+The IIP3 in the table is the model's, and the transistors' figures are given under Linearity. The noise figure at tt is 3.89 dB against the 3.5 dB goal of the specification. The stage currents spread by 8.1 to 8.3% (sigma over mean) over the 50 mismatch samples at ss_cold, against 8%, and S21 at 2.4 GHz by a sigma of 0.56 dB. Each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (supply bench).
 
 The wake-up sequencer is judged by its own testbench and by the stock OpenROAD flow.
 
@@ -69,7 +69,7 @@ The wake-up sequencer is judged by its own testbench and by the stock OpenROAD f
 Supply current
 --------------
 
-The amplifier draws the currents below from VDDA once enabled, with the mute released and no RF input. They come from the power bench on the extracted core at the five corners (``make datasheet-runs`` and ``make datasheet-power``), and the run is named in the first line of the table. VDDD, which feeds the sequencer and the EN levels, is not included. The specification's 12 mW limit on active power applies at tt.
+The amplifier draws the currents below from VDDA once enabled, with the mute released and no RF input. They come from the power bench with both drawn cells extracted at the five corners (``make datasheet-runs`` and ``make datasheet-power``), and the run is named in the first line of the table. VDDD, which feeds the sequencer and the EN levels, is not included. The specification's 12 mW limit on active power applies at tt.
 
 .. include:: datasheet_power.rst
 
@@ -104,14 +104,14 @@ With EN low every gate bias is pulled to its rail, the reference is off and RFOU
 
 .. figure:: figures/wakeup_tt.png
 
-   Wake-up at tt on the extracted core, from ``make datasheet-runs`` and ``make datasheet-figures`` (system bench). EN rises at 100 ns, and the stage currents are those of the three supply branches.
+   Wake-up at tt with both drawn cells extracted, from ``make datasheet-runs`` and ``make datasheet-figures`` (system bench). EN rises at 100 ns, and the stage currents are those of the three supply branches.
 
 Curves
 ------
 
 .. figure:: figures/sparam_corners.png
 
-   S21, S11, S22 and noise figure from 0.1 to 10 GHz at the five corners, extracted core, from ``make datasheet-runs`` and ``make datasheet-figures`` (sparam bench). The band is shaded.
+   S21, S11, S22 and noise figure from 0.1 to 10 GHz at the five corners, both drawn cells extracted, from ``make datasheet-runs`` and ``make datasheet-figures`` (sparam bench). The band is shaded.
 
 Touchstone files of the same runs, one for each corner, are written by ``make touchstone`` into build/touchstone.
 
@@ -123,3 +123,9 @@ The core measures 136 by 337 um (45838 um2, printed by ``make layout``). The mat
 .. figure:: figures/lna_core_layout.png
 
    lna_core, drawn by layout/lna_core.py (``make layout-plot``).
+
+The bias cell measures 88.2 by 315.3 um (27809 um2). Its NMOS mirrors, reference PMOS and replica are common-centroid arrays with dummies, each block in its own guard ring, and the 6.3 pF compensation capacitor sits above the resistors.
+
+.. figure:: figures/lna_bias_layout.png
+
+   lna_bias, drawn by layout/lna_bias.py (``make layout-plot``).

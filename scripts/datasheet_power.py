@@ -26,12 +26,14 @@ def read_figure(text, name, where):
 
 
 def netlist_of(folder):
-    """Netlist of the core that a run simulated, from the first lines of its cells.spice."""
+    """Which drawn cells a run simulated from their extraction, from the comments of its cells.spice."""
     path = folder / "cells.spice"
     if not path.exists():
         raise TableError(f"{path}: missing")
-    head = path.read_text().splitlines()[:3]
-    return "extracted core" if any(line.startswith("* lna_core, extracted") for line in head) else "schematic"
+    extracted = [line[2:].split(",")[0] for line in path.read_text().splitlines()
+                 if line.startswith("* ") and line.endswith(", extracted by Magic")]
+    names = [name.removeprefix("lna_") for name in ("lna_core", "lna_bias") if name in extracted]
+    return f"extracted {' and '.join(names)}" if names else "schematic"
 
 
 def read_runs(root):

@@ -7,6 +7,8 @@ SCRIPT = ROOT / "scripts" / "datasheet_power.py"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 EXTRACTED = "* The cells of bench power\n* lna_core, extracted by Magic\n.subckt lna_core VDD1 VSS\n.ends\n"
 SCHEMATIC = "* The cells of bench power\n.subckt lna_core VDD1 VSS\n.ends\n"
+BOTH = ("* The cells of bench power\n* lna_bias, extracted by Magic\n.subckt lna_bias VDDA VSS\n.ends\n"
+        "* lna_core, extracted by Magic\n.subckt lna_core VDD1 VSS\n.ends\n")
 
 
 def power_runs(root, skip=(), cells=EXTRACTED):
@@ -49,6 +51,13 @@ def test_schematic_run_is_named(tmp_path):
     assert result.returncode == 0, result.stderr
     _, table = rows(tmp_path / "doc")
     assert table["tt"][-1] == "schematic"
+
+
+def test_both_drawn_cells_are_named(tmp_path):
+    result = run(power_runs(tmp_path / "power", cells=BOTH), tmp_path / "doc")
+    assert result.returncode == 0, result.stderr
+    _, table = rows(tmp_path / "doc")
+    assert table["tt"][-4:] == ["extracted", "core", "and", "bias"]
 
 
 def test_a_missing_corner_fails(tmp_path):
