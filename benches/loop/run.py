@@ -1,18 +1,13 @@
 #!/usr/bin/env python3
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from hayloft import loop, wrdata  # noqa: E402
+from hayloft import loop, spice, wrdata  # noqa: E402
+from hayloft.spice import environment  # noqa: E402
 from hayloft.wrdata import DataError  # noqa: E402
-
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"cannot open|unable to open|undefined parameter", re.I | re.M)
 
 # The replica gate is driven through a 1 MH choke, which closes the loop at DC only, and
 # the test signal enters it through 1 F.
@@ -49,31 +44,13 @@ wrdata loop.txt loop_gain
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DataError(f"{name} is not set")
-    return value
-
-
 def main():
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = Path(environment("SIGNOFF_HEADER")).resolve()
     cells = Path(environment("SIGNOFF_NETLIST")).resolve()
     moved, open_cell = loop.break_replica(cells.read_text())
 
-    deck = folder / "loop.sp"
-    deck.write_text(DECK.format(header=header, cells=cells, open_cell=open_cell))
-    log = folder / "loop.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise DataError(f"ngspice exited with {done.returncode}; see {log}")
-    if failure := FAILED.search(text):
-        raise DataError(f"{failure.group(0).strip()}; see {log}")
-    if "Compatibility modes selected: hs a" not in text:
-        raise DataError("ngspice did not run with ngbehavior=hsa")
+    spice.run(folder, "loop", DECK.format(header=header, cells=cells, open_cell=open_cell))
 
     frequency, vectors = wrdata.read_wrdata(folder / "loop.txt", ["loop_gain"])
     figures = loop.margins(frequency, vectors["loop_gain"])

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from hayloft import model, netlist, rf, wrdata  # noqa: E402
+from hayloft import model, netlist, rf, spice, wrdata  # noqa: E402
+from hayloft.spice import environment  # noqa: E402
 from hayloft.wrdata import DataError  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
@@ -41,8 +40,6 @@ THIRD_ORDER = {
 }
 # Linear branches between the same two ports as each stage.
 BRANCHES = {"matching": ("x_y", "rf1"), "cancelling": ("x_w", None), "combining_p": ("y_out", None), "combining_n": ("w_out", "rf2")}
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"cannot open|unable to open|undefined parameter|not a valid .* line", re.I | re.M)
 
 
 # SIMULATION
@@ -57,21 +54,7 @@ def simulate(name, folder, header, cells, values=None, run_name=None):
         body = body.replace(f"${key}", str(value))
     if unset := re.search(r"\$[A-Z]+\b", body):
         raise DataError(f"{name}.sp: {unset.group(0)} is not set")
-    name = run_name or name
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}")
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise DataError(f"ngspice exited with {done.returncode} on {name}; see {log}")
-    if failure := FAILED.search(text):
-        raise DataError(f"{name}: {failure.group(0).strip()}; see {log}")
-    # signoff runs every deck with ngbehavior=hsa, and the kit's models read differently without it.
-    if "Compatibility modes selected: hs a" not in text:
-        raise DataError(f"{name}: ngspice did not run with ngbehavior=hsa")
-    return text
+    return spice.run(folder, run_name or name, f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}")
 
 
 # BLOCK PARAMETERS
@@ -207,13 +190,6 @@ def transistors(folder, header, cells):
     s11 = 2 * rf.value_at(frequency, ports["v(rfin)"], FREQUENCY) - 1
     nf_db = rf.value_at(noise[:, 0], rf.noise_figure_db(noise[:, 1]), FREQUENCY)
     return {"s21_db": float(rf.db20(s21)), "s11_db": float(rf.db20(s11)), "nf_db": float(nf_db)}
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise DataError(f"{name} is not set; run this through signoff")
-    return value
 
 
 def main():
