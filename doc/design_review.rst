@@ -199,7 +199,7 @@ The plan to hold the stage currents against the supply was reviewed before it wa
      - major
      - No power budget at ff_hot. Power at every corner goes into the datasheet.
      - power bench at the five corners (``make datasheet-runs datasheet-power``)
-     - Run. The datasheet's supply current table gives every corner.
+     - Run. The datasheet's supply current table gives 7.17 mW at ss_cold to 18.26 mW at ff_hot, where the bias that followed the supply gave 5.49 to 21.38 mW.
    * - V2
      - The excess noise factor at the hot corners follows absolute temperature, so 3.5 dB at tt and 4.0 dB at every corner disagree.
      - major
@@ -251,7 +251,7 @@ The drawn core was read again with its netlists, layout script, extraction, benc
      - minor
      - Supply current and power at every corner in the datasheet, from a named run. 11.4 mW or less at tt.
      - ``make datasheet-runs datasheet-power``, row power_budget
-     - Partly met. The table is in the datasheet. 11.63 mW at tt against the 11.4 mW budget (listed), since the replica that meets s21_spread draws 0.5 mA.
+     - Partly met. The datasheet's table gives 7.17 to 18.26 mW over the corners (``make datasheet-runs datasheet-power`` at commit 7c57f8f). 11.63 mW at tt against the 11.4 mW budget (listed), since the replica that meets s21_spread draws 0.5 mA.
    * - D3
      - The noise cancellation fails at the top of the band: residual 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt.
      - major
