@@ -35,7 +35,7 @@ sim: setup rtl layout
 	$(MAKE) figures
 
 figures: setup
-	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures "extracted core"
+	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures "extracted core and bias"
 
 # DATASHEET
 # Extracted sparam and power runs at the five corners and the wake-up run at tt, outside CI.

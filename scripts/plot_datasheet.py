@@ -49,7 +49,7 @@ def sparam(root, out):
     for axis in axes[1]:
         axis.set_xlabel("frequency (GHz)")
     panels["S21 (dB)"].legend(loc="lower center", fontsize=7)
-    figure.suptitle("hayloft-lna, extracted core, five corners")
+    figure.suptitle("hayloft-lna, extracted core and bias, five corners")
     save(figure, Path(out) / "sparam_corners.png")
 
 
@@ -76,7 +76,7 @@ def wakeup(run, out):
     current_axis.set_xlabel("time (us)")
     current_axis.legend(loc="lower right")
     current_axis.grid(True, alpha=0.4)
-    figure.suptitle(f"hayloft-lna wake-up, extracted core, {CORNERS['tt']}")
+    figure.suptitle(f"hayloft-lna wake-up, extracted core and bias, {CORNERS['tt']}")
     save(figure, Path(out) / "wakeup_tt.png")
 
 
