@@ -261,7 +261,7 @@ signoff/bias.toml signs the cell off alone: DRC in the kit's KLayout deck and Ma
 Crossings
 ---------
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges (``make crossings``, which writes build/crossings/table.md). The sparam, startup and powerdown benches ran at four cases, and the por and glitch benches also with the supplies 0.36 V apart in both directions at ss, -40 C and ff, 105 C. Rows with mismatch samples are listed as not run there, because the crossings run no samples.
+Each block's shortest bench was run once outside CI on the circuits of commit 27bde22, with both drawn cells extracted, at the crossings of the specification's ranges (``make crossings``, which writes build/crossings/table.md). The sparam, startup and powerdown benches ran at four cases, and the por and glitch benches also with the supplies 0.36 V apart in both directions at ss, -40 C and ff, 105 C. Rows with mismatch samples are listed as not run there, because the crossings run no samples.
 
 .. list-table::
    :header-rows: 1
@@ -274,35 +274,35 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
      - Power-down (uA)
      - POR release (V)
    * - ss, -40 C, 1.98 V
-     - 13.26
-     - 3.19
-     - -11.07
-     - -9.42
-     - 0.227
+     - 12.96
+     - 3.24
+     - -11.09
+     - -9.37
+     - 0.228
      - 1.374
    * - ff, 105 C, 1.62 V
-     - 13.16
-     - 4.58
-     - -10.38
-     - -14.06
-     - 0.266
+     - 12.96
+     - 4.65
+     - -10.51
+     - -13.97
+     - 0.268
      - 0.861
    * - ss, -40 C, res and cap low
-     - 11.41
-     - 3.56
-     - -12.53
-     - -13.04
+     - 13.09
+     - 3.40
+     - -13.79
+     - -13.77
      - 0.183
-     - 1.387
+     - 1.386
    * - ff, 105 C, res and cap high
-     - 14.79
-     - 4.17
-     - -8.92
-     - -10.22
-     - 0.435
+     - 12.61
+     - 4.45
+     - -8.48
+     - -9.53
+     - 0.438
      - 0.835
 
-The start-up ratio is 0.99972 to 1.00000, and the glitch bench shows no fall of ready and no current disturbance in all eight cases. With the supplies apart the lower supply releases the reset at 1.345 to 1.347 V at ss and 0.816 to 0.830 V at ff. Every locked row holds. The one miss is S22 at ss, -40 C, 1.98 V (-9.42 dB) against the -10 dB budget of the row s22_typical, which is set at tt. The -8 dB row that applies at every corner holds, and the case is listed.
+The start-up ratio is 0.99999 to 1.00002, and the glitch bench shows no fall of ready and no current disturbance in all eight cases. With the supplies apart the lower supply releases the reset at 1.345 to 1.347 V at ss and 0.816 to 0.830 V at ff. Every locked row holds. S22 misses the -10 dB budget of the row s22_typical, which is set at tt, at ss, -40 C, 1.98 V (-9.37 dB) and at ff, 105 C with the passives high (-9.53 dB), while the -8 dB row that applies at every corner holds, and both cases are listed. The other misses are the NF budget and the cancellation residual, which miss at the corners too.
 
 Model
 -----
