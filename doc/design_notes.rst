@@ -177,7 +177,7 @@ Bias and control
 
 The reference is a beta multiplier with its res_high_po resistor in the PMOS source, set for 10.1 uA at tt, 7.0 uA at ss_cold and 14.3 uA at ff_hot. Its devices are long (NMOS 8/4 um, PMOS at L = 2 um), and xmn2 has a cascode, so that the reference moves by about 1% over the supply range. BIAS_OK rises once the reference passes 30 to 42% of its final current.
 
-VB, which feeds VBN1 to VBN3 through 2 kohm each, comes from a loop around a replica of the matching stage. The replica is a quarter of that stage, with its PMOS self-biased through a resistor to its own drain T as in the core, so T sits where the stage drains sit at every supply and corner. A sense PMOS of a quarter of the replica PMOS mirrors the replica current into M, where a cascoded mirror of the reference sinks 100 uA. When the replica draws too much, M rises and the driver (xmcs) lowers VB. The driver's VSG is close to the replica's, so M sits near T and the sense PMOS sees the replica's VSD. The loop has 50 to 55 dB of gain, and its dominant pole is the 6.3 pF on M.
+VB, which feeds VBN1 to VBN3 through 2 kohm each, comes from a loop around a replica of the matching stage. The replica is a quarter of that stage, with its PMOS self-biased through a resistor to its own drain T as in the core, so T sits where the stage drains sit at every supply and corner. A sense PMOS of a quarter of the replica PMOS mirrors the replica current into M, where a cascoded mirror of the reference sinks 100 uA. When the replica draws too much, M rises and the driver (xmcs) lowers VB. The driver's VSG is close to the replica's, so M sits near T and the sense PMOS sees the replica's VSD. The loop has 50 to 55 dB of gain, and its dominant pole is the 6.3 pF on M. At ss_cold and 1.62 V the stage drains sit at 0.50 to 0.55 V, so every stage NMOS keeps 0.42 V or more above its VDSAT of 0.08 V (operating points of the supply bench on the schematic).
 
 .. list-table::
    :header-rows: 1
