@@ -205,7 +205,7 @@ The plan to hold the stage currents against the supply was reviewed before it wa
      - major
      - NF budgets of 3.5 dB at tt and 4.1 dB at every corner.
      - rows nf_typical (stretch) and nf_budget, sparam at every corner
-     - Open. 3.89 dB at tt and 4.67 dB at ff_hot (listed).
+     - Open. 3.89 dB at tt and 4.67 dB at ff_hot, out of reach after three attempts (gate area on M4N, more current in stage 2, current moved into stage 2), listed.
    * - V3
      - A constant-gm pair made of stage fingers has four times the threshold mismatch of the present reference.
      - major
@@ -223,7 +223,7 @@ The plan to hold the stage currents against the supply was reviewed before it wa
      - minor
      - Raise the pole at W as well.
      - rows cancel_residual_0p8g to cancel_residual_2p5g at tt
-     - Open. The capacitor across RF1 and a lower RF2 were tried again on the new bias (Design failures, Signal path). 0.37, 0.73 and 1.04 at tt (listed).
+     - Open. The capacitor across RF1, a lower RF2 and more current in stage 2 were tried on the new bias (Design failures, Signal path). 0.37, 0.73 and 1.04 at tt, out of reach after these three attempts (listed).
 
 Review of the drawn core
 ------------------------
@@ -251,13 +251,13 @@ The drawn core was read again with its netlists, layout script, extraction, benc
      - minor
      - Supply current and power at every corner in the datasheet, from a named run. 11.4 mW or less at tt.
      - ``make datasheet-runs datasheet-power``, row power_budget
-     - Partly met. The datasheet's table gives 7.17 to 18.26 mW over the corners (``make datasheet-runs datasheet-power`` at commit 7c57f8f). 11.63 mW at tt against the 11.4 mW budget (listed), since the replica that meets s21_spread draws 0.5 mA.
+     - Partly met. The datasheet's table gives 7.17 to 18.26 mW over the corners (``make datasheet-runs datasheet-power`` at commit 7c57f8f). 11.63 mW at tt against the 11.4 mW budget, out of reach after three attempts (listed), since the replica that meets s21_spread draws 0.5 mA.
    * - D3
      - The noise cancellation fails at the top of the band: residual 0.37, 0.73 and 1.05 at 0.8, 1.6 and 2.5 GHz at tt.
      - major
      - Spend the recovered gain on the lag of path A and raise the pole at W.
      - rows cancel_residual_0p8g to cancel_residual_2p5g at tt, printed at every corner
-     - Open. A capacitor across RF1 of 50 to 100 fF reached 0.15 to 0.24 at 0.8 GHz but no better than 0.37 at 1.6 GHz, for 1.2 to 2.2 dB of S21 at ss_cold, and it did not lower NF (listed).
+     - Open. A capacitor across RF1 of 50 to 100 fF reached 0.15 to 0.24 at 0.8 GHz but no better than 0.37 at 1.6 GHz, for 1.2 to 2.2 dB of S21 at ss_cold, and it did not lower NF. A lower RF2 and more current in stage 2 did not help either, so the rows are out of reach after three attempts (listed).
    * - D4
      - NF is 3.82 dB at tt and 4.47 dB at ff_hot, and flicker noise is 16% of the output noise at 0.9 GHz.
      - major

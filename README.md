@@ -69,8 +69,9 @@ The noise-cancelling core (lna_core) and the bias cell (lna_bias) are drawn, and
 
 The bias cell holds the stage currents against the supply. A replica of the matching stage, in a loop with 74 to 78 degrees of phase margin, sets VB, so each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (budget 5%), where it moved by 12% for 1.8 to 1.62 V before. S21 at ss_cold is 12.49 dB (budget 12 dB). The project's own rows on S22 (-11.43 dB at tt and -8.40 dB at worst, ss_hot, against -10 and -8 dB), the power-on reset (1.379 V at worst over 50 samples at ss_cold, 1.42 V or less), short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. `signoff run signoff/hayloft.toml` ends SIGNOFF OPEN, and every open item is in signoff/pending:
 
-- the three stage spread rows, 3% over their 8% limit and recorded as out of reach, since the replica that met them on the schematic draws 11.81 mW;
-- the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.67 dB at ff_hot), and the cancellation residual at tt (0.37, 0.73 and 1.04 against 0.25, 0.25 and 0.45), each with its attempts in the design failures.
+- the three stage spread rows, 2 to 3% over their 8% limit and recorded as out of reach, since the replica that met them on the schematic draws 11.81 mW;
+- the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.67 dB at ff_hot), and the cancellation residual at tt (0.37, 0.73 and 1.04 against 0.25, 0.25 and 0.45), each recorded as out of reach with three attempts (doc/attempts and the design failures);
+- two crossings outside CI, where S22 misses the -10 dB budget that is set at tt.
 
 The model's IIP3 is given beside the transistors' two-tone and compression runs in the datasheet (Linearity, `make iip3`). The design notes (Noise) give the noise by stage, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
 
