@@ -311,7 +311,7 @@ hayloft/model.py computes S21, S11, the noise factor and IIP3 of the whole ampli
 
 For IIP3 each stage draws a third-order current from its output node that depends on its input v and on its output u, a3 v^3 + a21 v^2 u + a12 v u^2, and as much again as charge with q3, q21 and q12. Y, W and OUT each draw a3 u^3 and q3 u^3 of their own, from the drains on them. With the phasors that the linear model gives every node for two equal tones, the product at 2 f1 - f2 is ``(3/4) a3 |v|^2 v + (1/4) a21 (v^2 u* + 2 |v|^2 u) + (1/4) a12 (u^2 v* + 2 |u|^2 v)``, with a + j omega q in place of each a. These currents are referred to the input like the noise, so the matching pair's distortion cancels as its noise does. The output terms matter because v_Y and v_W are four to five times v_X at 2.4 GHz and lag it by 51 and 57 degrees at tt.
 
-The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm and transcapacitance, RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma). A 200 MHz tone at 20 and 40 mV on one port, with the other ports held, gives each stage's a1. The third-order terms come from the same tone on each port alone, then on each stage input together with its output, once in phase and once a quarter period later. Every product of port voltages has a conductive and a charge coefficient, which are solved from the third harmonic of each port current by least squares after the two amplitudes are extrapolated to zero. The quadrature drive starts a quarter period late, because a source that starts at its peak steps its 10 nF port capacitor (Design failures, Model). L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 45 s a corner on one thread) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference. The table is from that command at each corner with ``--samples 0``, on the extracted core. The output terms moved only the IIP3 column.
+The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm and transcapacitance, RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma). A 200 MHz tone at 20 and 40 mV on one port, with the other ports held, gives each stage's a1. The third-order terms come from the same tone on each port alone, then on each stage input together with its output, once in phase and once a quarter period later. Every product of port voltages has a conductive and a charge coefficient, which are solved from the third harmonic of each port current by least squares after the two amplitudes are extrapolated to zero. The quadrature drive starts a quarter period late, because a source that starts at its peak steps its 10 nF port capacitor (Design failures, Model). L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 45 s a corner on one thread) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference. The table is from ``signoff run signoff/hayloft.toml`` at commit 27bde22, with both drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -322,32 +322,32 @@ The parameters come from block benches at the same corner, on the extracted core
      - NF, model and transistors (dB)
      - IIP3, model (dBm)
    * - tt
-     - 0.070
-     - 13.53 and 13.60
-     - 3.36 and 3.35
-     - -6.26
+     - 0.079
+     - 13.26 and 13.34
+     - 3.44 and 3.43
+     - -3.54
    * - ss_cold
-     - 0.146
-     - 10.84 and 10.99
-     - 2.99 and 2.98
-     - -4.75
+     - 0.118
+     - 12.62 and 12.74
+     - 2.81 and 2.80
+     - -2.80
    * - ss_hot
-     - 0.145
-     - 12.53 and 12.67
-     - 3.95 and 3.94
-     - -4.63
+     - 0.133
+     - 13.25 and 13.38
+     - 3.88 and 3.87
+     - -5.29
    * - ff_hot
-     - 0.031
-     - 14.75 and 14.78
-     - 4.01 and 4.01
-     - -7.58
+     - 0.035
+     - 13.66 and 13.70
+     - 4.19 and 4.19
+     - -6.72
    * - ff_cold
-     - 0.006
-     - 14.24 and 14.25
-     - 2.93 and 2.93
-     - -7.89
+     - 0.011
+     - 12.36 and 12.37
+     - 3.13 and 3.13
+     - -7.17
 
-At tt the model splits the noise factor at 2.4 GHz into 0.50 for the cancelling pair, 0.18 for RF1, 0.17 for the matching pair, 0.14 for the combining stage and 0.10 for L1, and its cancellation ratio is 0.41 - 0.73j against the 1 of full cancellation.
+At tt, before the bias cell was replaced, the model split the noise factor at 2.4 GHz into 0.50 for the cancelling pair, 0.18 for RF1, 0.17 for the matching pair, 0.14 for the combining stage and 0.10 for L1, and its cancellation ratio was 0.41 - 0.73j against the 1 of full cancellation.
 
 ``make iip3`` runs the model bench at tt and ss_hot and then the whole amplifier on the same netlists (benches/model/linearity.py), outside CI. Two tones at 2.400 GHz and 1 or 5 MHz above it are run at -45 and -40 dBm a tone, and at -35 dBm as well for 5 MHz. The products are read over one beat after 300 ns, once the gate-bias networks have taken up the rectified current, and two successive beats at 5 MHz must agree within 0.1 dB. The intercept is read at -45 dBm, and the script fails unless the fundamental and IM3 slopes between the two lowest levels are 1 and 3 within 0.1 and 0.3. A single tone at -30 dBm and at -20 to -4 dBm in 2 dB steps gives the gain after 300 ns, and the input P1dB is interpolated where it has fallen 1 dB below the gain at -30 dBm. The run writes build/iip3/linearity.rst and took 58 minutes on two cores of a shared machine. The figures below are from ``make iip3`` at commit d6405c8 on the extracted core. The P1dB column was read again from the same runs (``linearity.py --reuse``) after the interpolation became monotone cubic, in place of the straight line that gave -10.93 and -12.57 dBm.
 
@@ -372,7 +372,7 @@ At tt the model splits the noise factor at 2.4 GHz into 0.50 for the cancelling 
 
 The IM3 slopes are 2.76 and 2.99 at tt and 2.83 and 3.02 at ss_hot. At 1 MHz the IM3 at -45 dBm lies 77 to 80 dB under the fundamental, and the level of -40 dBm reads -5.85 and -4.81 dBm. The model is within 1 dB of the transistors at 1 MHz at both corners (0.17 and 0.61 dB), and 1.87 and 3.15 dB optimistic at 5 MHz, so the budget is met at 1 MHz only. The model is quasi-static, while the gate-bias networks have their corners at 2 to 4 MHz, so the products at f2 - f1 that the stages make reach the gates at 5 MHz and mix with the tones again. A scratch run with the six gate resistors cut to a tenth brought the 5 MHz figure at tt to -5.95 dBm (Design failures, Model). At 5 MHz the transistors miss the -8 dBm stretch goal at tt by 0.13 dB. The compression is abrupt, and P1dB lies 2.68 dB under the 5 MHz intercept at tt.
 
-The planted fault l1_loss_decimal puts the decimal point of L1's loss resistor one place out (49.8 ohm). At tt it moves the model's NF from 3.36 to 6.55 dB and its S21 from 13.53 to 10.22 dB, and the sparam bench reads an NF of 6.62 dB, so the row nf_band fails.
+The planted fault l1_loss_decimal puts the decimal point of L1's loss resistor one place out (49.8 ohm). At tt, before the bias cell was replaced, it moved the model's NF from 3.36 to 6.55 dB and its S21 from 13.53 to 10.22 dB, and the sparam bench read an NF of 6.62 dB, so the row nf_band fails. The whole run at commit 27bde22 still catches it.
 
 Wake-up sequencer
 -----------------
