@@ -76,7 +76,7 @@ The amplifier draws the currents below from VDDA once enabled, with the mute rel
 Linearity
 ---------
 
-The intercept and compression of the whole amplifier at 2.4 GHz were run on the extracted core at tt and ss_hot (``make iip3`` at commit d6405c8), with the model's IIP3 from the same run beside them. The intercept depends on the tone spacing, because the gate-bias networks respond at the difference frequency, so it is given for tones 1 and 5 MHz apart. The model follows the 1 MHz figures.
+The intercept and compression of the whole amplifier at 2.4 GHz were run with both drawn cells extracted at tt and ss_hot (``make iip3`` at commit 27bde22), with the model's IIP3 from the same run beside them. The intercept depends on the tone spacing, because the gate-bias networks respond at the difference frequency, so it is given for tones 1 and 5 MHz apart. The model reads 1.6 to 2.4 dB above the 1 MHz figures.
 
 .. list-table::
    :header-rows: 1
@@ -87,15 +87,15 @@ The intercept and compression of the whole amplifier at 2.4 GHz were run on the 
      - IIP3, model (dBm)
      - Input P1dB (dBm)
    * - tt
-     - -6.43
-     - -8.13
-     - -6.26
-     - -10.81
+     - -5.93
+     - -8.01
+     - -3.54
+     - -10.38
    * - ss_hot
-     - -5.24
-     - -7.78
-     - -4.63
-     - -12.48
+     - -6.84
+     - -8.07
+     - -5.29
+     - -13.83
 
 Power-down and wake-up
 ----------------------

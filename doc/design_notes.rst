@@ -349,7 +349,7 @@ The parameters come from block benches at the same corner, on the extracted core
 
 At tt, before the bias cell was replaced, the model split the noise factor at 2.4 GHz into 0.50 for the cancelling pair, 0.18 for RF1, 0.17 for the matching pair, 0.14 for the combining stage and 0.10 for L1, and its cancellation ratio was 0.41 - 0.73j against the 1 of full cancellation.
 
-``make iip3`` runs the model bench at tt and ss_hot and then the whole amplifier on the same netlists (benches/model/linearity.py), outside CI. Two tones at 2.400 GHz and 1 or 5 MHz above it are run at -45 and -40 dBm a tone, and at -35 dBm as well for 5 MHz. The products are read over one beat after 300 ns, once the gate-bias networks have taken up the rectified current, and two successive beats at 5 MHz must agree within 0.1 dB. The intercept is read at -45 dBm, and the script fails unless the fundamental and IM3 slopes between the two lowest levels are 1 and 3 within 0.1 and 0.3. A single tone at -30 dBm and at -20 to -4 dBm in 2 dB steps gives the gain after 300 ns, and the input P1dB is interpolated where it has fallen 1 dB below the gain at -30 dBm. The run writes build/iip3/linearity.rst and took 58 minutes on two cores of a shared machine. The figures below are from ``make iip3`` at commit d6405c8 on the extracted core. The P1dB column was read again from the same runs (``linearity.py --reuse``) after the interpolation became monotone cubic, in place of the straight line that gave -10.93 and -12.57 dBm.
+``make iip3`` runs the model bench at tt and ss_hot and then the whole amplifier on the same netlists (benches/model/linearity.py), outside CI. Two tones at 2.400 GHz and 1 or 5 MHz above it are run at -45 and -40 dBm a tone, and at -35 dBm as well for 5 MHz. The products are read over one beat after 300 ns, once the gate-bias networks have taken up the rectified current, and two successive beats at 5 MHz must agree within 0.1 dB. The intercept is read at -45 dBm, and the script fails unless the fundamental and IM3 slopes between the two lowest levels are 1 and 3 within 0.1 and 0.3. A single tone at -30 dBm and at -20 to -4 dBm in 2 dB steps gives the gain after 300 ns, and the input P1dB is interpolated where it has fallen 1 dB below the gain at -30 dBm. The run writes build/iip3/linearity.rst and took 58 minutes on two cores of a shared machine. The figures below are from ``make iip3`` at commit 27bde22, with both drawn cells extracted. The P1dB is interpolated as a monotone cubic, since the straight line of the first version read 0.1 dB lower.
 
 .. list-table::
    :header-rows: 1
@@ -360,17 +360,17 @@ At tt, before the bias cell was replaced, the model split the noise factor at 2.
      - IIP3, model (dBm)
      - Input P1dB (dBm)
    * - tt
-     - -6.43
-     - -8.13
-     - -6.26
-     - -10.81
+     - -5.93
+     - -8.01
+     - -3.54
+     - -10.38
    * - ss_hot
-     - -5.24
-     - -7.78
-     - -4.63
-     - -12.48
+     - -6.84
+     - -8.07
+     - -5.29
+     - -13.83
 
-The IM3 slopes are 2.76 and 2.99 at tt and 2.83 and 3.02 at ss_hot. At 1 MHz the IM3 at -45 dBm lies 77 to 80 dB under the fundamental, and the level of -40 dBm reads -5.85 and -4.81 dBm. The model is within 1 dB of the transistors at 1 MHz at both corners (0.17 and 0.61 dB), and 1.87 and 3.15 dB optimistic at 5 MHz, so the budget is met at 1 MHz only. The model is quasi-static, while the gate-bias networks have their corners at 2 to 4 MHz, so the products at f2 - f1 that the stages make reach the gates at 5 MHz and mix with the tones again. A scratch run with the six gate resistors cut to a tenth brought the 5 MHz figure at tt to -5.95 dBm (Design failures, Model). At 5 MHz the transistors miss the -8 dBm stretch goal at tt by 0.13 dB. The compression is abrupt, and P1dB lies 2.68 dB under the 5 MHz intercept at tt.
+The IM3 slopes are 2.73 and 3.00 at tt and 2.82 and 3.01 at ss_hot, so the 1 MHz runs sit close to the 2.7 limit of the slope check. With the bias cell that followed the supply, the same target gave -6.43, -8.13, -6.26 and -10.81 dBm at tt (commit d6405c8), and the model was within 1 dB at 1 MHz at both corners. With the supply-held bias and both cells drawn, the model reads 2.39 dB (tt) and 1.55 dB (ss_hot) above the transistors at 1 MHz, and 4.47 and 2.78 dB at 5 MHz, so the budget is missed at both spacings. The 5 MHz gap has its cause shown by a run: the model is quasi-static, while the gate-bias networks have their corners at 2 to 4 MHz, and a scratch run with the six gate resistors cut to a tenth brought the 5 MHz figure at tt from -8.13 to -5.95 dBm (Design failures, Model). The new 1 MHz gap has no run that shows its cause yet. The model's own IIP3 at tt moved from -6.26 to -3.54 dBm with the new bias while the transistors moved by 0.5 dB, so the fitted third-order terms are the first suspect. At 5 MHz the transistors miss the -8 dBm stretch goal at both corners by 0.01 and 0.07 dB. The compression is abrupt, and P1dB lies 2.37 dB under the 5 MHz intercept at tt.
 
 The planted fault l1_loss_decimal puts the decimal point of L1's loss resistor one place out (49.8 ohm). At tt, before the bias cell was replaced, it moved the model's NF from 3.36 to 6.55 dB and its S21 from 13.53 to 10.22 dB, and the sparam bench read an NF of 6.62 dB, so the row nf_band fails. The whole run at commit 27bde22 still catches it.
 

@@ -269,7 +269,7 @@ The drawn core was read again with its netlists, layout script, extraction, benc
      - major
      - Each stage's third-order term takes its real load, and ``make iip3`` runs at tt and ss_hot with tones 1 and 5 MHz apart and a single-tone sweep.
      - ``make iip3`` (outside CI), model bench in CI
-     - Run. The model is within 1 dB at 1 MHz. At 5 MHz the transistors read 1.9 to 3.2 dB lower, and a run with the gate-bias resistors cut to a tenth shows the cause (Design failures, Model).
+     - Open. With the bias that followed the supply the model was within 1 dB at 1 MHz. With the supply-held bias it reads 1.6 to 2.4 dB above the transistors at 1 MHz and 2.8 to 4.5 dB at 5 MHz (``make iip3`` at commit 27bde22). A run with the gate-bias resistors cut to a tenth shows the cause of the 5 MHz gap, and the 1 MHz gap is listed.
    * - D6
      - The output is matched by a 128 ohm shunt that costs 2.3 dB of S21, while the technique matches through RF2.
      - minor

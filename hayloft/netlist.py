@@ -99,3 +99,16 @@ def core_transistors(path, name="lna_core"):
     if missing:
         raise DataError(f"no instances of {', '.join(sorted(missing))} found")
     return transistors
+
+
+def extracted_cells(text):
+    """Names of the cells that a run's cells.spice holds as Magic extractions, in order."""
+    return [line[2:].split(",")[0] for line in text.splitlines()
+            if line.startswith("* ") and line.endswith(", extracted by Magic")]
+
+
+def describe(text):
+    """The netlist of a run in words: which drawn cells were extracted, or schematic."""
+    extracted = extracted_cells(text)
+    names = [name.removeprefix("lna_") for name in ("lna_core", "lna_bias") if name in extracted]
+    return f"extracted {' and '.join(names)}" if names else "schematic"

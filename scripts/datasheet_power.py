@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from datasheet_table import TableError, table  # noqa: E402
+from hayloft import netlist  # noqa: E402
 from hayloft.corners import CORNERS  # noqa: E402
 
 FIGURES = ("idd_ma", "active_mw")
@@ -30,10 +31,7 @@ def netlist_of(folder):
     path = folder / "cells.spice"
     if not path.exists():
         raise TableError(f"{path}: missing")
-    extracted = [line[2:].split(",")[0] for line in path.read_text().splitlines()
-                 if line.startswith("* ") and line.endswith(", extracted by Magic")]
-    names = [name.removeprefix("lna_") for name in ("lna_core", "lna_bias") if name in extracted]
-    return f"extracted {' and '.join(names)}" if names else "schematic"
+    return netlist.describe(path.read_text())
 
 
 def read_runs(root):

@@ -458,8 +458,12 @@ def test_netlist_kind_reads_the_extraction_line(tmp_path):
     extracted.write_text("* The cells of bench model\n* lna_core, extracted by Magic\n.subckt lna_core X\n")
     schematic = tmp_path / "schematic.spice"
     schematic.write_text("* The cells of bench model\n.subckt lna_core X\n")
+    both = tmp_path / "both.spice"
+    both.write_text("* The cells of bench model\n* lna_bias, extracted by Magic\n.subckt lna_bias A\n.ends\n"
+                    "* lna_core, extracted by Magic\n.subckt lna_core X\n")
     assert linearity.netlist_kind(extracted) == "extracted core"
-    assert linearity.netlist_kind(schematic) == "schematic core"
+    assert linearity.netlist_kind(schematic) == "schematic"
+    assert linearity.netlist_kind(both) == "extracted core and bias"
 
 
 def test_linearity_needs_the_model_run(tmp_path):

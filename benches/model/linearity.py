@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from hayloft import model, wrdata  # noqa: E402
+from hayloft import model, netlist, wrdata  # noqa: E402
 from hayloft.rf import Z0  # noqa: E402
 from hayloft.wrdata import DataError  # noqa: E402
 
@@ -127,8 +127,7 @@ def compression(folder, header, cells, level):
 
 
 def netlist_kind(cells):
-    lines = Path(cells).read_text().splitlines()[:5]
-    return "extracted core" if any("lna_core, extracted by Magic" in line for line in lines) else "schematic core"
+    return netlist.describe(Path(cells).read_text())
 
 
 def corner(folder):
