@@ -5,14 +5,14 @@
 * PMOS VSG and one NMOS VDSAT only, not the resistor drop as well.
 xmn1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; diode, 10 uA, long and large for matching to the mirrors
 xmn2 NC NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 1:1 with xmn1
-xmn2c PB VC NC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, holds xmn2 at 0.23 V whatever VDDA
+xmn2c PB VC NC VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, holds the drain of xmn2 at 0.23 to 0.45 V whatever VDDA
 xmp1 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; diode, VSG of 1.22 V at ss_cold
 xmp2 NB PB SP VDDA sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; K = 4, IR = VSG1 - VSG2 sets 10 uA
 xrs VDDA SP VSS sky130_fd_pr__res_high_po w=1 l=21.5 ; 10.1 uA at tt, 7.0 at ss_cold, 14.3 at ff_hot
 
 * CASCODE BIAS
 xmpc VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; a quarter of xmp1, 2.5 uA
-xmcb VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; dense diode, VC sits 0.23 to 0.59 V above NB
+xmcb VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; dense diode, VC sits 0.33 to 0.59 V above NB
 
 * REFERENCE MIRRORS
 xmnt MC NB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 ; 10 x xmn1, 100 uA that the sensed replica current must match
@@ -20,8 +20,8 @@ xmntc M VC MC VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 
 xmnl VB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 2 x xmn1, load of the driver
 
 * STAGE REPLICA
-* A 1/4.5 copy of the matching stage, sized so that its mismatch keeps the stage currents
-* within 8% over the ss_cold samples. Its drain T sits where the stage drains sit at every
+* A 1/4.5 copy of the matching stage, sized so that its mismatch keeps the sigma of S21
+* under 0.6 dB over the ss_cold samples. Its drain T sits where the stage drains sit at every
 * supply, and the loop holds its NMOS at the mirrored reference current.
 xmpr T GR VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; stage PMOS copy, 12.5 uA/um at tt
 xrgr GR T VSS sky130_fd_pr__res_high_po_0p35 l=2 ; self-bias to its own drain, as in the stages
