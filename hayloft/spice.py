@@ -4,6 +4,14 @@ import subprocess
 
 from hayloft.wrdata import DataError
 
+# The settings of the .spiceinit that signoff writes for every run, for decks run outside it.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"cannot open|unable to open|undefined parameter|not a valid .* line", re.I | re.M)
 

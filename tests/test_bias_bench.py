@@ -4,15 +4,9 @@ from pathlib import Path
 
 import pytest
 
-BENCH = Path(__file__).parents[1] / "benches" / "bias.sp"
+from hayloft.spice import SPICEINIT
 
-# The same settings as the .spiceinit that signoff writes for every run.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+BENCH = Path(__file__).parents[1] / "benches" / "bias.sp"
 
 
 def control_block():

@@ -11,18 +11,13 @@ import pytest
 
 from hayloft import model
 from hayloft.rf import BOLTZMANN, T0, Z0
+from hayloft.spice import SPICEINIT
 from hayloft.wrdata import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELSIUS_T0 = T0 - 273.15
 CUBIC = {"a3": 0.0, "a21": 0.0, "a12": 0.0, "q3": 0.0, "q21": 0.0, "q12": 0.0}
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 def load_linearity_script():

@@ -7,18 +7,11 @@ import numpy as np
 import pytest
 
 from hayloft import rf, wrdata
+from hayloft.spice import SPICEINIT
 
 DECK = Path(__file__).parent / "cases" / "tee_attenuator_noise.sp"
 LOSS_DB = 6.0
 POWER_LOSS = 10 ** (LOSS_DB / 10)
-
-# The same settings as the .spiceinit that signoff writes for every run.
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 def run_deck(folder, celsius):
