@@ -80,10 +80,12 @@ def main():
             figures[f"noise_share_{group}_{label}g"] = share
             figures[f"noise_factor_{group}_{label}g"] = factor
 
-    # PHASES AT 2.5 GHZ
-    x = rf.value_at(frequency, probes["v(xlna.x)"], 2.5e9)
-    figures["phase_y_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, probes["v(xlna.y)"], 2.5e9) / x)
-    figures["phase_w_x_2p5g_deg"] = rf.phase_deg(rf.value_at(frequency, probes["v(xlna.w)"], 2.5e9) / x)
+    # PATH PHASES AT THE BAND EDGES
+    for spot in (0.8e9, 2.5e9):
+        label = f"{spot / 1e9:g}".replace(".", "p")
+        x = rf.value_at(frequency, probes["v(xlna.x)"], spot)
+        figures[f"phase_y_x_{label}g_deg"] = rf.phase_deg(rf.value_at(frequency, probes["v(xlna.y)"], spot) / x)
+        figures[f"phase_w_x_{label}g_deg"] = rf.phase_deg(rf.value_at(frequency, probes["v(xlna.w)"], spot) / x)
 
     # CANCELLATION RESIDUAL
     inject_frequency, both = wrdata.read_wrdata(run / "inject.txt", ["v(xlna.out)"])
