@@ -16,24 +16,30 @@ from hayloft.wrdata import DataError
 # complex source admittance seen from X enter each equation.
 
 # PARAMETER FILE
+STAGE_KEYS = ("gm", "transcapacitance", "gamma", "a1", "a2", "a11", "a3", "a21", "a12", "q2", "q11", "q3", "q21", "q12")
+NODE_KEYS = ("conductance", "capacitance", "a2", "q2", "a3", "q3")  # powers of the node's own voltage
 PARAMETERS = {
     "l1": ("inductance", "resistance"),
     "x": ("conductance", "capacitance"),
-    "y": ("conductance", "capacitance", "a3", "q3"),  # cubic of the node's own voltage
-    "w": ("conductance", "capacitance", "a3", "q3"),
-    "out": ("conductance", "capacitance", "a3", "q3"),
+    "y": NODE_KEYS,
+    "w": NODE_KEYS,
+    "out": NODE_KEYS,
     "x_y": ("conductance", "capacitance"),      # matching pair gate bias and gate-drain, besides RF1
     "x_w": ("conductance", "capacitance"),      # cancelling pair gate bias and gate-drain
     "y_out": ("conductance", "capacitance"),    # M5P gate bias and gate-drain
     "w_out": ("conductance", "capacitance"),    # M6N gate-drain, besides RF2
     "rf1": ("resistance", "capacitance"),       # with CF1 in series
     "rf2": ("resistance", "capacitance"),       # with CF2 in series
-    "matching": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
-    "cancelling": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
-    "combining_p": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
-    "combining_n": ("gm", "transcapacitance", "gamma", "a1", "a3", "a21", "a12", "q3", "q21", "q12"),
-    "output": ("coupling_capacitance", "termination_conductance", "termination_capacitance"),
+    "matching": STAGE_KEYS,
+    "cancelling": STAGE_KEYS,
+    "combining_p": STAGE_KEYS,
+    "combining_n": STAGE_KEYS,
+    "output": ("coupling_capacitance", "termination_conductance", "termination_capacitance",
+               "shunt_conductance", "shunt_capacitance"),  # shunt on OUT, also inside the node "out"
 }
+# Measured four-port admittance of lna_core (X, Y, W, OUT) at the difference frequencies and
+# at the second harmonics, where the lumped elements do not hold.
+TABLES = ("core_low", "core_high")
 STAGE_INPUTS = {"matching": "x", "cancelling": "x", "combining_p": "y", "combining_n": "w"}
 STAGE_OUTPUTS = {"matching": "y", "cancelling": "w", "combining_p": "out", "combining_n": "out"}
 
@@ -58,12 +64,39 @@ def checked_parameters(data, source="parameters"):
         if not isinstance(values, dict):
             raise DataError(f"{source}: block {block} is missing")
         checked[block] = {key: _number(values, key, f"{source}: {block}") for key in keys}
+    for name in TABLES:
+        checked[name] = _table(data.get(name), f"{source}: {name}")
     return checked
 
 
 def write_parameters(path, parameters):
     checked = checked_parameters(parameters)
     Path(path).write_text(json.dumps(checked, indent=2) + "\n")
+
+
+def _table(values, source):
+    """Frequencies and (n, 4, 4) admittances, kept as lists so that the file reads back equal."""
+    if not isinstance(values, dict):
+        raise DataError(f"{source}: missing")
+    try:
+        frequency = np.array(values["frequency"], dtype=float)
+        real = np.array(values["real"], dtype=float)
+        imaginary = np.array(values["imaginary"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise DataError(f"{source}: not a table of frequencies and admittances ({error})") from None
+    if frequency.ndim != 1 or len(frequency) < 3 or real.shape != (len(frequency), 4, 4) or imaginary.shape != real.shape:
+        raise DataError(f"{source}: needs three or more frequencies, each with a 4 by 4 admittance")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(real)) and np.all(np.isfinite(imaginary))):
+        raise DataError(f"{source}: holds a value that is not a finite number")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise DataError(f"{source}: frequencies must be positive and rising")
+    return {"frequency": frequency.tolist(), "real": real.tolist(), "imaginary": imaginary.tolist()}
+
+
+def admittance_table(frequency, matrix):
+    """Table of a measured four-port, as the parameter file holds it."""
+    matrix = np.asarray(matrix, dtype=complex)
+    return {"frequency": list(map(float, frequency)), "real": matrix.real.tolist(), "imaginary": matrix.imag.tolist()}
 
 
 def _number(values, key, source):
@@ -233,12 +266,17 @@ def respond(parameters, frequency):
     )
 
 
-def intermodulation(a3, a21, a12, v, u):
-    """Phasor at 2 f1 - f2 of a3 v^3 + a21 v^2 u + a12 v u^2, for two equal tones of phasors v and u."""
+def intermodulation(a3, a21, a12, v, u, v_second=None, u_second=None):
+    """Phasor at 2 f1 - f2 of a3 v^3 + a21 v^2 u + a12 v u^2, v and u being the phasors at f1.
+
+    v_second and u_second are the phasors at f2, the same as at f1 unless given.
+    """
     v, u = complex(v), complex(u)
-    return (0.75 * a3 * abs(v) ** 2 * v
-            + 0.25 * a21 * (v * v * u.conjugate() + 2 * abs(v) ** 2 * u)
-            + 0.25 * a12 * (u * u * v.conjugate() + 2 * abs(u) ** 2 * v))
+    v_conjugate = complex(v if v_second is None else v_second).conjugate()
+    u_conjugate = complex(u if u_second is None else u_second).conjugate()
+    return (0.75 * a3 * v * v * v_conjugate
+            + 0.25 * a21 * (v * v * u_conjugate + 2 * v * v_conjugate * u)
+            + 0.25 * a12 * (u * u * v_conjugate + 2 * u * u_conjugate * v))
 
 
 def intercept_amplitude(a1, a3):
@@ -246,6 +284,226 @@ def intercept_amplitude(a1, a3):
     if a3 == 0:
         raise ValueError("a3 is zero, so there is no intercept")
     return math.sqrt(4 / 3 * abs(a1 / a3))
+
+
+# INTERMODULATION THROUGH THE SECOND-ORDER TERMS
+# Each stage draws a2 v^2 + a11 v u from its output node, and each of Y, W and OUT a2 u^2 of
+# its own, with q in place of a as charge, as for the third-order terms. Two tones at f1 and f2
+# leave second-order currents at f2 - f1 and at 2 f1 and 2 f2. Their voltages at every node come
+# from the measured four-port, since the gate networks (corners at 2 to 4 MHz) and the bias cell
+# set the node impedances there. Those voltages mix once more with the tones, so that
+#   i(2 f1 - f2) = direct third order + S(v(2 f1), v(f2)*) + S(v(f1), v(f2 - f1)*)
+# where S is the second-order current of a pair of tones. The upper product takes f1 and f2
+# the other way round.
+
+NODES = ("x", "y", "w", "out")
+
+
+def _shunt(p, name, omega):
+    return p[name]["conductance"] + 1j * omega * p[name]["capacitance"]
+
+
+def _series(p, name, omega):
+    return 1 / (p[name]["resistance"] + 1 / (1j * omega * p[name]["capacitance"]))
+
+
+def _coefficient(p, block, key, frequency):
+    return p[block]["a" + key] + 2j * math.pi * frequency * p[block]["q" + key]
+
+
+def _terminations(p, frequency):
+    """Source admittance at X, load admittance at OUT, and the division from OUT to RFOUT."""
+    omega = 2 * math.pi * frequency
+    y_source = 1 / (Z0 + p["l1"]["resistance"] + 1j * omega * p["l1"]["inductance"])
+    z_co = 1 / (1j * omega * p["output"]["coupling_capacitance"])
+    y_termination = p["output"]["termination_conductance"] + 1j * omega * p["output"]["termination_capacitance"] + 1 / Z0
+    return y_source, 1 / (z_co + 1 / y_termination), 1 / (1 + z_co * y_termination)
+
+
+def node_admittance(parameters, frequency):
+    """Nodal admittance of X, Y, W and OUT with the source and load, from the lumped elements."""
+    p = parameters
+    omega = 2 * math.pi * frequency
+    branches = {
+        ("x", "y"): _series(p, "rf1", omega) + _shunt(p, "x_y", omega),
+        ("x", "w"): _shunt(p, "x_w", omega),
+        ("y", "out"): _shunt(p, "y_out", omega),
+        ("w", "out"): _series(p, "rf2", omega) + _shunt(p, "w_out", omega),
+    }
+    index = {node: k for k, node in enumerate(NODES)}
+    matrix = np.diag([_shunt(p, node, omega) for node in NODES]).astype(complex)
+    for (a, b), value in branches.items():
+        matrix[index[a], index[a]] += value
+        matrix[index[b], index[b]] += value
+        matrix[index[a], index[b]] -= value
+        matrix[index[b], index[a]] -= value
+    for stage, node in STAGE_INPUTS.items():
+        matrix[index[STAGE_OUTPUTS[stage]], index[node]] += p[stage]["gm"] - 1j * omega * p[stage]["transcapacitance"]
+    y_source, y_load, _ = _terminations(p, frequency)
+    matrix[0, 0] += y_source
+    matrix[3, 3] += y_load
+    return matrix
+
+
+def core_admittance(parameters, frequency):
+    """The core's measured four-port at frequency, interpolated linearly between its two nearest points."""
+    for name in TABLES:
+        table = parameters[name]
+        if table["frequency"][0] <= frequency <= table["frequency"][-1]:
+            break
+    else:
+        raise DataError(f"no measured admittance of the core at {frequency / 1e6:.6g} MHz")
+    scale = np.array(table["frequency"])
+    flat = (np.array(table["real"]) + 1j * np.array(table["imaginary"])).reshape(len(scale), 16)
+    values = [np.interp(frequency, scale, flat[:, k].real) + 1j * np.interp(frequency, scale, flat[:, k].imag) for k in range(16)]
+    return np.array(values).reshape(4, 4)
+
+
+def measured_admittance(parameters, frequency):
+    """Nodal admittance from the measured four-port, with the lumped source, output shunt and load."""
+    p = parameters
+    y_source, y_load, _ = _terminations(p, frequency)
+    omega = 2 * math.pi * frequency
+    matrix = core_admittance(p, frequency)
+    matrix[0, 0] += y_source
+    matrix[3, 3] += y_load + p["output"]["shunt_conductance"] + 1j * omega * p["output"]["shunt_capacitance"]
+    return matrix
+
+
+def node_voltages(matrix, injected):
+    """Node phasors for currents injected into X, Y, W and OUT (a table of node to current)."""
+    currents = np.array([injected.get(node, 0) for node in NODES], dtype=complex)
+    return dict(zip(NODES, np.linalg.solve(matrix, currents)))
+
+
+def drawn_voltages(matrix, drawn):
+    return node_voltages(matrix, {node: -current for node, current in drawn.items()})
+
+
+def tone_voltages(parameters, frequency):
+    """Node phasors for a source EMF of 1 V at frequency."""
+    y_source, _, _ = _terminations(parameters, frequency)
+    return node_voltages(node_admittance(parameters, frequency), {"x": y_source})
+
+
+def rfout(parameters, frequency, voltages):
+    return voltages["out"] * _terminations(parameters, frequency)[2]
+
+
+def gate_transfer(parameters, frequency):
+    """Forward transadmittance of each stage at frequency over its gm in the band.
+
+    Below the corner of its gate network a stage's gate no longer follows its input node, so
+    the input voltage at the difference frequency is scaled by this ratio before it mixes.
+    """
+    matrix = core_admittance(parameters, frequency)
+    index = {node: k for k, node in enumerate(NODES)}
+    transfer = {}
+    for stage, node in STAGE_INPUTS.items():
+        output = STAGE_OUTPUTS[stage]
+        forward = matrix[index[output], index[node]] - matrix[index[node], index[output]]
+        transfer[stage] = forward / parameters[stage]["gm"]
+    return transfer
+
+
+def conjugate(voltages):
+    return {node: complex(value).conjugate() for node, value in voltages.items()}
+
+
+def second_order(parameters, left, right, frequency, transfer=None):
+    """Currents drawn from Y, W and OUT at frequency by the second-order terms of two tones.
+
+    left and right hold the node phasors of each tone (conjugated for a difference), and a
+    product x_j x_k of two distinct tones has the phasor (left_j right_k + left_k right_j) / 2.
+    transfer scales the stage inputs of right, as gate_transfer gives them.
+    """
+    p = parameters
+    drawn = {node: _coefficient(p, node, "2", frequency) * left[node] * right[node] for node in ("y", "w", "out")}
+    for stage, node in STAGE_INPUTS.items():
+        output = STAGE_OUTPUTS[stage]
+        scale = transfer[stage] if transfer else 1
+        v_left, u_left = left[node], left[output]
+        v_right, u_right = scale * right[node], right[output]
+        drawn[output] += (_coefficient(p, stage, "2", frequency) * v_left * v_right
+                          + _coefficient(p, stage, "11", frequency) * (v_left * u_right + u_left * v_right) / 2)
+    return drawn
+
+
+def third_order(parameters, first, second, frequency):
+    """Currents drawn from Y, W and OUT at 2 f1 - f2 by the third-order terms, first at f1 and second at f2."""
+    p = parameters
+    drawn = {node: intermodulation(_coefficient(p, node, "3", frequency), 0, 0, first[node], 0, second[node], 0)
+             for node in ("y", "w", "out")}
+    for stage, node in STAGE_INPUTS.items():
+        output = STAGE_OUTPUTS[stage]
+        coefficients = (_coefficient(p, stage, key, frequency) for key in ("3", "21", "12"))
+        drawn[output] += intermodulation(*coefficients, first[node], first[output], second[node], second[output])
+    return drawn
+
+
+def _sum(*currents):
+    return {node: sum(current[node] for current in currents) for node in currents[0]}
+
+
+def _harmonic(parameters, voltages, frequency):
+    """Node phasors at the second harmonic of one tone, half the product of two distinct tones."""
+    drawn = second_order(parameters, voltages, voltages, 2 * frequency)
+    return drawn_voltages(measured_admittance(parameters, 2 * frequency), {node: current / 2 for node, current in drawn.items()})
+
+
+def intermodulation_products(parameters, frequency, spacing):
+    """RFOUT phasors of two tones of 1 V EMF at f1 = frequency and f2 = f1 + spacing, and of their
+    products at 2 f1 - f2 ("lower") and 2 f2 - f1 ("upper"), which are per V^3 of EMF."""
+    if not spacing > 0:
+        raise ValueError("the tone spacing must be positive")
+    p = parameters
+    first, second = frequency, frequency + spacing
+    v1, v2 = tone_voltages(p, first), tone_voltages(p, second)
+
+    # DIFFERENCE FREQUENCY AND SECOND HARMONICS
+    difference = drawn_voltages(measured_admittance(p, spacing), second_order(p, v2, conjugate(v1), spacing))
+    harmonic1, harmonic2 = _harmonic(p, v1, first), _harmonic(p, v2, second)
+    transfer = gate_transfer(p, spacing)
+    transfer_conjugate = {stage: value.conjugate() for stage, value in transfer.items()}
+
+    # PRODUCTS
+    lower, upper = 2 * first - second, 2 * second - first
+    drawn_lower = _sum(third_order(p, v1, v2, lower),
+                       second_order(p, harmonic1, conjugate(v2), lower),
+                       second_order(p, v1, conjugate(difference), lower, transfer_conjugate))
+    drawn_upper = _sum(third_order(p, v2, v1, upper),
+                       second_order(p, harmonic2, conjugate(v1), upper),
+                       second_order(p, v2, difference, upper, transfer))
+    return {
+        "first": rfout(p, first, v1),
+        "second": rfout(p, second, v2),
+        "lower": rfout(p, lower, drawn_voltages(node_admittance(p, lower), drawn_lower)),
+        "upper": rfout(p, upper, drawn_voltages(node_admittance(p, upper), drawn_upper)),
+    }
+
+
+def iip3_dbm(parameters, frequency, spacing):
+    """Input IIP3 (dBm of available power a tone) for tones at frequency and frequency + spacing.
+
+    It is the mean in dB of the intercepts of the lower and upper products, each against the
+    mean in dB of the two tones at the output, as the two-tone transistor runs read it.
+    """
+    products = intermodulation_products(parameters, frequency, spacing)
+    fundamental = math.sqrt(abs(products["first"]) * abs(products["second"]))
+    intercepts = []
+    for name in ("lower", "upper"):
+        if products[name] == 0:
+            return math.inf
+        intercepts.append(10 * math.log10(fundamental / abs(products[name]) / (8 * Z0) / 1e-3))
+    return sum(intercepts) / 2
+
+
+def second_harmonic_dbc(parameters, frequency, available_dbm):
+    """Second harmonic at RFOUT against the fundamental (dBc), for one tone of that available power."""
+    amplitude = math.sqrt(8 * Z0 * 1e-3 * 10 ** (available_dbm / 10))
+    tone = {node: amplitude * value for node, value in tone_voltages(parameters, frequency).items()}
+    harmonic = _harmonic(parameters, tone, frequency)
+    return 20 * math.log10(abs(rfout(parameters, 2 * frequency, harmonic)) / abs(rfout(parameters, frequency, tone)))
 
 
 # FITS TO THE BLOCK BENCHES
@@ -413,20 +671,23 @@ def stage_coefficients(tones, frequency):
     return float(a1), float(a3)
 
 
-def third_order_terms(patterns, terms, frequency):
-    """Third-order part of a current, as a sum of products of node voltages, from tones.
+def product_terms(patterns, terms, frequency):
+    """Second- or third-order part of a current, as a sum of products of node voltages, from tones.
 
     Each product draws a conductive current a m(v) and a charge current d(q m(v))/dt, and the
-    result is (a, q) for each product, named by its three nodes (as "xxy" for v_x^2 v_y).
-    patterns holds, for each way of driving the ports, two runs at two amplitudes, each run
-    being (time, voltages, current) with voltages a table of node name to samples. A product of
-    three tones of phasors V1, V2 and V3 has the third harmonic V1 V2 V3 / 4, which the charge
-    turns by j 3 omega. Each pattern is scaled by its largest drive and extrapolated to zero
-    amplitude, as in stage_coefficients, and (a, q) are solved over every pattern by least
-    squares. The result is refused where the patterns do not separate every term.
+    result is (a, q) for each product, named by its nodes (as "xxy" for v_x^2 v_y). Every term
+    has the same order n, two or three. patterns holds, for each way of driving the ports, two
+    runs at two amplitudes, each run being (time, voltages, current) with voltages a table of
+    node name to samples. A product of n tones of phasors V1 to Vn has the n-th harmonic
+    V1 ... Vn / 2^(n - 1), which the charge turns by j n omega. Each pattern is scaled by its
+    largest drive and extrapolated to zero amplitude, as in stage_coefficients, and (a, q) are
+    solved over every pattern by least squares. The result is refused where the patterns do
+    not separate every term.
     """
-    if not terms or any(len(term) != 3 for term in terms):
-        raise DataError("every third-order term is a product of three node voltages")
+    orders = {len(term) for term in terms}
+    if not terms or len(orders) != 1 or not orders <= {2, 3}:
+        raise DataError("every term is a product of two, or of three, node voltages")
+    order = orders.pop()
     omega = 2 * math.pi * frequency
     rows, targets = [], []
     for pattern in patterns:
@@ -441,19 +702,19 @@ def third_order_terms(patterns, terms, frequency):
             scale = max(abs(value) for value in drive.values())
             if scale == 0:
                 raise DataError("a tone run has no drive")
-            third = harmonics(time, current, frequency)[2]
-            scaled.append((scale, {node: value / scale for node, value in drive.items()}, third / scale ** 3))
+            harmonic = harmonics(time, current, frequency)[order - 1]
+            scaled.append((scale, {node: value / scale for node, value in drive.items()}, harmonic / scale ** order))
         (small, drive, low), (large, _, high) = sorted(scaled, key=lambda run: run[0])
         if not large ** 2 > 1.5 * small ** 2:
             raise DataError("the two tone amplitudes are too close to extrapolate")
-        products = [np.prod([drive[node] for node in term]) / 4 for term in terms]
+        products = [np.prod([drive[node] for node in term]) / 2 ** (order - 1) for term in terms]
         rows.append(products + [1j * product for product in products])
         targets.append((low * large ** 2 - high * small ** 2) / (large ** 2 - small ** 2))
     rows, targets = np.array(rows), np.array(targets)
     system = np.concatenate([rows.real, rows.imag])
     target = np.concatenate([targets.real, targets.imag])
     if np.linalg.matrix_rank(system, tol=1e-3 * np.abs(system).max()) < 2 * len(terms):
-        raise DataError("the drive patterns do not separate every third-order term")
+        raise DataError("the drive patterns do not separate every term")
     solution, *_ = np.linalg.lstsq(system, target, rcond=None)
     count = len(terms)
-    return {term: (float(solution[k]), float(solution[count + k] / (3 * omega))) for k, term in enumerate(terms)}
+    return {term: (float(solution[k]), float(solution[count + k] / (order * omega))) for k, term in enumerate(terms)}

@@ -17,7 +17,10 @@ from hayloft.wrdata import DataError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELSIUS_T0 = T0 - 273.15
-CUBIC = {"a3": 0.0, "a21": 0.0, "a12": 0.0, "q3": 0.0, "q21": 0.0, "q12": 0.0}
+CUBIC = {"a3": 0.0, "a21": 0.0, "a12": 0.0, "q3": 0.0, "q21": 0.0, "q12": 0.0, "a2": 0.0, "a11": 0.0, "q2": 0.0, "q11": 0.0}
+QUIET = {"a2": 0.0, "q2": 0.0, "a3": 0.0, "q3": 0.0}
+LOW_BAND = np.geomspace(0.5e6, 100e6, 12)
+HIGH_BAND = np.linspace(1.6e9, 5e9, 18)
 
 
 def load_linearity_script():
@@ -38,17 +41,27 @@ def load_run_script():
     return module
 
 
+def with_tables(parameters, low=None):
+    """Measured four-port tables built from the lumped elements, low replacing some of them at low frequency."""
+    low_elements = copy.deepcopy(parameters)
+    for block, values in (low or {}).items():
+        low_elements[block].update(values)
+    parameters["core_low"] = model.admittance_table(LOW_BAND, synthetic_core(LOW_BAND, low_elements))
+    parameters["core_high"] = model.admittance_table(HIGH_BAND, synthetic_core(HIGH_BAND, parameters))
+    return parameters
+
+
 def single_stage(gm=0.06, output_resistance=1000.0, feedback=700.0, gamma=1.0):
     """The matching pair alone, a common-source stage with RF1, read at Y through an ideal M5P."""
     idle = {"conductance": 0.0, "capacitance": 0.0}
     silent = {"gm": 0.0, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.0, **CUBIC}
-    return {
+    return with_tables({
         "temperature_c": CELSIUS_T0,
         "l1": {"inductance": 0.0, "resistance": 0.0},
         "x": dict(idle),
-        "y": {"conductance": 1 / output_resistance, "capacitance": 0.0, "a3": 0.0, "q3": 0.0},
-        "w": {"conductance": 1e-3, "capacitance": 0.0, "a3": 0.0, "q3": 0.0},
-        "out": {**idle, "a3": 0.0, "q3": 0.0},
+        "y": {"conductance": 1 / output_resistance, "capacitance": 0.0, **QUIET},
+        "w": {"conductance": 1e-3, "capacitance": 0.0, **QUIET},
+        "out": {**idle, **QUIET},
         "x_y": dict(idle),
         "x_w": dict(idle),
         "y_out": dict(idle),
@@ -59,8 +72,9 @@ def single_stage(gm=0.06, output_resistance=1000.0, feedback=700.0, gamma=1.0):
         "cancelling": dict(silent),
         "combining_p": {"gm": 0.02, "transcapacitance": 0.0, "gamma": 0.0, "a1": 0.02, **CUBIC},
         "combining_n": dict(silent),
-        "output": {"coupling_capacitance": 1.0, "termination_conductance": 0.0, "termination_capacitance": 0.0},
-    }
+        "output": {"coupling_capacitance": 1.0, "termination_conductance": 0.0, "termination_capacitance": 0.0,
+                   "shunt_conductance": 0.0, "shunt_capacitance": 0.0},
+    })
 
 
 # SINGLE STAGE WITH FEEDBACK
@@ -245,7 +259,7 @@ def test_tone_bench_recovers_a_known_cubic_stage(cubic_run):
 def test_tone_bench_recovers_the_output_terms(cubic_run):
     run = load_run_script()
     patterns = [run.tone_runs(cubic_run, "y", pattern) for pattern in ("x", "y", "xq", "xi")]
-    found = model.third_order_terms(patterns, ["xxx", "xxy", "xyy", "yyy"], run.TONE)
+    found = model.product_terms(patterns, ["xxx", "xxy", "xyy", "yyy"], run.TONE)
     assert found["xxx"][0] == pytest.approx(-0.5, rel=0.01)
     assert found["xxx"][1] == pytest.approx(50e-12, rel=0.02)
     assert found["xxy"][0] == pytest.approx(0.3, rel=0.05)
@@ -314,7 +328,7 @@ def test_third_order_terms_of_a_known_stage(sign):
     terms = {term: sign * value for term, value in STAGE_TERMS.items()}
     charges = {term: -sign * value for term, value in STAGE_CHARGES.items()}
     patterns = [pattern_runs(terms, charges, drives) for drives in STAGE_PATTERNS]
-    found = model.third_order_terms(patterns, list(terms), 200e6)
+    found = model.product_terms(patterns, list(terms), 200e6)
     for term in terms:
         assert found[term][0] == pytest.approx(terms[term], abs=1e-3 * abs(terms[term]) + 1e-5), term
         assert found[term][1] == pytest.approx(charges[term], abs=1e-3 * abs(charges[term]) + 2e-14), term
@@ -323,20 +337,20 @@ def test_third_order_terms_of_a_known_stage(sign):
 def test_third_order_terms_need_a_pattern_that_separates_them():
     patterns = [pattern_runs(STAGE_TERMS, STAGE_CHARGES, drives) for drives in STAGE_PATTERNS[:3]]
     with pytest.raises(DataError, match="separate"):
-        model.third_order_terms(patterns, list(STAGE_TERMS), 200e6)
+        model.product_terms(patterns, list(STAGE_TERMS), 200e6)
 
 
 def test_third_order_terms_need_two_amplitudes():
     patterns = [pattern_runs(STAGE_TERMS, STAGE_CHARGES, drives)[:1] for drives in STAGE_PATTERNS]
     with pytest.raises(DataError, match="two amplitudes"):
-        model.third_order_terms(patterns, list(STAGE_TERMS), 200e6)
+        model.product_terms(patterns, list(STAGE_TERMS), 200e6)
 
 
 def test_third_order_terms_need_every_voltage():
     patterns = [pattern_runs(STAGE_TERMS, STAGE_CHARGES, drives) for drives in STAGE_PATTERNS]
     patterns[2] = [(time, {"x": voltages["x"]}, current) for time, voltages, current in patterns[2]]
     with pytest.raises(DataError, match="lacks"):
-        model.third_order_terms(patterns, list(STAGE_TERMS), 200e6)
+        model.product_terms(patterns, list(STAGE_TERMS), 200e6)
 
 
 def output_cubic_path(**coefficients):
@@ -368,6 +382,253 @@ def test_output_terms_follow_the_phasors_at_x_and_w():
     v_w = -response.gain_w * v_x
     drawn = model.intermodulation(0, 0, 0.4, v_x, v_w) + model.intermodulation(-0.02, 0, 0, v_w, 0)
     assert ratio == pytest.approx(abs(drawn) / abs(model.intermodulation(-0.05, 0, 0, v_x, 0)), rel=1e-6)
+
+
+# SECOND-ORDER TERMS AND THE TONE SPACING
+
+G_W, G_OUT = 4e-3, 1 / Z0   # W alone in the band, OUT loaded by the 50 ohm termination
+
+
+def cascade(a2=0.03, a3=-0.05, a2_next=0.04, low_conductance=G_W):
+    """The cancelling pair (a2, a3) into W, read at OUT through M6N (a2_next), with nothing else.
+
+    X sees the source alone, so v_X is the source EMF, and W is a conductance that is
+    low_conductance at the difference frequency and G_W elsewhere.
+    """
+    parameters = single_stage()
+    parameters["rf1"]["resistance"] = 1e15
+    parameters["matching"].update(gm=1e-12, a1=1e-12)
+    parameters["combining_p"].update(gm=1e-12, a1=1e-12)
+    parameters["w"]["conductance"] = G_W
+    parameters["cancelling"].update(gm=0.04, a1=0.04, a2=a2, a3=a3)
+    parameters["combining_n"].update(gm=0.016, a1=0.016, a2=a2_next)
+    return model.checked_parameters(with_tables(parameters, {"w": {"conductance": low_conductance}}))
+
+
+def cascade_intercept(a2, a3, a2_next, low_conductance=G_W):
+    """IIP3 (dBm) by hand: W carries -(gm v + a2 v^2 + a3 v^3) / G, and M6N adds a2_next v_W^2 at OUT.
+
+    The product at 2 f1 - f2 has v_W(2 f1) v_W(f2)* and v_W(f1) v_W(f2 - f1)*, with v_W(2 f1)
+    half of a2 v^2 and v_W(f2 - f1) all of it, each over the conductance at its own frequency.
+    """
+    gm, gm6 = 0.04, 0.016
+    mixed = a2_next * gm * a2 / G_W * (1 / (2 * G_W) + 1 / low_conductance)
+    product = abs(-0.75 * gm6 * a3 / G_W + mixed)
+    fundamental = gm6 * gm / G_W
+    return 10 * math.log10(fundamental / product / (8 * Z0) / 1e-3)
+
+
+@pytest.mark.parametrize("a2, a3, a2_next", [(0.03, -0.05, 0.04), (-0.02, -0.05, 0.04), (0.03, 0.02, -0.06), (0.0, -0.05, 0.04)])
+def test_cascade_intercept_by_hand(a2, a3, a2_next):
+    parameters = cascade(a2, a3, a2_next)
+    for spacing in (1e6, 20e6):
+        assert model.iip3_dbm(parameters, 1e9, spacing) == pytest.approx(cascade_intercept(a2, a3, a2_next), abs=1e-4)
+
+
+def test_cascade_with_flat_impedances_is_the_composed_polynomial():
+    """With W flat in frequency, the cubic of the composition is g6 a3 / G - 2 a2_next gm a2 / G^2."""
+    a2, a3, a2_next = 0.03, -0.05, 0.04
+    cubic = -0.016 * a3 / G_W + 2 * a2_next * 0.04 * a2 / G_W ** 2
+    amplitude_squared = 4 / 3 * (0.016 * 0.04 / G_W) / abs(cubic)
+    expected = 10 * math.log10(amplitude_squared / (8 * Z0) / 1e-3)
+    assert model.iip3_dbm(cascade(a2, a3, a2_next), 1e9, 5e6) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("low_conductance", [G_W / 5, G_W * 3])
+def test_difference_frequency_term_follows_its_own_impedance(low_conductance):
+    parameters = cascade(low_conductance=low_conductance)
+    expected = cascade_intercept(0.03, -0.05, 0.04, low_conductance)
+    assert model.iip3_dbm(parameters, 1e9, 20e6) == pytest.approx(expected, abs=1e-4)
+    # a slip of a factor of 2 or a sign in either mixed term moves the intercept by far more
+    for wrong in (cascade_intercept(0.03, -0.05, 0.04, low_conductance / 2), cascade_intercept(0.03, -0.05, 0.04, -low_conductance),
+                  cascade_intercept(0.03, -0.05, 0.04, 2 * low_conductance)):
+        assert abs(model.iip3_dbm(parameters, 1e9, 20e6) - wrong) > 0.3
+
+
+@pytest.mark.parametrize("corner", [None, 30e6])
+def test_products_of_a_cascade_with_phase_by_hand(corner):
+    """The same cascade behind a resonant input and with a capacitance at W, product by product.
+
+    Every phasor is complex and differs between f1 and f2, so a conjugate on the wrong side, a
+    swapped tone or a lost half moves a product. With a corner, M6N's gate follows W at the
+    difference frequency through a high pass at that corner.
+    """
+    a2, a3, a2_next, gm, gm6 = 0.03, -0.05, 0.04, 0.04, 0.016
+    parameters = single_stage()
+    parameters["rf1"]["resistance"] = 1e15
+    parameters["l1"]["inductance"] = 33e-9
+    parameters["x"]["capacitance"] = 0.77e-12
+    parameters["matching"].update(gm=1e-12, a1=1e-12)
+    parameters["combining_p"].update(gm=1e-12, a1=1e-12)
+    parameters["w"].update(conductance=G_W, capacitance=0.4e-12)
+    parameters["cancelling"].update(gm=gm, a1=gm, a2=a2, a3=a3)
+    parameters["combining_n"].update(gm=gm6, a1=gm6, a2=a2_next)
+    parameters = model.checked_parameters(with_tables(parameters, {"w": {"conductance": G_W / 5}}))
+    first, spacing = 1e9, float(LOW_BAND[10])  # on the table's own points, where it holds no interpolation error
+    gate = 1
+    if corner:
+        ratio = 1j * LOW_BAND / corner
+        matrix = np.array(parameters["core_low"]["real"]) + 1j * np.array(parameters["core_low"]["imaginary"])
+        matrix[:, 3, 2] += gm6 * (ratio / (1 + ratio) - 1)
+        parameters["core_low"] = model.admittance_table(LOW_BAND, matrix)
+        gate = 1j * spacing / corner / (1 + 1j * spacing / corner)
+
+    def at_x(frequency):
+        omega = 2 * math.pi * frequency
+        return 1 / (1 + (Z0 + 1j * omega * 33e-9) * 1j * omega * 0.77e-12)
+
+    def y_w(frequency):
+        return (G_W / 5 if frequency < 1e8 else G_W) + 2j * math.pi * frequency * 0.4e-12
+
+    def at_out(frequency, drawn):
+        z_co = 1 / (2j * math.pi * frequency)
+        return -drawn * (z_co + Z0) / (1 + z_co / Z0)
+
+    second = first + spacing
+    products = model.intermodulation_products(parameters, first, spacing)
+    difference = -a2 * at_x(second) * at_x(first).conjugate() / y_w(spacing) * gate
+    intercepts = []
+    for tone_a, tone_b, name, beat in ((first, second, "lower", difference.conjugate()), (second, first, "upper", difference)):
+        v_xa, v_xb = at_x(tone_a), at_x(tone_b)
+        v_wa, v_wb = -gm * v_xa / y_w(tone_a), -gm * v_xb / y_w(tone_b)
+        product = 2 * tone_a - tone_b
+        harmonic = -a2 * v_xa ** 2 / 2 / y_w(2 * tone_a)
+        v_w = -0.75 * a3 * v_xa ** 2 * v_xb.conjugate() / y_w(product)
+        drawn = gm6 * v_w + a2_next * (harmonic * v_wb.conjugate() + v_wa * beat)
+        assert products[name] == pytest.approx(at_out(product, drawn), rel=1e-6), name
+        intercepts.append(10 * math.log10(abs(products["first"] * products["second"]) ** 0.5 / abs(at_out(product, drawn)) / (8 * Z0) / 1e-3))
+    assert abs(intercepts[0] - intercepts[1]) > 0.2
+    assert model.iip3_dbm(parameters, first, spacing) == pytest.approx(sum(intercepts) / 2, abs=1e-5)
+    assert products["first"] == pytest.approx(at_out(first, gm6 * (-gm * at_x(first) / y_w(first))), rel=1e-6)
+
+
+@pytest.mark.parametrize("stage, node", [("combining_n", "w"), ("matching", "x")])
+def test_second_order_currents_of_known_phasors(stage, node):
+    """second_order against a discrete Fourier sum of a2 v^2 + a11 v u and a node's a2 u^2, at the sum and difference."""
+    output = model.STAGE_OUTPUTS[stage]
+    parameters = cascade(a2=0.0, a2_next=0.0)
+    parameters[stage].update(a2=0.07, a11=-0.4)
+    parameters[output]["a2"] = 0.03
+    first = {"x": 0.3 - 0.2j, "y": -0.5 + 1.1j, "w": 0.8 + 0.4j, "out": -1.3 - 0.6j}
+    second = {"x": -0.1 + 0.4j, "y": 0.9 - 0.3j, "w": -0.2 + 0.7j, "out": 0.5 + 1.2j}
+    time = np.arange(4096) / 4096
+
+    def wave(phasors, name, bins):
+        return (phasors[name] * np.exp(2j * math.pi * bins * time)).real
+
+    v = wave(first, node, 40) + wave(second, node, 47)
+    u = wave(first, output, 40) + wave(second, output, 47)
+    current = 0.07 * v ** 2 - 0.4 * v * u + 0.03 * u ** 2
+
+    def phasor(bins):
+        return 2 * np.mean(current * np.exp(-2j * math.pi * bins * time))
+
+    sum_found = model.second_order(parameters, first, second, 0.0)[output]
+    difference_found = model.second_order(parameters, second, model.conjugate(first), 0.0)[output]
+    assert sum_found == pytest.approx(phasor(87), abs=1e-12)
+    assert difference_found == pytest.approx(phasor(7), abs=1e-12)
+
+
+def test_second_order_terms_leave_the_quasi_static_intercept_alone():
+    parameters = cascade()
+    static = cascade(a2=0.0)
+    assert model.respond(parameters, 1e9).iip3_dbm == pytest.approx(model.respond(static, 1e9).iip3_dbm, abs=1e-9)
+    assert model.iip3_dbm(static, 1e9, 1e6) == pytest.approx(model.respond(static, 1e9).iip3_dbm, abs=1e-4)
+
+
+@pytest.mark.parametrize("a2, a2_next", [(0.03, 0.0), (0.0, 0.04), (0.03, 0.04), (-0.03, 0.04)])
+def test_second_harmonic_by_hand(a2, a2_next):
+    """OUT at 2f draws gm6 v_W(2f) + a2_next v_W^2 / 2, with v_W(2f) = -a2 E^2 / (2 G_W)."""
+    gm, gm6, available = 0.04, 0.016, -30.0
+    amplitude = math.sqrt(8 * Z0 * 1e-3 * 10 ** (available / 10))
+    v_w = -gm * amplitude / G_W
+    harmonic = abs(-gm6 * a2 * amplitude ** 2 / (2 * G_W) + a2_next * v_w ** 2 / 2)
+    expected = 20 * math.log10(harmonic / (gm6 * abs(v_w)))
+    found = model.second_harmonic_dbc(cascade(a2, -0.05, a2_next), 1e9, available)
+    assert found == pytest.approx(expected, abs=1e-4)
+    assert model.second_harmonic_dbc(cascade(a2, -0.05, a2_next), 1e9, available + 6) == pytest.approx(expected + 6, abs=1e-4)
+
+
+def test_second_harmonic_follows_the_impedance_at_2f():
+    parameters = cascade(a2=0.03, a2_next=0.0)
+    raised = copy.deepcopy(parameters)
+    matrix = np.array(raised["core_high"]["real"])
+    matrix[:, 2, 2] -= G_W / 2
+    raised["core_high"]["real"] = matrix.tolist()
+    moved = model.second_harmonic_dbc(raised, 1e9, -30.0) - model.second_harmonic_dbc(parameters, 1e9, -30.0)
+    assert moved == pytest.approx(20 * math.log10(2), abs=1e-4)
+
+
+def test_tone_voltages_give_the_s21_of_respond():
+    parameters = cancelling_amplifier(3.3e-9)
+    parameters["y"]["capacitance"] = 0.3e-12
+    parameters["rf2"]["capacitance"] = 5e-12
+    parameters["combining_n"].update(gm=0.016, transcapacitance=13e-15)
+    parameters = model.checked_parameters(with_tables(parameters))
+    for frequency in (0.915e9, 2.4e9):
+        s21 = 2 * model.rfout(parameters, frequency, model.tone_voltages(parameters, frequency))
+        assert s21 == pytest.approx(model.respond(parameters, frequency).s21, rel=1e-9)
+
+
+def test_gate_transfer_of_a_high_pass_gate():
+    """A stage whose forward term is gm j w tau / (1 + j w tau) follows its input above 1 / (2 pi tau)."""
+    parameters = cascade()
+    tau = 70e-9
+    omega = 2 * math.pi * LOW_BAND
+    matrix = np.array(parameters["core_low"]["real"]) + 1j * np.array(parameters["core_low"]["imaginary"])
+    matrix[:, 2, 0] += 0.04 * (1j * omega * tau / (1 + 1j * omega * tau) - 1)
+    parameters["core_low"] = model.admittance_table(LOW_BAND, matrix)
+    transfer = model.gate_transfer(parameters, LOW_BAND[4])
+    expected = 1j * omega[4] * tau / (1 + 1j * omega[4] * tau)
+    assert transfer["cancelling"] == pytest.approx(expected, rel=1e-6)
+    assert transfer["combining_n"] == pytest.approx(1, rel=1e-6)
+
+
+def test_spacing_outside_the_measured_table_fails():
+    parameters = cascade()
+    with pytest.raises(DataError, match="no measured admittance"):
+        model.iip3_dbm(parameters, 1e9, 0.2e6)
+    with pytest.raises(DataError, match="no measured admittance"):
+        model.second_harmonic_dbc(parameters, 3e9, -30.0)
+
+
+@pytest.mark.parametrize("damage", ["shape", "order", "missing", "nan"])
+def test_garbled_admittance_table_fails(damage):
+    parameters = copy.deepcopy(cascade())
+    table = parameters["core_low"]
+    if damage == "shape":
+        table["real"] = table["real"][:-1]
+    elif damage == "order":
+        table["frequency"] = table["frequency"][::-1]
+    elif damage == "missing":
+        del table["imaginary"]
+    else:
+        table["real"][3][1][2] = float("nan")
+    with pytest.raises(DataError):
+        model.checked_parameters(parameters)
+
+
+def second_order_runs(coefficients, charges, drives, fourth=0.8):
+    """pattern_runs with products of two voltages, and a fourth-order term that the extrapolation removes."""
+    runs = pattern_runs(coefficients, charges, drives, fifth=0.0)
+    return [(time, voltages, current + fourth * voltages["x"] ** 4) for time, voltages, current in runs]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_second_order_terms_of_a_known_stage(sign):
+    terms = {"xx": sign * 0.021, "xy": -sign * 0.002, "yy": sign * 4e-4}
+    charges = {"xx": 1.2e-13, "xy": -sign * 3e-13, "yy": 0.0}
+    patterns = [second_order_runs(terms, charges, drives) for drives in STAGE_PATTERNS]
+    found = model.product_terms(patterns, list(terms), 200e6)
+    for term in terms:
+        assert found[term][0] == pytest.approx(terms[term], abs=1e-3 * abs(terms[term]) + 1e-6), term
+        assert found[term][1] == pytest.approx(charges[term], abs=1e-3 * abs(charges[term]) + 2e-15), term
+
+
+def test_terms_of_mixed_orders_fail():
+    patterns = [second_order_runs({"xx": 0.02}, {"xx": 0.0}, drives) for drives in STAGE_PATTERNS]
+    with pytest.raises(DataError, match="two, or of three"):
+        model.product_terms(patterns, ["xx", "xxy"], 200e6)
 
 
 # TRANSISTOR RUNS OF MAKE IIP3
@@ -561,7 +822,8 @@ def test_garbled_parameter_file_fails(tmp_path):
         model.load_parameters(path)
 
 
-@pytest.mark.parametrize("block, key", [("rf1", "resistance"), ("combining_n", "a3"), (None, "temperature_c")])
+@pytest.mark.parametrize("block, key", [("rf1", "resistance"), ("combining_n", "a3"), (None, "temperature_c"), ("matching", "a11"),
+                                        ("out", "a2"), ("output", "shunt_conductance"), (None, "core_low"), (None, "core_high")])
 def test_missing_parameter_fails(tmp_path, block, key):
     parameters = typical_parameters()
     del (parameters[block] if block else parameters)[key]

@@ -35,10 +35,15 @@ set wr_vecnames
 set sqrnoise
 
 * FOUR-PORT ADMITTANCE
+* In the band for the lumped elements, then at the tone differences and the second harmonics.
 foreach port x y w o
   alter vport_$port acmag = 1
   ac lin 14 0.2e9 2.8e9
   wrdata admittance_$port i(vport_x) i(vport_y) i(vport_w) i(vport_o)
+  ac dec 20 0.5e6 100e6
+  wrdata admittance_low_$port i(vport_x) i(vport_y) i(vport_w) i(vport_o)
+  ac lin 35 1.6e9 5e9
+  wrdata admittance_high_$port i(vport_x) i(vport_y) i(vport_w) i(vport_o)
   alter vport_$port acmag = 0
 end
 

@@ -38,6 +38,18 @@ THIRD_ORDER = {
         "www": ("combining_n", "3"), "wwo": ("combining_n", "21"), "woo": ("combining_n", "12"),
         "ooo": ("out", "3")}),
 }
+# Second-order terms, from the second harmonic of the same tone patterns.
+SECOND_ORDER = {
+    "y": (("x", "y", "xq", "xi"), {"xx": ("matching", "2"), "xy": ("matching", "11"), "yy": ("y", "2")}),
+    "w": (("x", "w", "xq", "xi"), {"xx": ("cancelling", "2"), "xw": ("cancelling", "11"), "ww": ("w", "2")}),
+    "o": (("y", "w", "o", "yq", "wq", "yi", "wi"), {
+        "yy": ("combining_p", "2"), "yo": ("combining_p", "11"),
+        "ww": ("combining_n", "2"), "wo": ("combining_n", "11"), "oo": ("out", "2")}),
+}
+# Tones 1 to 50 MHz apart at 2.4 GHz, on a log scale, for the lowest IIP3.
+SPACINGS = np.geomspace(1e6, 50e6, 18)
+REPORTED_SPACINGS = {"1mhz": 1e6, "5mhz": 5e6, "20mhz": 20e6, "50mhz": 50e6}
+LOW_BAND = 0.915e9
 # Linear branches between the same two ports as each stage.
 BRANCHES = {"matching": ("x_y", "rf1"), "cancelling": ("x_w", None), "combining_p": ("y_out", None), "combining_n": ("w_out", "rf2")}
 
@@ -59,12 +71,12 @@ def simulate(name, folder, header, cells, values=None, run_name=None):
 
 # BLOCK PARAMETERS
 
-def four_port(folder):
+def four_port(folder, sweep="admittance"):
     """Frequency and the (n, 4, 4) admittance of the core, column j from the run that drove port j."""
     columns = []
     frequency = None
     for port in PORTS:
-        scale, currents = wrdata.read_wrdata(folder / f"admittance_{port}", PORT_CURRENTS)
+        scale, currents = wrdata.read_wrdata(folder / f"{sweep}_{port}", PORT_CURRENTS)
         if frequency is not None and not np.array_equal(scale, frequency):
             raise DataError("the admittance runs have different sweeps")
         frequency = scale
@@ -160,6 +172,9 @@ def parameters(folder, header, cells, temperature_c):
     elements.update(outer)
     elements["out"]["conductance"] += out_side[0]
     elements["out"]["capacitance"] += out_side[1]
+    elements["output"]["shunt_conductance"], elements["output"]["shunt_capacitance"] = out_side
+    for name, sweep in (("core_low", "admittance_low"), ("core_high", "admittance_high")):
+        elements[name] = model.admittance_table(*four_port(folder, sweep))
 
     densities, thermal = stage_noise(folder, cells, temperature_c)
     for stage, (port, drive, _, _) in STAGES.items():
@@ -171,7 +186,11 @@ def parameters(folder, header, cells, temperature_c):
             raise DataError(f"{stage}: a1 of {a1 * 1e3:.2f} mS from the tones is not its gm of {elements[stage]['gm'] * 1e3:.2f} mS")
         elements[stage]["a1"] = a1
     for port, (patterns, terms) in THIRD_ORDER.items():
-        found = model.third_order_terms([tone_runs(folder, port, pattern) for pattern in patterns], list(terms), TONE)
+        found = model.product_terms([tone_runs(folder, port, pattern) for pattern in patterns], list(terms), TONE)
+        for term, (block, order) in terms.items():
+            elements[block]["a" + order], elements[block]["q" + order] = found[term]
+    for port, (patterns, terms) in SECOND_ORDER.items():
+        found = model.product_terms([tone_runs(folder, port, pattern) for pattern in patterns], list(terms), TONE)
         for term, (block, order) in terms.items():
             elements[block]["a" + order], elements[block]["q" + order] = found[term]
     elements["temperature_c"] = temperature_c
@@ -200,12 +219,19 @@ def main():
 
     path = folder / "model_parameters.json"
     model.write_parameters(path, parameters(folder, header, cells, temperature_c))
-    response = model.respond(model.load_parameters(path), FREQUENCY)
+    found = model.load_parameters(path)
+    response = model.respond(found, FREQUENCY)
     measured = transistors(folder, header, cells)
+    spacing_iip3 = {name: model.iip3_dbm(found, FREQUENCY, spacing) for name, spacing in REPORTED_SPACINGS.items()}
+    lowest = min(model.iip3_dbm(found, FREQUENCY, spacing) for spacing in SPACINGS)
 
     wrdata.print_figures({
         "s21_error_db": abs(response.s21_db - measured["s21_db"]),
-        "iip3_dbm": response.iip3_dbm,
+        "iip3_dbm": min(lowest, *spacing_iip3.values()),
+        **{f"iip3_{name}_dbm": value for name, value in spacing_iip3.items()},
+        "iip3_0g915_20mhz_dbm": model.iip3_dbm(found, LOW_BAND, 20e6),
+        "h2_0g915_dbc": model.second_harmonic_dbc(found, LOW_BAND, -30.0),
+        "iip3_quasi_static_dbm": response.iip3_dbm,
         "s21_db": response.s21_db,
         "nf_db": response.nf_db,
         "s11_db": response.s11_db,
