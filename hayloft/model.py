@@ -38,8 +38,10 @@ PARAMETERS = {
                "shunt_conductance", "shunt_capacitance"),  # shunt on OUT, also inside the node "out"
 }
 # Measured four-port admittance of lna_core (X, Y, W, OUT) at the difference frequencies and
-# at the second harmonics, where the lumped elements do not hold.
-TABLES = ("core_low", "core_high")
+# at the second harmonics, where the lumped elements do not hold, and the voltage at the gates
+# of M5P and M6N for each port driven at the difference frequencies.
+TABLES = {"core_low": (4, 4), "core_high": (4, 4), "gates_low": (2, 4)}
+GATES = {"combining_p": 0, "combining_n": 1}
 STAGE_INPUTS = {"matching": "x", "cancelling": "x", "combining_p": "y", "combining_n": "w"}
 STAGE_OUTPUTS = {"matching": "y", "cancelling": "w", "combining_p": "out", "combining_n": "out"}
 
@@ -64,8 +66,8 @@ def checked_parameters(data, source="parameters"):
         if not isinstance(values, dict):
             raise DataError(f"{source}: block {block} is missing")
         checked[block] = {key: _number(values, key, f"{source}: {block}") for key in keys}
-    for name in TABLES:
-        checked[name] = _table(data.get(name), f"{source}: {name}")
+    for name, shape in TABLES.items():
+        checked[name] = _table(data.get(name), shape, f"{source}: {name}")
     return checked
 
 
@@ -74,8 +76,8 @@ def write_parameters(path, parameters):
     Path(path).write_text(json.dumps(checked, indent=2) + "\n")
 
 
-def _table(values, source):
-    """Frequencies and (n, 4, 4) admittances, kept as lists so that the file reads back equal."""
+def _table(values, shape, source):
+    """Frequencies and a matrix of that shape at each, kept as lists so that the file reads back equal."""
     if not isinstance(values, dict):
         raise DataError(f"{source}: missing")
     try:
@@ -84,8 +86,8 @@ def _table(values, source):
         imaginary = np.array(values["imaginary"], dtype=float)
     except (KeyError, TypeError, ValueError) as error:
         raise DataError(f"{source}: not a table of frequencies and admittances ({error})") from None
-    if frequency.ndim != 1 or len(frequency) < 3 or real.shape != (len(frequency), 4, 4) or imaginary.shape != real.shape:
-        raise DataError(f"{source}: needs three or more frequencies, each with a 4 by 4 admittance")
+    if frequency.ndim != 1 or len(frequency) < 3 or real.shape != (len(frequency), *shape) or imaginary.shape != real.shape:
+        raise DataError(f"{source}: needs three or more frequencies, each with a {shape[0]} by {shape[1]} matrix")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(real)) and np.all(np.isfinite(imaginary))):
         raise DataError(f"{source}: holds a value that is not a finite number")
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
@@ -94,7 +96,7 @@ def _table(values, source):
 
 
 def admittance_table(frequency, matrix):
-    """Table of a measured four-port, as the parameter file holds it."""
+    """Table of measured matrices, as the parameter file holds it."""
     matrix = np.asarray(matrix, dtype=complex)
     return {"frequency": list(map(float, frequency)), "real": matrix.real.tolist(), "imaginary": matrix.imag.tolist()}
 
@@ -345,18 +347,22 @@ def node_admittance(parameters, frequency):
     return matrix
 
 
+def _interpolated(table, frequency):
+    """A table's matrix at frequency, interpolated linearly between its two nearest points."""
+    scale = np.array(table["frequency"])
+    matrix = np.array(table["real"]) + 1j * np.array(table["imaginary"])
+    flat = matrix.reshape(len(scale), -1)
+    values = [np.interp(frequency, scale, flat[:, k].real) + 1j * np.interp(frequency, scale, flat[:, k].imag) for k in range(flat.shape[1])]
+    return np.array(values).reshape(matrix.shape[1:])
+
+
 def core_admittance(parameters, frequency):
-    """The core's measured four-port at frequency, interpolated linearly between its two nearest points."""
-    for name in TABLES:
+    """The core's measured four-port at frequency."""
+    for name in ("core_low", "core_high"):
         table = parameters[name]
         if table["frequency"][0] <= frequency <= table["frequency"][-1]:
-            break
-    else:
-        raise DataError(f"no measured admittance of the core at {frequency / 1e6:.6g} MHz")
-    scale = np.array(table["frequency"])
-    flat = (np.array(table["real"]) + 1j * np.array(table["imaginary"])).reshape(len(scale), 16)
-    values = [np.interp(frequency, scale, flat[:, k].real) + 1j * np.interp(frequency, scale, flat[:, k].imag) for k in range(16)]
-    return np.array(values).reshape(4, 4)
+            return _interpolated(table, frequency)
+    raise DataError(f"no measured admittance of the core at {frequency / 1e6:.6g} MHz")
 
 
 def measured_admittance(parameters, frequency):
@@ -391,18 +397,30 @@ def rfout(parameters, frequency, voltages):
 
 
 def gate_transfer(parameters, frequency):
-    """Forward transadmittance of each stage at frequency over its gm in the band.
+    """Weight of each node's voltage in each stage's input at the difference frequency.
 
-    Below the corner of its gate network a stage's gate no longer follows its input node, so
-    the input voltage at the difference frequency is scaled by this ratio before it mixes.
+    A stage's second-order terms are measured on its input node with the gates following it,
+    as they do in the band. At the difference frequency M5P and M6N take the voltage that
+    their gates carry, from every port, over the share of their input that reaches the gate
+    at the top of the table. The pairs have two gates with their own networks, and take
+    their input scaled by their forward transadmittance over gm.
     """
+    table = parameters["gates_low"]
+    if not table["frequency"][0] <= frequency <= table["frequency"][-1]:
+        raise DataError(f"no measured gate voltages at {frequency / 1e6:.6g} MHz")
+    gates = _interpolated(table, frequency)
+    top = np.array(table["real"][-1]) + 1j * np.array(table["imaginary"][-1])
     matrix = core_admittance(parameters, frequency)
     index = {node: k for k, node in enumerate(NODES)}
     transfer = {}
     for stage, node in STAGE_INPUTS.items():
-        output = STAGE_OUTPUTS[stage]
-        forward = matrix[index[output], index[node]] - matrix[index[node], index[output]]
-        transfer[stage] = forward / parameters[stage]["gm"]
+        if stage in GATES:
+            row = GATES[stage]
+            transfer[stage] = {name: gates[row, k] / top[row, index[node]] for k, name in enumerate(NODES)}
+        else:
+            output = STAGE_OUTPUTS[stage]
+            forward = matrix[index[output], index[node]] - matrix[index[node], index[output]]
+            transfer[stage] = {node: forward / parameters[stage]["gm"]}
     return transfer
 
 
@@ -415,15 +433,15 @@ def second_order(parameters, left, right, frequency, transfer=None):
 
     left and right hold the node phasors of each tone (conjugated for a difference), and a
     product x_j x_k of two distinct tones has the phasor (left_j right_k + left_k right_j) / 2.
-    transfer scales the stage inputs of right, as gate_transfer gives them.
+    transfer replaces the stage inputs of right by the weighted sums that gate_transfer gives.
     """
     p = parameters
     drawn = {node: _coefficient(p, node, "2", frequency) * left[node] * right[node] for node in ("y", "w", "out")}
     for stage, node in STAGE_INPUTS.items():
         output = STAGE_OUTPUTS[stage]
-        scale = transfer[stage] if transfer else 1
+        weights = transfer[stage] if transfer else {node: 1}
         v_left, u_left = left[node], left[output]
-        v_right, u_right = scale * right[node], right[output]
+        v_right, u_right = sum(weight * right[name] for name, weight in weights.items()), right[output]
         drawn[output] += (_coefficient(p, stage, "2", frequency) * v_left * v_right
                           + _coefficient(p, stage, "11", frequency) * (v_left * u_right + u_left * v_right) / 2)
     return drawn
@@ -464,7 +482,7 @@ def intermodulation_products(parameters, frequency, spacing):
     difference = drawn_voltages(measured_admittance(p, spacing), second_order(p, v2, conjugate(v1), spacing))
     harmonic1, harmonic2 = _harmonic(p, v1, first), _harmonic(p, v2, second)
     transfer = gate_transfer(p, spacing)
-    transfer_conjugate = {stage: value.conjugate() for stage, value in transfer.items()}
+    transfer_conjugate = {stage: conjugate(weights) for stage, weights in transfer.items()}
 
     # PRODUCTS
     lower, upper = 2 * first - second, 2 * second - first

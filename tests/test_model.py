@@ -48,7 +48,16 @@ def with_tables(parameters, low=None):
         low_elements[block].update(values)
     parameters["core_low"] = model.admittance_table(LOW_BAND, synthetic_core(LOW_BAND, low_elements))
     parameters["core_high"] = model.admittance_table(HIGH_BAND, synthetic_core(HIGH_BAND, parameters))
+    parameters["gates_low"] = model.admittance_table(LOW_BAND, following_gates())
     return parameters
+
+
+def following_gates(combining_p=1.0, combining_n=1.0):
+    """Gates of M5P and M6N at the difference frequencies, each following its input node by the given factor."""
+    gates = np.zeros((len(LOW_BAND), 2, 4), dtype=complex)
+    gates[:, 0, 1] = combining_p
+    gates[:, 1, 2] = combining_n
+    return gates
 
 
 def single_stage(gm=0.06, output_resistance=1000.0, feedback=700.0, gamma=1.0):
@@ -468,10 +477,9 @@ def test_products_of_a_cascade_with_phase_by_hand(corner):
     gate = 1
     if corner:
         ratio = 1j * LOW_BAND / corner
-        matrix = np.array(parameters["core_low"]["real"]) + 1j * np.array(parameters["core_low"]["imaginary"])
-        matrix[:, 3, 2] += gm6 * (ratio / (1 + ratio) - 1)
-        parameters["core_low"] = model.admittance_table(LOW_BAND, matrix)
-        gate = 1j * spacing / corner / (1 + 1j * spacing / corner)
+        follows = ratio / (1 + ratio)
+        parameters["gates_low"] = model.admittance_table(LOW_BAND, following_gates(combining_n=0.9 * follows / follows[-1]))
+        gate = follows[10] / follows[-1]
 
     def at_x(frequency):
         omega = 2 * math.pi * frequency
@@ -580,8 +588,21 @@ def test_gate_transfer_of_a_high_pass_gate():
     parameters["core_low"] = model.admittance_table(LOW_BAND, matrix)
     transfer = model.gate_transfer(parameters, LOW_BAND[4])
     expected = 1j * omega[4] * tau / (1 + 1j * omega[4] * tau)
-    assert transfer["cancelling"] == pytest.approx(expected, rel=1e-6)
-    assert transfer["combining_n"] == pytest.approx(1, rel=1e-6)
+    assert transfer["cancelling"] == {"x": pytest.approx(expected, rel=1e-6)}
+    assert transfer["combining_n"] == pytest.approx({"x": 0, "y": 0, "w": 1, "out": 0}, abs=1e-12)
+
+
+def test_gate_of_m5p_that_follows_out_adds_out_to_its_input():
+    """Half of OUT and 0.9 of Y at M5P's gate, against 0.9 of Y at the top of the table."""
+    parameters = cascade()
+    gates = following_gates(combining_p=0.9)
+    gates[:, 0, 3] = np.linspace(0.5, 0.01, len(LOW_BAND))
+    parameters["gates_low"] = model.admittance_table(LOW_BAND, gates)
+    transfer = model.gate_transfer(parameters, LOW_BAND[0])
+    assert transfer["combining_p"] == pytest.approx({"x": 0, "y": 1, "w": 0, "out": 0.5 / 0.9}, abs=1e-12)
+    parameters["combining_p"]["a2"] = 0.05
+    drawn = model.second_order(parameters, {"x": 0, "y": 2.0, "w": 0, "out": 0}, {"x": 0, "y": 0.1, "w": 0, "out": 3.0}, 0.0, transfer)
+    assert drawn["out"] == pytest.approx(0.05 * 2.0 * (0.1 + 0.5 / 0.9 * 3.0), rel=1e-12)
 
 
 def test_spacing_outside_the_measured_table_fails():
@@ -823,7 +844,8 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("block, key", [("rf1", "resistance"), ("combining_n", "a3"), (None, "temperature_c"), ("matching", "a11"),
-                                        ("out", "a2"), ("output", "shunt_conductance"), (None, "core_low"), (None, "core_high")])
+                                        ("out", "a2"), ("output", "shunt_conductance"), (None, "core_low"), (None, "core_high"),
+                                        (None, "gates_low")])
 def test_missing_parameter_fails(tmp_path, block, key):
     parameters = typical_parameters()
     del (parameters[block] if block else parameters)[key]

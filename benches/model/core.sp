@@ -42,6 +42,7 @@ foreach port x y w o
   wrdata admittance_$port i(vport_x) i(vport_y) i(vport_w) i(vport_o)
   ac dec 20 0.5e6 100e6
   wrdata admittance_low_$port i(vport_x) i(vport_y) i(vport_w) i(vport_o)
+  wrdata gates_low_$port v(xcore.g5p) v(xcore.g6n)
   ac lin 35 1.6e9 5e9
   wrdata admittance_high_$port i(vport_x) i(vport_y) i(vport_w) i(vport_o)
   alter vport_$port acmag = 0

@@ -20,6 +20,7 @@ PORTS = ("x", "y", "w", "o")
 PORT_CURRENTS = [f"i(vport_{port})" for port in PORTS]
 TONE_NODES = {"x": "v(x)", "y": "v(y)", "w": "v(w)", "o": "v(out)"}
 TONE_COLUMNS = [f"{name}|real" for name in (*TONE_NODES.values(), "i(vport_y)", "i(vport_w)", "i(vport_o)")]
+GATE_VOLTAGES = ["v(xcore.g5p)", "v(xcore.g6n)"]
 PASSIVE_CURRENTS = ["i(vl1_a)", "i(vl1_b)", "i(vout_a)", "i(vout_b)"]
 # Stage, the port that holds its output, the port that drives its input, and its devices.
 STAGES = {
@@ -82,6 +83,19 @@ def four_port(folder, sweep="admittance"):
         frequency = scale
         # A port source's current flows out of the core, so the core takes its negative.
         columns.append(np.array([-currents[name] for name in PORT_CURRENTS]).T)
+    return frequency, np.stack(columns, axis=2)
+
+
+def gate_voltages(folder):
+    """Frequency and the (n, 2, 4) voltages at the gates of M5P and M6N, column j from the run that drove port j."""
+    columns = []
+    frequency = None
+    for port in PORTS:
+        scale, voltages = wrdata.read_wrdata(folder / f"gates_low_{port}", GATE_VOLTAGES)
+        if frequency is not None and not np.array_equal(scale, frequency):
+            raise DataError("the gate voltage runs have different sweeps")
+        frequency = scale
+        columns.append(np.array([voltages[name] for name in GATE_VOLTAGES]).T)
     return frequency, np.stack(columns, axis=2)
 
 
@@ -175,6 +189,7 @@ def parameters(folder, header, cells, temperature_c):
     elements["output"]["shunt_conductance"], elements["output"]["shunt_capacitance"] = out_side
     for name, sweep in (("core_low", "admittance_low"), ("core_high", "admittance_high")):
         elements[name] = model.admittance_table(*four_port(folder, sweep))
+    elements["gates_low"] = model.admittance_table(*gate_voltages(folder))
 
     densities, thermal = stage_noise(folder, cells, temperature_c)
     for stage, (port, drive, _, _) in STAGES.items():
