@@ -311,7 +311,15 @@ hayloft/model.py computes S21, S11, the noise factor and IIP3 of the whole ampli
 
 For IIP3 each stage draws a third-order current from its output node that depends on its input v and on its output u, a3 v^3 + a21 v^2 u + a12 v u^2, and as much again as charge with q3, q21 and q12. Y, W and OUT each draw a3 u^3 and q3 u^3 of their own, from the drains on them. With the phasors that the linear model gives every node for two equal tones, the product at 2 f1 - f2 is ``(3/4) a3 |v|^2 v + (1/4) a21 (v^2 u* + 2 |v|^2 u) + (1/4) a12 (u^2 v* + 2 |u|^2 v)``, with a + j omega q in place of each a. These currents are referred to the input like the noise, so the matching pair's distortion cancels as its noise does. The output terms matter because v_Y and v_W are four to five times v_X at 2.4 GHz and lag it by 51 and 57 degrees at tt.
 
-The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm and transcapacitance, RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma). A 200 MHz tone at 20 and 40 mV on one port, with the other ports held, gives each stage's a1. The third-order terms come from the same tone on each port alone, then on each stage input together with its output, once in phase and once a quarter period later. Every product of port voltages has a conductive and a charge coefficient, which are solved from the third harmonic of each port current by least squares after the two amplitudes are extrapolated to zero. The quadrature drive starts a quarter period late, because a source that starts at its peak steps its 10 nF port capacitor (Design failures, Model). L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 45 s a corner on one thread) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference. The table is from ``signoff run signoff/hayloft.toml`` at commit 27bde22, with both drawn cells extracted.
+The transistors' IIP3 falls as the tones move apart, because every stage gate is biased through a resistor whose corner with its coupling capacitor lies at 2 to 4 MHz. Above that corner each drain is a current-source node at the difference frequency, so second-order products build up at Y, W and OUT, reach the next gates and mix back into third order. We model this with second-order terms. Each stage draws a2 v^2 + a11 v u from its output node, and each of Y, W and OUT draws a2 u^2 of its own, each with a charge term q as before. For tones at f1 and f2, the currents at f2 - f1, 2 f1 and 2 f2 are solved on the measured four-port of the core at those frequencies, with the source and the load, and the node voltages found there mix with the tones once more:
+
+.. code-block:: text
+
+   i(2 f1 - f2) = i3(v(f1), v(f1), v(f2)*) + S(v(2 f1), v(f2)*) + S(v(f1), v(f2 - f1)*)
+
+Here i3 is the direct third-order current above and S(a, b) is the second-order current of two tones of node phasors a and b, in which a product x_j x_k gives (a_j b_k + a_k b_j)/2. A tone with itself gives half of that at its second harmonic. The upper product takes f1 and f2 the other way round. At the difference frequency a stage's input is the voltage at its gate. M5P and M6N take it from their gate voltages measured with each port driven, divided by the share of their input node that reaches the gate at 100 MHz, because M5P's gate follows OUT through its bias resistor (0.11 of OUT at 20 MHz at tt). The pairs take their input node scaled by their forward transadmittance over gm. ``model.iip3_dbm`` gives the mean in dB of the intercepts of the lower and upper products, as the two-tone runs read them, and ``model.second_harmonic_dbc`` gives the second harmonic of one tone at RFOUT in dBc.
+
+The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm and transcapacitance, RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma). A 200 MHz tone at 20 and 40 mV on one port, with the other ports held, gives each stage's a1. The third-order terms come from the same tone on each port alone, then on each stage input together with its output, once in phase and once a quarter period later. Every product of port voltages has a conductive and a charge coefficient, which are solved from the third harmonic of each port current by least squares after the two amplitudes are extrapolated to zero. The quadrature drive starts a quarter period late, because a source that starts at its peak steps its 10 nF port capacitor (Design failures, Model). The second-order terms come from the second harmonic of the same runs. The four-port is also swept from 0.5 to 100 MHz (20 points a decade) and from 1.6 to 5 GHz (35 points), and the low sweep records the gates of M5P and M6N. The model interpolates both sweeps linearly and refuses a frequency outside them. L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 45 s a corner on one thread) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference. The table is from ``signoff run signoff/hayloft.toml`` at commit 27bde22, with both drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +354,35 @@ The parameters come from block benches at the same corner, on the extracted core
      - 12.36 and 12.37
      - 3.13 and 3.13
      - -7.17
+
+The model bench prints as ``iip3_dbm`` the lowest IIP3 over 18 tone spacings from 1 to 50 MHz at 2.4 GHz, which is the figure of the stretch row, and beside it the IIP3 at each spacing of the table below, at 0.915 GHz with tones 20 MHz apart, the second harmonic of a -30 dBm tone at 0.915 GHz (``h2_0g915_dbc``), and the third-order terms' own figure (``iip3_quasi_static_dbm``). The model's figures below are from ``signoff sim signoff/hayloft.toml model --corner tt,ss_hot --samples 0`` at commit f7a8f14 with both drawn cells extracted. The transistor figures at tt with tones 20 MHz apart and the second harmonic are scratch runs of the two-tone and single-tone decks of ``make iip3`` on the same netlists, read at -45 dBm a tone (IM3 slopes of 2.98 and 2.96 to -40 dBm) and at -30 dBm. The other transistor figures are those of the plan (Revision 4, Large signals) and were not run again here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tones
+     - IIP3 at tt, model and transistors (dBm)
+     - IIP3 at ss_hot, model and transistors (dBm)
+   * - 2.4 GHz, 1 MHz apart
+     - -4.31 and -5.3
+     - -2.28 and -6.4
+   * - 2.4 GHz, 5 MHz apart
+     - -6.42 and -8.0
+     - -6.67 and -8.0
+   * - 2.4 GHz, 20 MHz apart
+     - -10.01 and -11.70
+     - -9.32 and -10.5
+   * - 2.4 GHz, 50 MHz apart
+     - -9.31 and -11.2
+     - -8.65 and -10.1
+   * - 0.915 GHz, 20 MHz apart
+     - -12.07 and -14.58
+     - -12.78, not run
+   * - Second harmonic of -30 dBm at 0.915 GHz (dBc)
+     - -24.55 and -24.30
+     - -26.28, not run
+
+The model now follows the spacing, and its second harmonic is within 0.25 dB of the transistors at tt, but its IIP3 stays 1.0 to 2.5 dB above the transistors at tt and 1.2 to 4.1 dB at ss_hot, against the 1 dB budget. A run that records the nodes (Design failures, Model) puts the model's voltages at the difference frequency within 9% of the transistors' at Y, W and OUT, and leaves three terms out. The PMOS gates of the pairs follow their own drains through their bias resistors (M3P's gate carries 0.10 of W at 20 MHz), which the pairs' single input weight cannot hold, since their PMOS and NMOS terms would have to be measured apart. The NMOS gates of the pairs carry 4 to 5 times X's voltage at the difference frequency, which their forward transadmittance does not show. The model's voltages at 2 f1 are twice the transistors' at X, Y and W. The gap at 1 MHz at ss_hot is the largest, because there every gate sits near its corner.
 
 At tt, before the bias cell was replaced, the model split the noise factor at 2.4 GHz into 0.50 for the cancelling pair, 0.18 for RF1, 0.17 for the matching pair, 0.14 for the combining stage and 0.10 for L1, and its cancellation ratio was 0.41 - 0.73j against the 1 of full cancellation.
 
