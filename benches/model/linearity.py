@@ -156,13 +156,13 @@ def write_table(path, results, source, netlist):
         "   :header-rows: 1",
         "",
         "   * - Corner",
-        *[f"     - IIP3, tones {spacing / 1e6:g} MHz apart, transistors (dBm)" for spacing in TWO_TONE_DBM],
-        "     - IIP3, model (dBm)",
+        *[f"     - IIP3, tones {spacing / 1e6:g} MHz apart, transistors and model (dBm)" for spacing in TWO_TONE_DBM],
         "     - Input P1dB, transistors (dBm)",
     ]
-    keys = [f"{spacing / 1e6:g}MHz" for spacing in TWO_TONE_DBM] + ["model", "p1db"]
+    keys = [f"{spacing / 1e6:g}MHz" for spacing in TWO_TONE_DBM] + ["p1db"]
     for result in results:
-        lines += [f"   * - {result['corner']}"] + [f"     - {result[key]:.2f}" for key in keys]
+        lines += [f"   * - {result['corner']}"]
+        lines += [f"     - {result[key]:.2f} and {result['model_' + key]:.2f}" if "model_" + key in result else f"     - {result[key]:.2f}" for key in keys]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -213,14 +213,14 @@ def main():
             found, fundamental_slope, intermodulation_slope = intercept(rows)
             print(f"  slopes {fundamental_slope:.2f} and {intermodulation_slope:.2f}, IIP3 {found:.2f} dBm")
             result[f"{spacing / 1e6:g}MHz"] = found
+            result[f"model_{spacing / 1e6:g}MHz"] = model.iip3_dbm(model.load_parameters(parameters), FREQUENCY, spacing)
+            print(f"  model IIP3 {result[f'model_{spacing / 1e6:g}MHz']:.2f} dBm")
         gains = [row for where, step, row in finished if where == folder and step is None]
         result["p1db"] = compression_point(gains)
-        result["model"] = model.respond(model.load_parameters(parameters), FREQUENCY).iip3_dbm
         print("single tone: input (dBm), gain (dB)")
         for available, gain in sorted(gains):
             print(f"  {available:7.2f}  {gain:7.3f}")
         print(f"input P1dB at 2.4 GHz, transistors: {result['p1db']:.2f} dBm")
-        print(f"IIP3 at 2.4 GHz, model: {result['model']:.2f} dBm")
         results.append(result)
     write_table(arguments.table, results, source, netlist)
     print(f"table written to {arguments.table}")
