@@ -1,8 +1,8 @@
 .subckt lna_core VDD1 VDD2 VDD3 VSS X Y W OUT VBN1 VBN2 VBN3 PD PDB
 
 * MATCHING PAIR
-xm1p Y G1P VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=23.92 as=23.92 pd=172 ps=172 ; 1.8 mA, L = 0.15 and 144 um keep the drain and gate load on Y and X small
-xm2n Y G2N VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=11.96 as=11.96 pd=91.96 ps=91.96 ; 1.8 mA at 25 uA/um from VBN1, g12 for R_in at 0.8 GHz at ss_hot
+xm1p Y G1P VDD1 VDD1 sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=36 ad=23.92 as=23.92 pd=172 ps=172 ; 1.74 mA, L = 0.15 and 144 um keep the drain and gate load on Y and X small
+xm2n Y G2N VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=11.96 as=11.96 pd=91.96 ps=91.96 ; 1.74 mA at 24 uA/um from VBN1, g12 for R_in at 0.8 GHz at ss_hot
 
 * MATCHING PAIR GATE COUPLING AND BIAS
 * Every MIM is written top plate first. Its met3 bottom plate is on the lower-impedance node.
@@ -24,8 +24,8 @@ xrxdc X VSS VSS sky130_fd_pr__res_high_po_0p35 l=2 ; 2.5 k holds X at 0 V, 90 ns
 
 * CANCELLING PAIR
 * M3P shares the nwell of M1P, which is tied to VDD1, so its bulk and that of xmsw3p are VDD1.
-xm3p W G3P VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=28.8 as=33.44 pd=206.4 ps=240.7 ; 2.6 mA, below the NMOS gm/ID to hold C_X and the pole at W
-xm4n W G4N VSS VSS sky130_fd_pr__nfet_01v8 w=104 l=0.15 nf=52 ad=16.76 as=16.76 pd=128.8 ps=128.8 ; 2.6 mA at 25 uA/um from VBN2, L as xm2n in the shared array
+xm3p W G3P VDD2 VDD1 sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=48 ad=28.8 as=33.44 pd=206.4 ps=240.7 ; 2.50 mA, below the NMOS gm/ID to hold C_X and the pole at W
+xm4n W G4N VSS VSS sky130_fd_pr__nfet_01v8 w=104 l=0.15 nf=52 ad=16.76 as=16.76 pd=128.8 ps=128.8 ; 2.50 mA at 24 uA/um from VBN2, L as xm2n in the shared array
 
 * CANCELLING PAIR GATE COUPLING AND BIAS
 xcc3p_1 G3P X sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 11 x Cgg of xm3p
@@ -41,7 +41,7 @@ xrb4n G4N VBN2 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xc
 
 * COMBINING PAIR
 xm5p OUT G5P VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=22 ad=14.36 as=14.36 pd=103.2 ps=103.2 ; kept narrow, since its gate sets most of the pole at Y
-xm6n OUT G6N VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.8 as=11.96 pd=82.8 ps=91.96 ; 1.8 mA at 25 uA/um from VBN3, carries most of S21 through path B and sets S21 at ss_cold
+xm6n OUT G6N VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.8 as=11.96 pd=82.8 ps=91.96 ; 1.68 mA at 23 uA/um from VBN3, carries most of S21 through path B and sets S21 at ss_cold
 
 * COMBINING PAIR GATE COUPLING AND BIAS
 xcc5p_1 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 3.2 pF in four units, 25 x Cgg of xm5p
