@@ -1,16 +1,25 @@
 hayloft-lna stage currents at both ends of the VDDA range
+
 .include $ROOT/cells/lna_analog.spice
 
+* EN at 100 ns, VDDA ramps from 1.62 V to 1.98 V over 2 to 3 us
+.param ten=100n
+.param tramp=2u
+.param tramp_end=3u
+.param tstop=4u
+.param low=1.62
+.param high=1.98
+
 * SUPPLIES
-vdda VDDA 0 {vdd}
+vdda VDDA 0 pwl(0 {low} {tramp} {low} {tramp_end} {high})
 vddd VDDD 0 {vddd}
 vdd1 VDDA VDD1 0
 vdd2 VDDA VDD2 0
 vdd3 VDDA VDD3 0
 
 * CONTROL INPUTS
-ven en_drive 0 dc {vddd}
-ren en_drive EN 1k
+ven en_drive 0 pwl(0 0 {ten} 0 {ten+0.2n} {vddd})
+ren en_drive EN 100
 rmute_req MUTE_REQ 0 10k
 
 * PORTS
@@ -19,27 +28,20 @@ rport2 RFOUT 0 50
 
 xlna RFIN RFOUT EN MUTE_REQ ENA BIAS_OK VDDA VDDD VDD1 VDD2 VDD3 0 lna_analog
 
-.control
-* LOW END OF THE RANGE
-alter vdda dc = 1.62
-op
-* Each op writes a new plot, so the low-end currents are carried over as variables.
-let low1 = i(vdd1)
-let low2 = i(vdd2)
-let low3 = i(vdd3)
-set low1 = $&low1
-set low2 = $&low2
-set low3 = $&low3
+.tran 0.1n {tstop} 0 1n
+.save i(vdd1) i(vdd2) i(vdd3)
 
-* HIGH END OF THE RANGE
-alter vdda dc = 1.98
-op
-let low1 = $low1
-let low2 = $low2
-let low3 = $low3
-let high1 = i(vdd1)
-let high2 = i(vdd2)
-let high3 = i(vdd3)
+.control
+set num_threads=1
+run
+
+* Each end is read over the last 200 ns before the ramp and before the stop.
+meas tran low1 avg i(vdd1) from=1.8u to=2u
+meas tran low2 avg i(vdd2) from=1.8u to=2u
+meas tran low3 avg i(vdd3) from=1.8u to=2u
+meas tran high1 avg i(vdd1) from=3.8u to=4u
+meas tran high2 avg i(vdd2) from=3.8u to=4u
+meas tran high3 avg i(vdd3) from=3.8u to=4u
 
 * Each change is read against the current at 1.98 V, whichever way it goes.
 let change1 = 100 * abs(high1 - low1) / high1
