@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures sparam-corners datasheet-runs datasheet-figures datasheet-tables datasheet-power touchstone test pytest signoff gmid crossings flow iip3 clean
+.PHONY: all setup rtl layout layout-plot sim figures sparam-corners datasheet-runs shutdown datasheet-figures datasheet-tables datasheet-power touchstone test pytest signoff gmid crossings flow iip3 clean
 
 all: rtl layout
 
@@ -38,7 +38,7 @@ figures: setup
 	$(PYTHON) scripts/plot_sparam.py build/signoff/hayloft.sim.sparam/spec/sparam/tt doc/figures "extracted core and bias"
 
 # DATASHEET
-# Extracted sparam and power runs at the five corners and the wake-up run at tt, outside CI.
+# Extracted sparam, power and shutdown runs at the five corners and the wake-up run at tt, outside CI.
 # signoff sim exits non-zero when a row misses at a corner that the row does not name
 # (s22_typical or active_power away from tt), so a missed row is reported and the plots and
 # the power table then read only the runs that finished.
@@ -52,11 +52,18 @@ sparam-corners: setup rtl layout
 		|| echo "sparam-corners: signoff sim reported a missed row or a failed run"
 
 datasheet-runs: sparam-corners
-	rm -rf $(DATASHEET_RUNS)/system $(DATASHEET_RUNS)/power
+	rm -rf $(DATASHEET_RUNS)/system $(DATASHEET_RUNS)/power $(DATASHEET_RUNS)/shutdown
 	$(SIGNOFF) sim signoff/hayloft.toml system --corner tt --samples 0 --out $(DATASHEET_RUNS)/system \
 		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
 	$(SIGNOFF) sim signoff/hayloft.toml power --corner $(FIVE_CORNERS) --samples 0 -j 2 --out $(DATASHEET_RUNS)/power \
 		|| echo "datasheet-runs: signoff sim reported a missed row or a failed run"
+	$(MAKE) shutdown
+
+# Time from EN low to a supply current under 5 uA. No row judges it, so it stays out of CI, and
+# unlike the runs above it stops on a failed run, since it has no row to miss.
+shutdown: setup rtl layout
+	rm -rf $(DATASHEET_RUNS)/shutdown
+	$(SIGNOFF) sim signoff/hayloft.toml shutdown --corner $(FIVE_CORNERS) --samples 0 -j 2 --out $(DATASHEET_RUNS)/shutdown
 
 datasheet-figures: setup
 	$(PYTHON) scripts/plot_datasheet.py sparam $(DATASHEET_RUNS)/sparam/spec/sparam doc/figures
