@@ -40,6 +40,11 @@ rload rfout 0 50
 xlna rfin rfout en mute_req ena bias_ok vdda vddd vdd1 vdd2 vdd3 0 lna_analog
 cena ena 0 5f
 
+* Plain trapezoidal steps carry the last RF current on after the blocker as a point-to-point
+* swing of up to 4 mA in the sense currents, which a mean over a few nanoseconds does not
+* remove. A little damping clears it within about 20 ns. It reads the gain about 0.8 dB low,
+* the same before and after the blocker.
+.options xmu=0.45
 .tran 0.1n {tstop} 0 1n
 .save i(vsense1) i(vsense2) i(vsense3) v(rf_emf) v(rfout) v(bias_ok)
 
