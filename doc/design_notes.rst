@@ -304,6 +304,125 @@ Each block's shortest bench was run once outside CI on the circuits of commit 27
 
 The start-up ratio is 0.99999 to 1.00002, and the glitch bench shows no fall of ready and no current disturbance in all eight cases. With the supplies apart the lower supply releases the reset at 1.345 to 1.347 V at ss and 0.816 to 0.830 V at ff. Every locked row holds. S22 misses the -10 dB budget of the row s22_typical, which is set at tt, at ss, -40 C, 1.98 V (-9.37 dB) and at ff, 105 C with the passives high (-9.53 dB), while the -8 dB row that applies at every corner holds, and both cases are listed. The other misses are the NF budget and the cancellation residual, which miss at the corners too.
 
+Large signals and supply
+------------------------
+
+Four benches take the whole amplifier (lna_analog) through a transient that raises EN at 100 ns and lets the bias settle before anything is measured, because an operating point can stop short of the enabled state. Each stage current is read through the 0 V source between VDDA and its VDD1 to VDD3 pin.
+
+- The blocker bench (benches/blocker.sp) takes the idle currents over 1.7 to 1.9 us and then drives a 0 dBm (available) blocker at 2.45 GHz from 2 to 3 us, through the 50 ohm source and the 22 pF block of the system bench. The recovery is the time from the end of the blocker until the mean of every stage current over ten blocker periods stays within 2% of its idle value. A -45 dBm tone at 2.4 GHz before the blocker and again 1.5 us after it gives the gain change. The bench also counts falls of BIAS_OK, which with EN is the only input that takes READY low.
+- The ripple bench (benches/ripple.sp) puts 10 mV bursts at 1, 10 and 100 MHz on VDDA in turn, and VDD1 to VDD3 follow it. Each stage's component at the ripple frequency is read over two, four and twenty periods at the end of each burst, as a percentage of the stage's DC current before the ripple. A read fails unless both halves of its window agree within 2% and VDDA's own ripple reads within 1% of 10 mV. The peak ratio is the 10 MHz figure over the larger of the other two. The same run then steps VDDA from 1.8 to 1.98 V and back with 1 ns edges, and gives each stage's largest excursion from its value before the edge and the time until its 1 ns mean stays within 1% of the new settled value.
+- The supply bench settles at 1.62 V for 2 us, ramps VDDA to 1.98 V over 1 us and reads both ends over 200 ns. On the schematic at tt it agrees with the two operating points that it replaces within 0.001%.
+- The shutdown bench (benches/shutdown.sp) runs the sequencer with its clock, drops EN at 2 us with a 0.2 ns edge through 100 ohm, and gives the time from the EN edge until the current of VDDA and VDDD together, averaged over one clock period, stays under 5 uA. No row judges it, so it runs outside CI at the five corners (``make shutdown``, which ``make datasheet-runs`` also runs).
+
+The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner CORNER --samples 0`` at commit a274880, with both drawn cells extracted. Each run took about 4.5 minutes, two at a time. The other three corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage
+     - Idle (mA)
+     - During the blocker (mA)
+     - Recovery (ns)
+   * - tt
+     - 1
+     - 1.740
+     - 2.068
+     - 38.8
+   * - tt
+     - 2
+     - 2.500
+     - 2.432
+     - 65.3
+   * - tt
+     - 3
+     - 1.678
+     - 6.014
+     - 110.2
+   * - ss_cold
+     - 1
+     - 1.192
+     - 1.635
+     - 355.1
+   * - ss_cold
+     - 2
+     - 1.714
+     - 1.966
+     - 463.3
+   * - ss_cold
+     - 3
+     - 1.150
+     - 4.366
+     - 436.7
+
+The row blocker_recovery (200 ns) is met at tt and missed at ss_cold, where every stage overshoots by 6 to 7% about 0.2 us after the blocker and then settles with the gate-bias networks. BIAS_OK did not fall, and the gain after the blocker is within 0.03 dB of the gain before it at both corners. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
+
+The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7faa365, with both drawn cells extracted (2.5 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 1 MHz (%)
+     - 10 MHz (%)
+     - 100 MHz (%)
+     - Peak ratio
+     - Step up, excursion (%)
+     - Step down, excursion (%)
+     - Step up, settling (ns)
+     - Step down, settling (ns)
+   * - 1
+     - 0.66
+     - 3.98
+     - 4.57
+     - 0.87
+     - 95.0
+     - -67.8
+     - 239
+     - 251
+   * - 2
+     - 0.69
+     - 4.76
+     - 4.44
+     - 1.07
+     - 91.0
+     - -63.0
+     - 305
+     - 319
+   * - 3
+     - 3.04
+     - 30.9
+     - 3.64
+     - 8.47
+     - 208.9
+     - -98.5
+     - 167
+     - 271
+
+Stage 3 peaks at 10 MHz, where it rings after a supply step, and stage 2 peaks slightly, so the rows ripple_stage2 and ripple_stage3 are missed. The 1 and 100 MHz figures of stage 3 are close to the 3.3% that the architecture (Revision 4) gives, but its 10 MHz figure is 2.4 times the 12.9% given there. The amplitude read here is steady over the last four of six periods at exactly 10 MHz. The supply bench at tt on the same netlist gives changes of 1.69, 1.77 and 2.23% for the three stages (commit 7faa365).
+
+The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit 7faa365, with both drawn cells extracted, at three corners (about 80 s a corner). The stage currents are gone within 0.1 us of the EN edge, and the tail of under 70 uA that remains decays with a time constant of 0.2 to 0.4 us, which sets the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enabled current (mA)
+     - EN low to under 5 uA (us)
+     - Current 1.5 us after EN low (uA)
+   * - tt
+     - 6.470
+     - 0.633
+     - 0.873
+   * - ss_cold
+     - 4.432
+     - 0.797
+     - 1.406
+   * - ff_hot
+     - 9.230
+     - 0.508
+     - 0.655
+
 Model
 -----
 
