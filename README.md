@@ -84,7 +84,8 @@ The model's IIP3 reads 1.6 to 2.4 dB above the transistors' two-tone runs at tt 
 | `make layout` | draws the noise-cancelling core and the bias cell into build/layout/lna_core.gds and lna_bias.gds; `make layout-plot` redraws their plots in doc/figures |
 | `make crossings` | outside CI: the shortest bench of each block at the crossings of the supply, temperature and process ranges, collected in build/crossings/table.md |
 | `make flow` | the sequencer through the stock OpenROAD flow (sky130hd) into build/flow, printing its slack and violations |
-| `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam and power benches at the five corners and the system bench at tt on the extracted cells, then the datasheet's plots in doc/figures |
+| `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam, power and shutdown benches at the five corners and the system bench at tt on the extracted cells, then the datasheet's plots in doc/figures |
+| `make shutdown` | outside CI: the time from EN low until the supply current stays under 5 uA, at the five corners on the extracted cells, into build/datasheet/shutdown |
 | `make datasheet-power` | the datasheet's supply current table (doc/datasheet_power.rst) from the power runs of `make datasheet-runs` |
 | `make iip3` | outside CI: the model bench, two-tone runs 1 and 5 MHz apart and a single-tone compression sweep at tt and ss_hot, into build/iip3/linearity.rst |
 | `make datasheet-tables` | the datasheet's characteristics tables, from the values of the last whole `signoff run signoff/hayloft.toml` |
