@@ -423,6 +423,86 @@ The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samp
      - 0.508
      - 0.655
 
+Gate networks at large signal
+-----------------------------
+
+Every stage gate takes its RF through a MIM capacitor and its bias through a res_high_po resistor, and the corner of the two lies at 2 to 4 MHz. Below the corner each PMOS is diode-connected through its resistor, so Y, W and OUT are low impedances. Above it the drains are current-source nodes, and the self-biased PMOS behaves as an active inductor of about Rb Cc / gm (7.7 uH for M5P) that resonates with the capacitance at its drain near 10 MHz with a Q of several. Three findings of the review follow from this one mechanism:
+
+- With tones 20 MHz apart the second-order products at the tone difference reach 0.92 mV at OUT, 0.12 mV at W and 0.02 mV at Y for -45 dBm a tone at tt, against 0.001 mV at X, and mix back into third order through M5P, M6N and the output conductance. A scratch run with an ideal shunt of 20 mS at OUT below 300 MHz, which leaves the band untouched, raised IIP3 from -11.68 to -9.22 dBm, and the same shunt at Y, W and OUT together to -8.79 dBm. The rest is the direct third-order term of M6N, whose current density (23 uA/um) lies near the most compressive point of the device (a3/a1 of -2.9 /V^2 at 25 uA/um against 0 near 16 uA/um, from a DC sweep of one 2/0.15 um finger at tt).
+- The stage 3 current under supply ripple peaks at 10.6 MHz (31% for 10 mV, against 3.6% at 100 MHz). AC runs from VDDA to the stage currents, which agree with the ripple bench at 1, 10 and 100 MHz, show OUT moving 27 times the ripple at 11 MHz and W four times. Holding the PMOS gates to their drains below 300 MHz with ideal elements removes the peak, while halving Cc3p and Cc5p, doubling or halving rb5p or rb6n, and a four times larger CO leave it between 22 and 38%.
+- After a blocker the stages overshoot by 6 to 7% and settle with the same networks, which at ss_cold take 0.36 to 0.46 us to come within 2%.
+
+The remedy is a drain that stays a low impedance from DC to beyond 50 MHz while the gate still follows X (or Y) in the band. A resistor cannot do both: the drain-tied PMOS resistors that would put the corners above 50 MHz (a twentieth of today's) join X to the drains like a second RF1. The options below were run at tt on the netlists of ``signoff sim signoff/hayloft.toml model --corner tt --samples 0`` at commit 38a0fe3 (both drawn cells extracted), each change applied to a copy of those netlists. IIP3 is from scratch two-tone runs at 2.4 GHz with -45 dBm a tone, read over one beat after 300 ns, and S21, NF and the path phases come from the sparam bench's deck and post script on the same copy. The phases are those of v(Y)/v(X) (path A) and v(W)/v(X) (path B) at 0.8 GHz. An ideal follower is a voltage-controlled current into each PMOS gate (G1P, G3P, G5P) of g times the difference between its drain and its gate, low-passed at 300 MHz and blocked at DC, with no noise. Its power is our estimate for a differential pair at a gm/ID of 20 with its mirror, three times over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - IIP3, 20 MHz apart (dBm)
+     - IIP3, 50 MHz apart (dBm)
+     - NF, worst in band (dB)
+     - S21, worst in band (dB)
+     - Phases of paths A and B at 0.8 GHz (degrees)
+     - Power added (mW)
+   * - Today
+     - -11.68
+     - -11.26
+     - 3.89
+     - 13.11
+     - 160.0, 159.2
+     - 0 (11.63 in all)
+   * - Output coupling CO of 40 pF instead of 9.8 pF
+     - -10.65
+     - -9.93
+     - 3.89
+     - 13.15
+     - 159.8, 157.0
+     - 0
+   * - M6N of 108 um at 16 uA/um, its gate 38 mV lower (ideal source)
+     - -12.23
+     - -11.60
+     - 4.02
+     - 13.53
+     - 160.0, 157.5
+     - 0
+   * - NMOS gate corners above 50 MHz (rb2n, rb4n, rb6n at a twentieth)
+     - -11.60
+     - not run
+     - 3.94
+     - 12.96
+     - 160.9, 159.7
+     - 0
+   * - Every gate corner above 50 MHz (all six resistors at a twentieth)
+     - -5.90
+     - -8.94
+     - 4.43
+     - 11.18
+     - 172.0, 165.0
+     - 0
+   * - Ideal follower, g of 4 mS
+     - -10.21
+     - -10.46
+     - 5.11
+     - 14.55
+     - -150.5, 157.8
+     - about 1.1
+   * - Ideal follower, g of 1 mS
+     - -8.68
+     - -8.10
+     - 4.04
+     - 13.48
+     - 169.2, 159.2
+     - about 0.27
+   * - Ideal follower of 1 mS with the NMOS corners above 50 MHz
+     - -8.18
+     - RBNF50
+     - 4.08
+     - 13.32
+     - 170.0, 159.7
+     - about 0.27
+
+None of these meets the -8 dBm budget at both spacings within the other rows. Raising every corner comes closest but costs 0.54 dB of NF at tt, which would take the worst corner (4.67 dB at ff_hot) past the 5.0 dB row, and 1.9 dB of S21. The follower of 4 mS turns path A by 50 degrees at 0.8 GHz, where S11 rises to -7.2 dB. The follower of 1 mS keeps the band (path A turns by 9 degrees, NF rises by 0.15 dB) and also removes the ripple peak, but it is ideal and noiseless, and a real one spends about 0.27 mW of the 0.37 mW left under the 12 mW row. It is the direction for the next revision of the core. We changed no gate network, so the drain-tied PMOS resistors keep their values and the loop bench needed no new run. The linearity, blocker and ripple rows that miss are listed with these runs (doc/attempts/iip3_*.txt).
+
 Model
 -----
 
