@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sim figures sparam-corners datasheet-runs datasheet-figures datasheet-tables datasheet-power touchstone test pytest signoff gmid crossings flow iip3 clean
+.PHONY: all setup rtl layout layout-plot sim figures sparam-corners datasheet-runs datasheet-figures datasheet-tables datasheet-power touchstone test pytest signoff gmid crossings flow iip3 noise-table clean
 
 all: rtl layout
 
@@ -137,6 +137,17 @@ iip3: setup rtl layout
 		--out $(IIP3_RUNS)/model || echo "iip3: signoff sim reported a missed row or a failed run"
 	$(PYTHON) benches/model/linearity.py --jobs $(IIP3_JOBS) $(IIP3_RUNS)/linearity.rst \
 		$(IIP3_RUNS)/model/spec/model $(IIP3_CORNERS)
+
+# NOISE BY DEVICE, OUTSIDE CI
+# The sparam run at tt, split by device at 0.9 and 2.4 GHz into doc/noise_by_device.rst.
+NOISE_RUNS := build/noise
+NOISE_RUN ?= signoff sim signoff/hayloft.toml sparam --corner tt --samples 0 at commit $(shell git rev-parse --short HEAD)
+
+noise-table: setup rtl layout
+	rm -rf $(NOISE_RUNS)
+	$(SIGNOFF) sim signoff/hayloft.toml sparam --corner tt --samples 0 --out $(NOISE_RUNS) \
+		|| echo "noise-table: signoff sim reported a missed row or a failed run"
+	$(PYTHON) scripts/noise_table.py $(NOISE_RUNS)/spec/sparam/tt "$(NOISE_RUN)" doc
 
 # GENERATED TABLES
 gmid:

@@ -101,6 +101,45 @@ def core_transistors(path, name="lna_core"):
     return transistors
 
 
+def core_resistors(path, schematic, name="lna_core"):
+    """Schematic name (rf1, rb1p and so on) of every resistor of the core in a netlist file.
+
+    Each resistor is matched on its nets, which an extraction keeps from the schematic's labels.
+    """
+    path, schematic = Path(path), Path(schematic)
+    for file in (path, schematic):
+        if not file.exists():
+            raise DataError(f"{file}: missing")
+    reference = {}
+    for instance, (nets, model) in instance_nets(schematic.read_text(), name).items():
+        if "__res_" not in model:
+            continue
+        key = frozenset(nets)
+        if key in reference:
+            raise DataError(f"{instance} and x{reference[key]} in {schematic} have the same nets")
+        reference[key] = instance.removeprefix("x")
+    resistors = {}
+    for instance, (nets, model) in instance_nets(path.read_text(), name).items():
+        if "__res_" not in model:
+            continue
+        if frozenset(nets) not in reference:
+            raise DataError(f"{instance} in {path} matches no resistor of {schematic}")
+        resistors[instance] = reference[frozenset(nets)]
+    missing = set(reference.values()) - set(resistors.values())
+    if missing:
+        raise DataError(f"no instances of {', '.join(sorted(missing))} found in {path}")
+    return resistors
+
+
+def core_switches(path, name="lna_core"):
+    """Power-down switches of the core in a netlist file, the transistors that PD or PDB drive."""
+    path = Path(path)
+    if not path.exists():
+        raise DataError(f"{path}: missing")
+    return {instance for instance, (nets, model) in instance_nets(path.read_text(), name).items()
+            if "fet_" in model and nets & {"pd", "pdb"}}
+
+
 def extracted_cells(text):
     """Names of the cells that a run's cells.spice holds as Magic extractions, in order."""
     return [line[2:].split(",")[0] for line in text.splitlines()
