@@ -168,9 +168,89 @@ The sparam bench splits the output noise by block, and the core's devices by sta
      - 0.08
      - 0.022
 
-The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.37, 0.73 and 1.04 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gives path A the same lag, but with the supply-held bias it still left 0.37 at 1.6 GHz at 100 fF, cost up to 2.2 dB of S21 at ss_cold and did not lower NF, so it was not added (Design failures, Signal path).
+The cancelling pair dominates. The matching pair's noise is only partly cancelled: the residual (output due to a current injected at Y, over the same with W held at AC ground) is 0.37, 0.73 and 1.04 at 0.8, 1.6 and 2.5 GHz at tt. On the extracted core the impedance at W puts its pole at 1.5 to 1.6 GHz (Node W below), and path B lags path A by 20 to 70 degrees over the band. A capacitor across RF1 gives path A the same lag, but with the supply-held bias it still left 0.37 at 1.6 GHz at 100 fF, cost up to 2.2 dB of S21 at ss_cold and did not lower NF, so it was not added (Design failures, Signal path).
 
 The bench also sums the flicker component of every device apart (figures ``noise_share_flicker_*``). At tt on the extracted core, before the bias cell was replaced (``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0``), flicker noise is 17.3, 9.8 and 6.3% of the output noise at 0.8, 1.6 and 2.5 GHz, and M4N alone carries 15.7, 7.7 and 3.6%, which is about a fifth of the cancelling pair's noise at 0.8 GHz. M2N and M6N add 0.4 to 1.5% each, and every PMOS less than 0.05%. With both drawn cells extracted the flicker share at 0.8 GHz is 17.1% at tt and 10.4 to 28.3% over the other corners (``signoff run signoff/hayloft.toml`` at commit 27bde22).
+
+Noise by device
+~~~~~~~~~~~~~~~
+
+The table below splits the output noise of the sparam bench's ``.noise`` run by device at 0.9 and 2.4 GHz, as a share of the output noise and as its term of the noise factor. Each finger of the extracted core is given back to its schematic device, the stage transistors by stage and type and the resistors by their nets. The bias cell and the control are each summed whole. The rest holds the power-down switches, the dummies, the mute switch and the testbench's own EN and MUTE_REQ resistors. ``make noise-table`` runs the sparam bench at tt and writes the table with scripts/noise_table.py.
+
+.. include:: noise_by_device.rst
+
+The cancelling pair is 72% of the output noise at 0.9 GHz, and M4N alone is half of it. At 2.4 GHz the cancelling pair falls to 40%, while the matching pair and RF1 rise to 31%, because the cancellation weakens at the top of the band. L1's loss is about 0.10 of the noise factor at both frequencies. The gate-bias resistors, the bias cell and the control each stay below 1% of the output noise.
+
+Node W
+~~~~~~
+
+W carries the cancelling pair's drains and the gate coupling of M6N, and RF2 with CF2 ties it to OUT. We measured it on the extracted core at tt with a scratch AC run of the sparam bench's deck, as ``signoff sim signoff/hayloft.toml sparam --corner tt --samples 0`` wrote it at commit ff37a1d (both drawn cells extracted). The deck drives port 1 for v(W)/v(X), then injects a 1 A AC current at W with both ports at 50 ohm for the impedance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - v(W)/v(X), peak
+     - 17.70 dB at 0.38 GHz
+   * - v(W)/v(X), 3 dB under its peak
+     - 2.00 GHz
+   * - Impedance at W, peak
+     - 204 ohm at 0.32 GHz
+   * - Impedance at W, 3 dB under its peak
+     - 1.57 GHz
+   * - Impedance at W, phase of -45 degrees
+     - 1.50 GHz
+   * - Admittance at W as R and C, at 0.8, 1.6 and 2.4 GHz
+     - 209 ohm and 467 fF, 210 ohm and 510 fF, 198 ohm and 539 fF
+   * - Pole of that R and C
+     - 1.63, 1.49 and 1.49 GHz
+
+The impedance puts the pole at W at 1.5 to 1.6 GHz, and the transfer from X falls 3 dB at 2.0 GHz. The capacitance rises over the band, so a single R and C only describes W to within about 15%.
+
+Where the power goes
+~~~~~~~~~~~~~~~~~~~~
+
+The power bench gives the total from VDDA at tt (``signoff sim signoff/hayloft.toml power --corner tt --samples 0`` at commit ff37a1d, both drawn cells extracted). The rest of the split comes from a scratch copy of the same deck, a transient of 2 us averaged from 1.5 to 2 us as the bench does, on the same netlist. It adds 0 V sources on the VDDA pins of lna_bias and lna_ctrl and sums the drain currents of the bias cell's PMOS by the node that each one feeds. The stage currents are those of the bench's own 0 V sources on VDD1 to VDD3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current (mA)
+     - Power (mW)
+   * - Stage 1, matching pair
+     - 1.740
+     - 3.13
+   * - Stage 2, cancelling pair
+     - 2.500
+     - 4.50
+   * - Stage 3, combining pair
+     - 1.678
+     - 3.02
+   * - Bias cell, replica (xmpr, xmnr)
+     - 0.387
+     - 0.70
+   * - Bias cell, loop sense and driver (xmpm, xmcs)
+     - 0.120
+     - 0.22
+   * - Bias cell, reference and cascode bias
+     - 0.023
+     - 0.04
+   * - Bias cell, start-up and started flag
+     - 0.007
+     - 0.01
+   * - Control (lna_ctrl)
+     - 0.009
+     - 0.02
+   * - Rest
+     - 0.000
+     - 0.00
+   * - Total, power bench
+     - 6.463
+     - 11.63
+
+The three stages take 10.65 mW and the bias cell 0.96 mW, of which the replica and its loop are 0.91 mW. The control draws 16 uW, which is about what the power-on reset's pull-up (6 uA) and VDDA detector (2.8 uA) take once released. Nothing else draws from VDDA, since the output termination and the ports carry no DC. VDDD, which the 12 mW row leaves out, carries 2.8 uA into lna_ctrl's VDDD detector in the same run.
 
 Bias and control
 ----------------

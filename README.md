@@ -73,7 +73,7 @@ The bias cell holds the stage currents against the supply. A replica of the matc
 - the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.67 dB at ff_hot), and the cancellation residual at tt (0.37, 0.73 and 1.04 against 0.25, 0.25 and 0.45), each recorded as out of reach with three attempts (doc/attempts and the design failures);
 - two crossings outside CI, where S22 misses the -10 dB budget that is set at tt.
 
-The model's IIP3 reads 1.6 to 2.4 dB above the transistors' two-tone runs at tt and ss_hot with tones 1 MHz apart (`make iip3` at commit 27bde22, datasheet Linearity), against the 1 dB budget, which is listed. Since commit f7a8f14 the model has second-order terms and follows the tone spacing, and its stretch figure is the lowest IIP3 over spacings of 1 to 50 MHz at 2.4 GHz (-10.07 dBm at tt, -9.47 dBm at ss_hot, `signoff sim` of the model bench with both cells extracted). It still reads 1.7 dB above the transistors with tones 20 MHz apart at tt (design notes, Model). With tones 5 MHz apart the transistors read -8.01 and -8.07 dBm, just under the -8 dBm stretch goal. The design notes (Noise) give the noise by stage, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
+The model's IIP3 reads 1.6 to 2.4 dB above the transistors' two-tone runs at tt and ss_hot with tones 1 MHz apart (`make iip3` at commit 27bde22, datasheet Linearity), against the 1 dB budget, which is listed. Since commit f7a8f14 the model has second-order terms and follows the tone spacing, and its stretch figure is the lowest IIP3 over spacings of 1 to 50 MHz at 2.4 GHz (-10.07 dBm at tt, -9.47 dBm at ss_hot, `signoff sim` of the model bench with both cells extracted). It still reads 1.7 dB above the transistors with tones 20 MHz apart at tt (design notes, Model). With tones 5 MHz apart the transistors read -8.01 and -8.07 dBm, just under the -8 dBm stretch goal. The design notes (Noise) give the noise by stage and by device, where the power goes and the pole at W, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
 
 ## Use
 
@@ -87,6 +87,7 @@ The model's IIP3 reads 1.6 to 2.4 dB above the transistors' two-tone runs at tt 
 | `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam and power benches at the five corners and the system bench at tt on the extracted cells, then the datasheet's plots in doc/figures |
 | `make datasheet-power` | the datasheet's supply current table (doc/datasheet_power.rst) from the power runs of `make datasheet-runs` |
 | `make iip3` | outside CI: the model bench, two-tone runs 1 and 5 MHz apart and a single-tone compression sweep at tt and ss_hot, into build/iip3/linearity.rst |
+| `make noise-table` | outside CI: the sparam bench at tt on the extracted cells, split by device at 0.9 and 2.4 GHz into doc/noise_by_device.rst |
 | `make datasheet-tables` | the datasheet's characteristics tables, from the values of the last whole `signoff run signoff/hayloft.toml` |
 | `make touchstone` | one Touchstone file a corner (build/touchstone/hayloft_lna_CORNER.s2p) from the extracted sparam runs at the five corners (`make sparam-corners`, which `make datasheet-runs` also runs) |
 
