@@ -71,7 +71,7 @@ The bias cell holds the stage currents against the supply. A replica of the matc
 
 - the three stage spread rows, 2 to 3% over their 8% limit and recorded as out of reach, since the replica that met them on the schematic draws 11.81 mW;
 - the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.67 dB at ff_hot), and the cancellation residual at tt (0.37, 0.73 and 1.04 against 0.25, 0.25 and 0.45), each recorded as out of reach with three attempts (doc/attempts and the design failures);
-- two crossings outside CI, where S22 misses the -10 dB budget that is set at tt.
+- two crossings outside CI, where S22 misses the -10 dB budget that is set at tt (-9.37 and -9.53 dB), which a scratch run with the output termination at 110 ohm meets with every other row held (doc/attempts).
 
 The model's IIP3 reads 1.6 to 2.4 dB above the transistors' two-tone runs at tt and ss_hot with tones 1 MHz apart (`make iip3` at commit 27bde22, datasheet Linearity), against the 1 dB budget, which is listed. Since commit f7a8f14 the model has second-order terms and follows the tone spacing, and its stretch figure is the lowest IIP3 over spacings of 1 to 50 MHz at 2.4 GHz (-10.07 dBm at tt, -9.47 dBm at ss_hot, `signoff sim` of the model bench with both cells extracted). It still reads 1.7 dB above the transistors with tones 20 MHz apart at tt (design notes, Model). With tones 5 MHz apart the transistors read -8.01 and -8.07 dBm, just under the -8 dBm stretch goal. The design notes (Noise) give the noise by stage and by device, where the power goes and the pole at W, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
 
