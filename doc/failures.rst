@@ -61,7 +61,7 @@ Signal path
 - **Current moved into the cancelling pair (not kept).** Stage 2 at 25% more width (3.08 mA at tt) gave NF of 3.55, 3.99 and 4.29 dB at tt, ss_hot and ff_hot, but 1 mW more, over the 12 mW row. Moving the same current out of stages 1 and 3 kept the power and gave 3.67, 4.13 and 4.42 dB, but S21 at ss_cold fell to 11.73 dB and S22 at ss_hot to -8.06 dB (``signoff sim signoff/hayloft.toml sparam``, both cells extracted, records in doc/attempts). Neither reached 4.1 dB at ff_hot, and the residual did not move (0.38, 0.77 and 1.07 at tt).
 - **Gate area on the flicker device (not kept).** M4N carries nearly all the flicker noise (15.7% of the output noise at 0.8 GHz at tt). M2N and M4N at L = 0.18 um with 20% more width each cut the flicker share from 17.3 to 13.0%, and NF at ff_hot from 4.67 to 4.55 dB, but NF at tt rose from 3.89 to 3.98 dB and S21 at tt fell by 0.4 dB, because the wider gates load X and W. Both stay at L = 0.15 um.
 - **Pole at W carried over from the first cut.** The design notes and the pending list put the pole at W of the present core near 1 GHz, the figure of the first extracted cut. A scratch AC run of the sparam deck at tt with a current injected at W (both cells extracted, commit ff37a1d) gives 1.5 to 1.6 GHz from the impedance at W, and a 3 dB fall of v(W)/v(X) at 2.0 GHz. Every statement now gives these figures (Design notes, Node W).
-- **S22 at two crossings (budget not met).** S22 reads -9.37 dB at ss, -40 C, 1.98 V and -9.53 dB at ff, 105 C with the passives high, against the -10 dB budget of s22_typical. In scratch copies of the cells (``signoff sim`` of the sparam bench at both crossings and the five corners, both cells extracted), a 20 pF CO gave -9.40 and -9.56 dB, RF2 of 1.1 kohm -9.61 and -9.79 dB, and M6N at 80 um -9.63 and -9.84 dB for 11.94 mW at tt. The output termination at 110 ohm gave -10.72 and -10.78 dB with S21 at ss_cold of 12.17 dB against its 12 dB budget and 0.003 to 0.005 dB more NF, and every other sparam row, the mismatch and model rows and the system gain at ff_cold held. It is not in the cells yet (records in doc/attempts).
+- **S22 at two crossings (budget not met).** S22 reads -9.37 dB at ss, -40 C, 1.98 V and -9.53 dB at ff, 105 C with the passives high, against the -10 dB budget of s22_typical. In scratch copies of the cells (``signoff sim`` of the sparam bench at both crossings and the five corners, both cells extracted), a 20 pF CO gave -9.40 and -9.56 dB, RF2 of 1.1 kohm -9.61 and -9.79 dB, and M6N at 80 um -9.63 and -9.84 dB for 11.94 mW at tt. The output termination at 110 ohm gave -10.72 and -10.78 dB with S21 at ss_cold of 12.17 dB against its 12 dB budget and 0.003 to 0.006 dB more NF, and every other sparam row, the mismatch and model rows and the system gain at ff_cold held. It is not in the cells yet (records in doc/attempts).
 
 Drawn core
 ----------
