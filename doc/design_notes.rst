@@ -211,7 +211,7 @@ The impedance puts the pole at W at 1.5 to 1.6 GHz, and the transfer from X fall
 Where the power goes
 ~~~~~~~~~~~~~~~~~~~~
 
-The power bench gives the total from VDDA at tt (``signoff sim signoff/hayloft.toml power --corner tt --samples 0`` at commit ff37a1d, both drawn cells extracted). The rest of the split comes from a scratch copy of the same deck, a transient of 2 us averaged from 1.5 to 2 us as the bench does, on the same netlist. It adds 0 V sources on the VDDA pins of lna_bias and lna_ctrl and sums the drain currents of the bias cell's PMOS by the node that each one feeds. The stage currents are those of the bench's own 0 V sources on VDD1 to VDD3.
+The power bench gives the total from VDDA at tt (``signoff sim signoff/hayloft.toml power --corner tt --samples 0`` at commit ff37a1d, both drawn cells extracted). The split inside the bias cell and the control comes from a scratch copy of the same deck, a transient of 2 us averaged from 1.5 to 2 us as the bench does, on the same netlist. It adds 0 V sources on the VDDA pins of lna_bias and lna_ctrl and sums the drain currents of the bias cell's PMOS by the node that each one feeds. The stage currents are those of the bench's own 0 V sources on VDD1 to VDD3.
 
 .. list-table::
    :header-rows: 1
