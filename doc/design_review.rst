@@ -133,7 +133,7 @@ The first cut was read again with its netlists, benches, the sparam and system r
    * - E1
      - The matching pair's noise was hardly cancelled in the 2.4 GHz band (residual 0.30, 0.51 and 0.79 at 0.8, 1.6 and 2.5 GHz at tt on the schematic).
      - major
-     - On the schematic, a 0.1 pF capacitor across RF1 gave path A the lag of the pole at W and met the budget, but NF at ss_hot rose to 4.23 dB. On the extracted core the pole at W sits near 1 GHz, and path B lags path A by 20 to 70 degrees.
+     - On the schematic, a 0.1 pF capacitor across RF1 gave path A the lag of the pole at W and met the budget, but NF at ss_hot rose to 4.23 dB. On the extracted core path B lags path A by 20 to 70 degrees, from the pole at W (1.5 to 1.6 GHz at tt, Design notes, Node W).
      - sparam residual at 0.8, 1.6 and 2.5 GHz at every corner, budget 0.25, 0.25 and 0.45 at tt
      - Open. 0.37, 0.73 and 1.05 at tt, extracted, after three recorded attempts and a capacitor across RF1 that broke the S21 row at ss_cold (listed).
    * - E2

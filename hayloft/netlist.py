@@ -91,7 +91,10 @@ def core_transistors(path, name="lna_core"):
     devices = instance_nets(Path(path).read_text(), name)
     transistors = {}
     for instance, stage in stages.items():
-        model = devices[instance][1]
+        nets, model = devices[instance]
+        # A power-down switch shares a gate net with its stage but is not one of its devices.
+        if nets & {"pd", "pdb"}:
+            continue
         for kind, device in STAGE_DEVICES[stage].items():
             if f"__{kind}_" in model:
                 transistors[instance] = device

@@ -69,3 +69,14 @@ def test_transistor_names_by_stage_and_polarity(tmp_path):
 def test_missing_transistor_fails():
     with pytest.raises(DataError, match="no instances of m6n"):
         netlist.core_transistors(CASE)
+
+
+def test_power_down_switches_are_not_stage_transistors(tmp_path):
+    path = tmp_path / "switches.spice"
+    six = "X10 OUT g6n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    switches = ("X11 g6n PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                "X12 g5p PDB VDD3 VDD3 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n")
+    path.write_text(open(CASE).read().replace("C0 Y VSS 1f", six + switches + "C0 Y VSS 1f"))
+    transistors = netlist.core_transistors(path)
+    assert "x11" not in transistors and "x12" not in transistors
+    assert transistors["x10"] == "m6n" and transistors["x4"] == "m5p"
