@@ -60,6 +60,7 @@ Signal path
 - **Output match through RF2, once more on the new bias (budget not met).** Without the 128 ohm shunt, RF2 of 700 ohm gave S22 of -4.3, -3.4 and -3.2 dB at tt, ss_cold and ss_hot, and 500 ohm -5.2, -4.1 and -3.8 dB, against the -8 dB row, with S21 of 14.8 and 14.1 dB at tt (``signoff sim signoff/hayloft.toml sparam``, both cells extracted). R_out stays near 170 ohm, since gm6 times the resistance at W is about 5. The shunt costs 1.0 to 1.7 dB of S21 and about 0.2 dB of NF at tt against these points, and it stays.
 - **Current moved into the cancelling pair (not kept).** Stage 2 at 25% more width (3.08 mA at tt) gave NF of 3.55, 3.99 and 4.29 dB at tt, ss_hot and ff_hot, but 1 mW more, over the 12 mW row. Moving the same current out of stages 1 and 3 kept the power and gave 3.67, 4.13 and 4.42 dB, but S21 at ss_cold fell to 11.73 dB and S22 at ss_hot to -8.06 dB (``signoff sim signoff/hayloft.toml sparam``, both cells extracted, records in doc/attempts). Neither reached 4.1 dB at ff_hot, and the residual did not move (0.38, 0.77 and 1.07 at tt).
 - **Gate area on the flicker device (not kept).** M4N carries nearly all the flicker noise (15.7% of the output noise at 0.8 GHz at tt). M2N and M4N at L = 0.18 um with 20% more width each cut the flicker share from 17.3 to 13.0%, and NF at ff_hot from 4.67 to 4.55 dB, but NF at tt rose from 3.89 to 3.98 dB and S21 at tt fell by 0.4 dB, because the wider gates load X and W. Both stay at L = 0.15 um.
+- **Gate follower that rang and turned off at ss_cold (not kept).** An OTA on each stage PMOS gate, taking the low-passed drain and gate and driving the gate, gave an IIP3 of -7.60 dBm with tones 20 MHz apart at tt against -11.70 dBm, for 0.28 mW. Its 0.5 mS a stage closes a loop with the PMOS that rings at 42 MHz, so stage 3 moved by 36.6% at that frequency under 10 mV of ripple and IIP3 with tones 50 MHz apart fell from -11.26 to -11.85 dBm. At ss_cold the drains sit at 0.50 to 0.55 V, under the NMOS pair's input range, and the OTAs draw 0.5 uA. With the OTA output directly on every gate its noise raised NF at tt from 3.89 to 4.43 dB, and an RC filter of about 110 MHz at the outputs of stages 1 and 2 brought it to 3.94 dB. These are scratch runs on a copy of the extracted netlist, and the devices, runs and figures are kept in doc/attempts (Large-signal linearity, attempts 0 and 1).
 
 Drawn core
 ----------
