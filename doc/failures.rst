@@ -62,6 +62,7 @@ Signal path
 - **Gate area on the flicker device (not kept).** M4N carries nearly all the flicker noise (15.7% of the output noise at 0.8 GHz at tt). M2N and M4N at L = 0.18 um with 20% more width each cut the flicker share from 17.3 to 13.0%, and NF at ff_hot from 4.67 to 4.55 dB, but NF at tt rose from 3.89 to 3.98 dB and S21 at tt fell by 0.4 dB, because the wider gates load X and W. Both stay at L = 0.15 um.
 - **Pole at W carried over from the first cut.** The design notes and the pending list put the pole at W of the present core near 1 GHz, the figure of the first extracted cut. A scratch AC run of the sparam deck at tt with a current injected at W (both cells extracted, commit ff37a1d) gives 1.5 to 1.6 GHz from the impedance at W, and a 3 dB fall of v(W)/v(X) at 2.0 GHz. Every statement now gives these figures (Design notes, Node W).
 - **S22 at two crossings (budget not met).** S22 reads -9.37 dB at ss, -40 C, 1.98 V and -9.53 dB at ff, 105 C with the passives high, against the -10 dB budget of s22_typical. In scratch copies of the cells (``signoff sim`` of the sparam bench at both crossings and the five corners, both cells extracted), a 20 pF CO gave -9.40 and -9.56 dB, RF2 of 1.1 kohm -9.61 and -9.79 dB, and M6N at 80 um -9.63 and -9.84 dB for 11.94 mW at tt. The output termination at 110 ohm gave -10.72 and -10.78 dB with S21 at ss_cold of 12.17 dB against its 12 dB budget and 0.003 to 0.006 dB more NF, and every other sparam row, the mismatch and model rows and the system gain at ff_cold held. It is not in the cells yet (records in doc/attempts).
+- **Gate follower that rang and turned off at ss_cold (not kept).** An OTA on each stage PMOS gate, taking the low-passed drain and gate and driving the gate, gave an IIP3 of -7.60 dBm with tones 20 MHz apart at tt against -11.70 dBm, for 0.28 mW. Its 0.5 mS a stage closes a loop with the PMOS that rings at 42 MHz, so stage 3 moved by 36.6% at that frequency under 10 mV of ripple and IIP3 with tones 50 MHz apart fell from -11.26 to -11.85 dBm. At ss_cold the drains sit at 0.50 to 0.55 V, under the NMOS pair's input range, and the OTAs draw 0.5 uA. With the OTA output directly on every gate its noise raised NF at tt from 3.89 to 4.43 dB, and an RC filter of about 110 MHz at the outputs of stages 1 and 2 brought it to 3.94 dB. These are scratch runs on a copy of the extracted netlist, and the devices, runs and figures are kept in doc/attempts (Large-signal linearity, attempts 0 and 1).
 
 Drawn core
 ----------
