@@ -282,3 +282,49 @@ The drawn core was read again with its netlists, layout script, extraction, benc
      - One place for each.
      - tests/test_corners.py and tests/test_sequencer_rtl.py
      - Met. hayloft/corners.py reads the corners from the limits file.
+
+Review of the plan for large signals
+------------------------------------
+
+The plan for large signals and the whole macro was reviewed before it was built, by reading and by hand calculation. Q3 and Q4 bear on the drawn macro, which is not built yet. Status gives the runs named in each row, with both drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - Q1
+     - Lifting IIP3 at 20 MHz spacing from -11.7 to -8 dBm needs the drain impedance at 50 MHz three times lower, so a loop with unity gain near 150 MHz. It keeps a loop gain of about 0.2 at 0.8 GHz, turns Y or W by about 11 degrees where the paths are already 21 degrees apart, costs about 1.1 mW where 0.37 mW is left under 12 mW, and its noise at W is not cancelled.
+     - major
+     - Before choosing, the design notes tabulate each option's IIP3 gain beside its noise, its turn of paths A and B at 0.8 GHz and its power.
+     - the option table (Design notes, Gate networks at large signal), sparam and the linearity bench at tt
+     - Run. No option meets -8 dBm at 20 and 50 MHz within the other rows. An ideal follower of 4 mS on the PMOS gates turns path A by 50 degrees at 0.8 GHz, as the review estimated, and one of 1 mS reads -8.68 and -8.10 dBm for about 0.27 mW, noiseless. No circuit was changed, and the IIP3 rows are listed with three attempts each.
+   * - Q2
+     - Gate corners above 50 MHz take the PMOS bias resistors to 0.9 to 1.4 kohm, which join X to the drains like a second RF1 (about 10 mS at X and 0.17 more noise factor), and moving the NMOS gate zeros to 15 to 25 MHz removes what the bias loop's margin rests on.
+     - major
+     - The drain-tied PMOS bias resistors keep their values, and the loop bench is run again after any change to a gate network.
+     - loop bench at every corner, sparam S11 and NF at every corner
+     - Met. No gate network was changed. A scratch copy with all six gate resistors at a twentieth read -5.90 dBm at 20 MHz but NF of 4.43 dB at tt (3.89 dB today) and 1.9 dB less S21, which bears the finding out.
+   * - Q3
+     - With capacitance-only extraction and ideal pins the macro's supply drop and its agreement with the leaf cells pass by construction, and one shared VSS pin of 0.5 to 1 nH closes a loop from the output to the input with a gain near one.
+     - major
+     - Split ground pins, MIM decoupling, and the macro's mu, S-parameters and DC drop from an extraction with wire resistance and a pin model of 1 nH and 0.1 ohm.
+     - macro bench at every corner
+     - Open. The macro is not drawn yet (listed as hayloft_lna_drawn).
+   * - Q4
+     - With the flip-flops' clock stopped after READY, the CLK pin, its route and the clock gate's input still switch, about 0.2 uA at 2.400 GHz.
+     - major
+     - A budget of 0.1 uA on the logic's supply current at 2.400 GHz from the routed netlist, and the powerdown and system benches on the routed netlist.
+     - a transient of the routed sequencer after READY
+     - Open. The macro is not drawn yet (listed as hayloft_lna_drawn).
+   * - Q5
+     - A 5% ripple budget is out of reach for stages 1 and 2 by construction, since above their gate corners the gates of M1P and M3P follow X and the whole ripple appears as VSG.
+     - major
+     - Nothing may resonate: each stage's 10 MHz figure no higher than the larger of its 1 and 100 MHz figures. The datasheet gives every figure and the ripple that it allows.
+     - ripple bench at tt, rows ripple_stage1 to ripple_stage3
+     - Partly met. Stage 1 meets the row (ratio 0.87). Stage 2 (1.07) and stage 3 (8.47, a peak of 30.9% at 10 MHz) are listed. The datasheet gives the figures.
