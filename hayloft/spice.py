@@ -1,8 +1,11 @@
 import os
 import re
 import subprocess
+from pathlib import Path
 
 from hayloft.wrdata import DataError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # The settings of the .spiceinit that signoff writes for every run, for decks run outside it.
 SPICEINIT = """set num_threads=1
@@ -39,3 +42,18 @@ def run(folder, name, text):
     if "Compatibility modes selected: hs a" not in text:
         raise DataError(f"{name}: ngspice did not run with ngbehavior=hsa")
     return text
+
+
+def run_deck(path, folder, header, cells, values=None, run_name=None):
+    """Runs the deck at path on the given header and cells, in folder, and returns its log.
+
+    values replaces each $KEY of the deck ($ROOT is the project's root), and run_name names
+    the deck and log in folder.
+    """
+    path = Path(path)
+    title, body = path.read_text().split("\n", 1)
+    for key, value in {"ROOT": str(ROOT), **(values or {})}.items():
+        body = body.replace(f"${key}", str(value))
+    if unset := re.search(r"\$[A-Z]+\b", body):
+        raise DataError(f"{path.name}: {unset.group(0)} is not set")
+    return run(folder, run_name or path.stem, f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}")

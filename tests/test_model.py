@@ -370,82 +370,7 @@ def test_output_terms_follow_the_phasors_at_x_and_w():
     assert ratio == pytest.approx(abs(drawn) / abs(model.intermodulation(-0.05, 0, 0, v_x, 0)), rel=1e-6)
 
 
-# TRANSISTOR RUNS OF MAKE IIP3
-
-def output_tones(fundamental_dbm, intermodulation_dbm, spacing, settle=300e-9, beats=1, ripple=0.0):
-    """v(rfout) of two tones 2.4 GHz and spacing apart with their IM3 products, and a slow beat term."""
-    time = np.arange(0, settle + beats / spacing, 12e-12)
-    amplitude = math.sqrt(2 * Z0 * 1e-3 * 10 ** (fundamental_dbm / 10))
-    product = math.sqrt(2 * Z0 * 1e-3 * 10 ** (intermodulation_dbm / 10))
-    signal = 0.01 * np.cos(2 * math.pi * spacing * time) + ripple * time
-    for frequency, level in ((2.4e9, amplitude), (2.4e9 + spacing, amplitude),
-                             (2.4e9 - spacing, product), (2.4e9 + 2 * spacing, product)):
-        signal = signal + level * np.cos(2 * math.pi * frequency * time + 0.3)
-    return time, signal
-
-
-@pytest.mark.parametrize("spacing", [1e6, 5e6])
-def test_two_tone_products_of_known_tones(spacing):
-    linearity = load_linearity_script()
-    time, signal = output_tones(-26.4, -94.7, spacing)
-    fundamental, intermodulation = linearity.two_tone_products(time, signal, spacing, 300e-9)
-    assert fundamental == pytest.approx(-26.4, abs=1e-3)
-    assert intermodulation == pytest.approx(-94.7, abs=0.02)
-
-
-def test_two_tone_run_shorter_than_a_beat_fails():
-    linearity = load_linearity_script()
-    time, signal = output_tones(-26.4, -94.7, 5e6)
-    with pytest.raises(DataError):
-        linearity.two_tone_products(time, signal, 5e6, 350e-9)
-
-
-def cubic_rows(iip3_dbm, levels=(-45.0, -40.0, -35.0), gain_db=13.5, slope=3.0):
-    return [(level, level + gain_db, level + gain_db - 2 * (iip3_dbm - level) + (slope - 3) * (level + 45)) for level in levels]
-
-
-@pytest.mark.parametrize("iip3", [-8.12, -5.85])
-def test_intercept_of_cubic_rows_in_both_orders(iip3):
-    linearity = load_linearity_script()
-    rows = cubic_rows(iip3)
-    for ordered in (rows, rows[::-1]):
-        found, fundamental_slope, intermodulation_slope = linearity.intercept(ordered)
-        assert found == pytest.approx(iip3, abs=1e-9)
-        assert (fundamental_slope, intermodulation_slope) == pytest.approx((1.0, 3.0), abs=1e-9)
-
-
-@pytest.mark.parametrize("slope", [2.5, 3.5])
-def test_intercept_outside_the_cubic_region_fails(slope):
-    linearity = load_linearity_script()
-    with pytest.raises(DataError, match="slopes"):
-        linearity.intercept(cubic_rows(-8.0, slope=slope))
-
-
-def test_intercept_needs_two_levels():
-    linearity = load_linearity_script()
-    with pytest.raises(DataError):
-        linearity.intercept(cubic_rows(-8.0, levels=(-45.0,)))
-
-
-def compressing_rows(p1db_dbm, levels=(-30.0, *range(-20, -3, 2))):
-    """Gain of 13.5 dB that falls as 10 log10(1 + (P/Pc)^2), so that it is 1 dB down at p1db_dbm."""
-    knee = p1db_dbm - 10 * math.log10(math.sqrt(10 ** 0.1 - 1))
-    return [(level, 13.5 - 10 * math.log10(1 + 10 ** ((level - knee) / 5))) for level in levels]
-
-
-@pytest.mark.parametrize("p1db", [-11.1, -7.0])
-def test_compression_point_of_a_known_curve_in_both_orders(p1db):
-    linearity = load_linearity_script()
-    rows = compressing_rows(p1db)
-    for ordered in (rows, rows[::-1]):
-        assert linearity.compression_point(ordered) == pytest.approx(p1db, abs=0.03)
-
-
-def test_compression_beyond_the_sweep_fails():
-    linearity = load_linearity_script()
-    with pytest.raises(DataError, match="P1dB"):
-        linearity.compression_point(compressing_rows(0.0))
-
+# RUN FOLDERS OF MAKE IIP3
 
 def test_netlist_kind_reads_the_extraction_line(tmp_path):
     linearity = load_linearity_script()
@@ -586,3 +511,29 @@ def test_command_bench_fails_outside_signoff(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_linearity_model_column_falls_back_to_the_quasi_static_intercept(monkeypatch):
+    linearity = load_linearity_script()
+    parameters = cubic_path(-0.05)
+    case = linearity.linearity.TWO_TONE["0g915_20mhz"]
+    monkeypatch.delattr(model, "iip3_dbm", raising=False)
+    monkeypatch.delattr(model, "second_harmonic_dbc", raising=False)
+    assert linearity.model_iip3(parameters, case) == (pytest.approx(model.respond(parameters, 0.915e9).iip3_dbm), False)
+    assert linearity.model_harmonic(parameters) is None
+
+    monkeypatch.setattr(model, "iip3_dbm", lambda parameters, frequency, spacing: -frequency / 1e9 - spacing / 1e6, raising=False)
+    monkeypatch.setattr(model, "second_harmonic_dbc", lambda parameters, frequency, available: available - frequency / 1e9, raising=False)
+    assert linearity.model_iip3(parameters, case) == (pytest.approx(-20.915), True)
+    assert linearity.model_harmonic(parameters) == pytest.approx(-30.915)
+
+
+def test_linearity_table_marks_corners_that_were_not_run(tmp_path):
+    linearity = load_linearity_script()
+    path = tmp_path / "linearity.rst"
+    rows = [("IIP3 (dBm)", {"tt": -11.72, "ss_hot": -10.5}), ("Input P1dB (dBm)", {"tt": -10.38, "ss_hot": -13.8, "ss_cold": -13.3})]
+    linearity.write_table(path, rows, ["tt", "ss_hot", "ss_cold"], "abc1234", "extracted core and bias", ["A note."])
+    text = path.read_text()
+    assert text.startswith("Linearity from ``make iip3`` at commit abc1234, on the extracted core and bias. A note.\n")
+    assert "   * - IIP3 (dBm)\n     - -11.72\n     - -10.50\n     - not run\n" in text
+    assert "   * - Input P1dB (dBm)\n     - -10.38\n     - -13.80\n     - -13.30\n" in text

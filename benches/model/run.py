@@ -45,16 +45,8 @@ BRANCHES = {"matching": ("x_y", "rf1"), "cancelling": ("x_w", None), "combining_
 # SIMULATION
 
 def simulate(name, folder, header, cells, values=None, run_name=None):
-    """Runs benches/model/NAME.sp on the given header and cells, in folder, and returns its log.
-
-    values replaces each $KEY of the deck, and run_name names the deck and log in folder.
-    """
-    title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
-    for key, value in {"ROOT": str(ROOT), **(values or {})}.items():
-        body = body.replace(f"${key}", str(value))
-    if unset := re.search(r"\$[A-Z]+\b", body):
-        raise DataError(f"{name}.sp: {unset.group(0)} is not set")
-    return spice.run(folder, run_name or name, f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}")
+    """Runs benches/model/NAME.sp on the given header and cells, in folder, and returns its log."""
+    return spice.run_deck(BENCHES / f"{name}.sp", folder, header, cells, values, run_name)
 
 
 # BLOCK PARAMETERS

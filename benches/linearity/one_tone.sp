@@ -1,4 +1,4 @@
-hayloft-lna two-tone intermodulation at 2.4 GHz
+hayloft-lna single-tone gain and harmonics
 .include $ROOT/cells/lna_analog.spice
 
 * SUPPLIES
@@ -14,9 +14,7 @@ ren en_drive EN 1k
 rmute_req MUTE_REQ 0 10k
 
 * PORTS
-* Two tones in series behind 50 ohm, at an amplitude and spacing set by linearity.py.
-vtone1 port1 tone2 dc 0 sin(0 $AMPLITUDE 2.400e9)
-vtone2 tone2 0 dc 0 sin(0 $AMPLITUDE $SECOND)
+vtone port1 0 dc 0 sin(0 $AMPLITUDE $FREQUENCY)
 rport1 port1 RFIN 50
 rport2 0 RFOUT 50
 
@@ -25,8 +23,10 @@ xlna RFIN RFOUT EN MUTE_REQ ENA BIAS_OK VDDA VDDD VDD1 VDD2 VDD3 0 lna_analog
 .control
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-5
-tran 10p $STOP 0 10p
+* The same solver settings as the two-tone deck.
+option reltol=1e-4 klu
+save v(rfout)
+tran $STEP $STOP 0 $STEP
 wrdata $OUTPUT v(rfout)
 .endc
 .end

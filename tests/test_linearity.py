@@ -1,0 +1,150 @@
+import math
+import threading
+import time as clock
+
+import numpy as np
+import pytest
+
+from hayloft import linearity, spice, tones
+from hayloft.rf import Z0
+from hayloft.wrdata import DataError
+
+CASE = linearity.TwoToneCase("2g4_50mhz", 2.4e9, 50e6, 20e-9, 200e-9, 10e-12)
+
+
+def amplitude(level_dbm):
+    return np.sqrt(2 * Z0 * 1e-3 * 10 ** (np.asarray(level_dbm) / 10))
+
+
+def fake_deck(monkeypatch, write):
+    """Stands in for ngspice: write(values) gives the time and v(rfout) of the run."""
+    runs = []
+
+    def run_deck(path, folder, header, cells, values=None, run_name=None):
+        runs.append((path.name, values))
+        written = write(values)
+        if written is not None:
+            time, signal = written
+            lines = ["time v(rfout)"] + [f"{t:.12e} {v:.12e}" for t, v in zip(time, signal)]
+            (folder / values["OUTPUT"]).write_text("\n".join(lines) + "\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run_deck", run_deck)
+    return runs
+
+
+def amplifier(values, gain_db=13.5, iip3_dbm=-11.0, drift_db=0.0, stop=None):
+    """Two tones through a gain and a cubic, with an IM3 that can move by drift_db over the run."""
+    stop = float(values["STOP"]) if stop is None else stop
+    first, second = float(values["FIRST"]), float(values["SECOND"])
+    level = tones.dbm(float(values["AMPLITUDE"]) / 2)
+    time = np.arange(0, stop, 10e-12)
+    output = level + gain_db
+    product = output - 2 * (iip3_dbm - level) + drift_db * (1 - time / stop)
+    signal = np.zeros_like(time)
+    for frequency, power in ((first, output), (second, output), (2 * first - second, product), (2 * second - first, product)):
+        signal += amplitude(power) * np.cos(2 * math.pi * frequency * time + 0.4)
+    return time, signal
+
+
+def test_two_tone_run_reads_its_products(monkeypatch, tmp_path):
+    runs = fake_deck(monkeypatch, amplifier)
+    rows = []
+    for level in (-45.0, -40.0):
+        found = linearity.two_tone(tmp_path, "header.spice", "cells.spice", CASE, level)
+        assert found.fundamental == pytest.approx(level + 13.5, abs=1e-3)
+        rows.append((level, found))
+    assert tones.intercept(linearity.intercept_rows(rows))[0] == pytest.approx(-11.0, abs=1e-3)
+    name, values = runs[0]
+    assert name == "two_tone.sp"
+    assert float(values["SECOND"]) - float(values["FIRST"]) == pytest.approx(50e6)
+    assert float(values["STOP"]) == pytest.approx(220e-9)
+    assert tones.dbm(float(values["AMPLITUDE"]) / 2) == pytest.approx(-45.0, abs=1e-4)
+
+
+def test_two_tone_run_that_has_not_settled_fails(monkeypatch, tmp_path):
+    fake_deck(monkeypatch, lambda values: amplifier(values, drift_db=3.0))
+    with pytest.raises(DataError, match="not settled"):
+        linearity.two_tone(tmp_path, "header.spice", "cells.spice", CASE, -45.0)
+
+
+def test_two_tone_run_that_stops_early_fails(monkeypatch, tmp_path):
+    fake_deck(monkeypatch, lambda values: amplifier(values, stop=210e-9))
+    with pytest.raises(DataError, match="cover"):
+        linearity.two_tone(tmp_path, "header.spice", "cells.spice", CASE, -45.0)
+
+
+def test_two_tone_run_without_output_fails(monkeypatch, tmp_path):
+    fake_deck(monkeypatch, lambda values: None)
+    with pytest.raises(DataError, match="missing"):
+        linearity.two_tone(tmp_path, "header.spice", "cells.spice", CASE, -45.0)
+
+
+def test_two_tone_run_with_a_garbled_output_fails(monkeypatch, tmp_path):
+    def garbled(values):
+        (tmp_path / values["OUTPUT"]).write_text("time v(rfout)\n0 0\n1e-12 nan?\n")
+
+    fake_deck(monkeypatch, garbled)
+    with pytest.raises(DataError, match="not numeric"):
+        linearity.two_tone(tmp_path, "header.spice", "cells.spice", CASE, -45.0)
+
+
+def test_one_tone_run_reads_gain_and_second_harmonic(monkeypatch, tmp_path):
+    def tone(values):
+        frequency = float(values["FREQUENCY"])
+        level = tones.dbm(float(values["AMPLITUDE"]) / 2)
+        time = np.arange(0, float(values["STOP"]), 10e-12)
+        signal = amplitude(level + 12.0) * np.cos(2 * math.pi * frequency * time)
+        signal += amplitude(level + 12.0 - 24.0) * np.cos(4 * math.pi * frequency * time + 1.0)
+        return time, signal
+
+    fake_deck(monkeypatch, tone)
+    length = tones.whole_cycles(0.915e9, 20e-9)
+    gain, harmonic = linearity.one_tone(tmp_path, "header.spice", "cells.spice", 0.915e9, -30.0, 300e-9, length, 20e-12)
+    assert gain == pytest.approx(12.0, abs=1e-3)
+    assert harmonic == pytest.approx(-24.0, abs=0.01)
+
+
+def test_every_case_window_lies_on_its_bins():
+    for case in linearity.TWO_TONE.values():
+        tones.check_bins([case.first, case.spacing], case.length)
+        assert case.settle >= max(linearity.EARLIER)
+
+
+# POOL
+
+def test_jobs_default_setting_and_limits(monkeypatch):
+    monkeypatch.delenv(linearity.JOBS_VARIABLE, raising=False)
+    assert linearity.jobs() == 2
+    monkeypatch.setenv(linearity.JOBS_VARIABLE, "3")
+    assert linearity.jobs() == 3
+    assert linearity.jobs(1) == 1
+    for wrong in ("5", "0", "two"):
+        monkeypatch.setenv(linearity.JOBS_VARIABLE, wrong)
+        with pytest.raises(DataError):
+            linearity.jobs()
+
+
+def test_pool_runs_the_longest_first_and_keeps_the_order():
+    started = []
+    lock = threading.Lock()
+
+    def task(name):
+        with lock:
+            started.append(name)
+        return name.upper()
+
+    calls = [(50e-9, task, "short"), (1e-6, task, "long"), (200e-9, task, "middle")]
+    assert linearity.run_all(calls, 1) == ["SHORT", "LONG", "MIDDLE"]
+    assert started == ["long", "middle", "short"]
+
+
+def test_pool_raises_the_first_failure():
+    def task(seconds):
+        clock.sleep(seconds)
+        if seconds:
+            raise DataError("ngspice exited with 1")
+        return seconds
+
+    with pytest.raises(DataError, match="exited"):
+        linearity.run_all([(1, task, 0.01), (2, task, 0.0), (3, task, 0.0)], 2)
