@@ -115,19 +115,22 @@ crossings: setup rtl layout
 flow: setup
 	bash flow/run.sh build/flow
 
-# TWO-TONE IIP3 AND P1DB, OUTSIDE CI
+# LINEARITY, OUTSIDE CI
 # The model bench gives each corner's netlists and parameters, and linearity.py then runs the
-# whole amplifier with tones 1 and 5 MHz apart and a single-tone sweep, about an hour on two cores.
+# whole amplifier: two tones 1, 5, 20 and 50 MHz apart at 2.4 GHz and 20 MHz apart at 0.915 GHz,
+# and single-tone sweeps at 2.4 and 0.915 GHz for P1dB and the second harmonic. The sweeps alone
+# also run at COMPRESSION_CORNERS.
 IIP3_CORNERS := tt,ss_hot
+COMPRESSION_CORNERS := ss_cold
 IIP3_JOBS ?= 2
 IIP3_RUNS := build/iip3
 
 iip3: setup rtl layout
 	rm -rf $(IIP3_RUNS)
-	$(SIGNOFF) sim signoff/hayloft.toml model --corner $(IIP3_CORNERS) --samples 0 -j $(IIP3_JOBS) \
+	$(SIGNOFF) sim signoff/hayloft.toml model --corner $(IIP3_CORNERS),$(COMPRESSION_CORNERS) --samples 0 -j $(IIP3_JOBS) \
 		--out $(IIP3_RUNS)/model || echo "iip3: signoff sim reported a missed row or a failed run"
-	$(PYTHON) benches/model/linearity.py --jobs $(IIP3_JOBS) $(IIP3_RUNS)/linearity.rst \
-		$(IIP3_RUNS)/model/spec/model $(IIP3_CORNERS)
+	$(PYTHON) benches/model/linearity.py --jobs $(IIP3_JOBS) --compression-corners $(COMPRESSION_CORNERS) \
+		$(IIP3_RUNS)/linearity.rst $(IIP3_RUNS)/model/spec/model $(IIP3_CORNERS)
 
 # GENERATED TABLES
 gmid:
