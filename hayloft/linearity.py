@@ -29,13 +29,14 @@ class TwoToneCase(NamedTuple):
 
 
 # The 0.915 GHz window is four beats, so that 0.915 GHz lies on a 5 MHz bin. The settling
-# times come from long runs at tt in which IM3 stopped moving after 100 ns, and after 260 ns at
-# 5 MHz, where stage 3 rings near 10 MHz.
+# times come from 500 to 600 ns runs at tt, read in windows started every 1 to 20 ns: IM3 rings
+# at the beat for 150 ns with tones 20 and 50 MHz apart, and near 10 MHz for 260 ns with tones
+# 5 MHz apart.
 TWO_TONE = {case.name: case for case in (
     TwoToneCase("2g4_1mhz", 2.400e9, 1e6, 1e-6, 300e-9, 10e-12),
     TwoToneCase("2g4_5mhz", 2.400e9, 5e6, 200e-9, 300e-9, 10e-12),
     TwoToneCase("2g4_20mhz", 2.400e9, 20e6, 50e-9, 250e-9, 10e-12),
-    TwoToneCase("2g4_50mhz", 2.400e9, 50e6, 20e-9, 200e-9, 10e-12),
+    TwoToneCase("2g4_50mhz", 2.400e9, 50e6, 20e-9, 250e-9, 10e-12),
     TwoToneCase("0g915_20mhz", 0.915e9, 20e6, 200e-9, 250e-9, 20e-12),
 )}
 
