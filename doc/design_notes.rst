@@ -374,6 +374,53 @@ The IM3 slopes are 2.73 and 3.00 at tt and 2.82 and 3.01 at ss_hot, so the 1 MHz
 
 The planted fault l1_loss_decimal puts the decimal point of L1's loss resistor one place out (49.8 ohm). At tt, before the bias cell was replaced, it moved the model's NF from 3.36 to 6.55 dB and its S21 from 13.53 to 10.22 dB, and the sparam bench read an NF of 6.62 dB, so the row nf_band fails. The whole run at commit 27bde22 still catches it.
 
+Linearity
+---------
+
+The linearity bench (benches/linearity/run.py) drives the whole amplifier, lna_analog with 50 ohm ports, enabled and unmuted, with two tones of equal available power on the netlists that signoff gives it. Each case runs at -45 and -40 dBm a tone, and IIP3 is read at -45 dBm. The run fails without a figure unless the fundamental and IM3 slopes between the two levels are 1 and 3 within 0.1 and 0.3. The bench also prints each IM3 slope and the upper IM3 product less the lower one at -45 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Tones (GHz)
+     - Window (ns)
+     - Window starts at (ns)
+     - Largest step (ps)
+   * - 2g4_5mhz
+     - 2.400 and 2.405
+     - 200, one beat
+     - 300
+     - 10
+   * - 2g4_20mhz
+     - 2.400 and 2.420
+     - 50, one beat
+     - 250
+     - 10
+   * - 2g4_50mhz
+     - 2.400 and 2.450
+     - 20, one beat
+     - 250
+     - 10
+   * - 0g915_20mhz
+     - 0.915 and 0.935
+     - 200, four beats
+     - 250
+     - 20
+   * - 2g4_1mhz (``make iip3`` only)
+     - 2.400 and 2.401
+     - 1000, one beat
+     - 300
+     - 10
+
+Every window holds whole cycles of the first tone and of the spacing, so that each product lies on a bin. The output is fitted by least squares on the simulator's own time points, with every product up to the third harmonic band in the fit. The 0.915 GHz window is four beats long because 0.915 GHz is not a multiple of 20 MHz.
+
+The window starts late because the output settles slowly after the tones start. In runs of 500 to 600 ns at tt read in windows started every 1 to 20 ns, IM3 rang at the beat for about 150 ns with tones 20 and 50 MHz apart, and near 10 MHz for 260 ns with tones 5 MHz apart (Design failures, Linearity). Each run therefore also reads its window started 25, 50, 75 and 100 ns earlier, and fails unless each IM3 lies within 0.1 dB of the last one. The four starts see a ring of any phase at no cost in simulated time.
+
+The decks run at a reltol of 1e-4 with KLU and a fixed largest step. With tones 5 MHz apart at -45 dBm, this reads the intercept 0.01 dB from a run at 1e-6, where 1e-5 read 0.10 dB away (Design failures, Linearity). The eight decks run on a pool of two threads, each one ngspice on one thread. The environment variable HAYLOFT_LINEARITY_JOBS sets from 1 to 4 threads. The bench took 6.9 minutes at tt on a shared machine (``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` at commit 656e3bc, both drawn cells extracted), and the 5 MHz decks took 3 of them.
+
+``make iip3`` runs the same decks through benches/model/linearity.py, outside CI, after the model bench at each corner. At tt and ss_hot it runs every case above. IIP2 is read from the 2.4 GHz runs with tones 20 MHz apart, for the difference product at 20 MHz and the sum product at 4.82 GHz, with slopes of 1 and 2 checked within 0.1 and 0.2. A single tone at 2.4 and at 0.915 GHz, at -30 dBm and from -20 to -4 dBm in 2 dB steps, gives the gain over 20 ns of whole cycles from 300 ns, and the input P1dB is interpolated where the gain has fallen 1 dB below the gain at -30 dBm. The -30 dBm run at 0.915 GHz also gives the second harmonic at 1.83 GHz in dBc. The single-tone sweeps alone also run at ss_cold. The table (build/iip3/linearity.rst) has one row a figure and one column a corner. Its model rows take ``model.iip3_dbm(parameters, frequency, spacing)`` at the first tone once hayloft/model.py has it, and until then the quasi-static ``model.respond(parameters, frequency).iip3_dbm``, the same at every spacing. The second harmonic gets a model row once ``model.second_harmonic_dbc`` exists. The table's first line says which of these were used.
+
 Wake-up sequencer
 -----------------
 

@@ -100,3 +100,9 @@ Model
 - **An output term 36 times the input term.** The first quadrature tones started at a phase of 90 degrees, so each driven output port stepped to its peak at time zero. The 10 nF port capacitor then recovered slowly through the node, and the harmonic fit read that recovery as a third harmonic that grew in proportion to the drive (the normalised value fell by 3.2 times from 20 to 40 mV). The fit gave a12 of 0.68 A/V^3 for the matching pair and a model IIP3 of -19.7 dBm. The quadrature ports now start a quarter period late, and a12 is 0.008 A/V^3.
 - **Model IIP3 against the transistors with tones 5 MHz apart (budget not met).** The model gives -6.26 dBm at tt and -4.63 dBm at ss_hot. The transistors read -6.43 and -5.24 dBm with tones 1 MHz apart, within the 1 dB budget, but -8.13 and -7.78 dBm with tones 5 MHz apart, 1.87 and 3.15 dB under the model (``make iip3``, extracted core). The model is quasi-static, so it cannot follow the spacing. The gate-bias networks have their corners at 2 to 4 MHz, and above them the products at f2 - f1 that the stages make reach each gate and mix with the tones once more. A scratch run at tt, with a copy of the extracted core whose six gate resistors were cut to a tenth of their length (corners above 20 MHz), read -5.95 dBm at 5 MHz (-45 dBm a tone, products from 220 ns). Tones 25 and 50 MHz apart, in a short run with only 20 ns of settling, read about -11 dBm. Matching the model at 5 MHz would need the second-order terms of each stage and the impedance of every node at f2 - f1, which the model does not have.
 - **Model IIP3 apart from the transistors again with the new bias (open).** ``make iip3`` at commit 27bde22, with both drawn cells extracted, reads -5.93 and -6.84 dBm at 1 MHz spacing at tt and ss_hot, against -3.54 and -5.29 dBm from the model. The model had been within 0.2 and 0.6 dB of the transistors with the bias that followed the supply. The model's figure at tt moved by 2.7 dB while the transistors moved by 0.5 dB, and no run has yet shown which fitted term moved.
+
+Linearity
+---------
+
+- **A settling check that a 50 MHz ring passed.** Windows started 40 ns apart in a 600 ns run with tones 50 MHz apart (tt, -45 dBm, both cells extracted) agreed within 0.02 dB from 100 ns, so the first linearity bench (commit 158ed67) started that window at 200 ns. Its own check, which reads the window started 25 to 100 ns earlier, failed at tt because IM3 moved by 0.105 dB from 125 to 200 ns. Windows started every 2 ns showed IM3 ringing at the 20 ns beat, by up to 0.17 dB either side at 100 ns and 0.02 dB at 150 ns, which every start 40 ns apart had sampled at one phase. The 50 MHz window now starts at 250 ns, and the check reads starts 25 ns apart so that no ring shares their spacing. With tones 5 MHz apart IM3 rings near 10 MHz and moved by up to 0.25 dB before 260 ns, so that window starts at 300 ns.
+- **A numerical floor under IM3 at -45 dBm.** With tones 5 MHz apart at tt and -45 dBm a tone, IM3 is about 1 uV at RFOUT, and the intercept read from 300 ns depended on the solver settings: -7.927 dBm at a reltol of 1e-6 and a 10 ps step, -7.829 dBm at 1e-5 and 10 ps (the settings of ``make iip3`` until then, whose step control took 8.6 ps on average), -7.937 dBm at 1e-4 and 10 ps, and -7.882 dBm at 1e-4 and 20 ps. At -35 dBm, 1e-5 at 10 ps and 1e-4 at 20 ps agreed within 0.02 dB, so the spread is a floor and not the circuit. The decks now run at 1e-4 with KLU on a fixed 10 ps step at 2.4 GHz, which is also 1.4 times faster than 1e-5. These were scratch runs of benches/linearity/two_tone.sp on the netlists of ``signoff sim signoff/hayloft.toml model --corner tt`` at commit 38a0fe3, both cells extracted.
