@@ -8,8 +8,8 @@ from hayloft.wrdata import DataError
 DECKS = spice.ROOT / "benches" / "linearity"
 SETTLED_DB = 0.1
 # The settling check reads the same window started up to 100 ns sooner, which costs no
-# simulated time. Four starts 25 ns apart see stage 3 ringing near 10 MHz at any phase, and
-# the earliest holds the rest of a 73 ns decay to a third of what it moved.
+# simulated time. Starts 25 ns apart catch a ring at 10, 20 or 50 MHz at more than one phase,
+# and the earliest holds the rest of a 73 ns decay to a third of what it moved.
 EARLIER = (100e-9, 75e-9, 50e-9, 25e-9)
 JOBS_VARIABLE = "HAYLOFT_LINEARITY_JOBS"
 MOST_JOBS = 4

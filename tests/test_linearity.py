@@ -1,6 +1,8 @@
+import importlib.util
 import math
 import threading
 import time as clock
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +11,7 @@ from hayloft import linearity, spice, tones
 from hayloft.rf import Z0
 from hayloft.wrdata import DataError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASE = linearity.TwoToneCase("2g4_50mhz", 2.4e9, 50e6, 20e-9, 200e-9, 10e-12)
 
 
@@ -148,3 +151,52 @@ def test_pool_raises_the_first_failure():
 
     with pytest.raises(DataError, match="exited"):
         linearity.run_all([(1, task, 0.01), (2, task, 0.0), (3, task, 0.0)], 2)
+
+
+# BENCH
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("linearity_bench", ROOT / "benches" / "linearity" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_environment(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", linearity.JOBS_VARIABLE: "2"}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def spacing_intercept(values):
+    """A different IIP3 for each case, so that a figure under the wrong name is caught."""
+    first, spacing = float(values["FIRST"]), float(values["SECOND"]) - float(values["FIRST"])
+    return -6.0 - spacing / 1e7 - (4.0 if first < 1e9 else 0.0)
+
+
+def test_bench_prints_each_case_under_its_own_name(monkeypatch, tmp_path, capsys):
+    bench = load_bench()
+    bench_environment(monkeypatch, tmp_path)
+    fake_deck(monkeypatch, lambda values: amplifier(values, iip3_dbm=spacing_intercept(values)))
+    assert bench.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = {"2g4_5mhz": -6.5, "2g4_20mhz": -8.0, "2g4_50mhz": -11.0, "0g915_20mhz": -12.0}
+    for name, iip3 in expected.items():
+        assert float(figures[f"iip3_{name}_dbm"]) == pytest.approx(iip3, abs=2e-3)
+        assert float(figures[f"im3_slope_{name}"]) == pytest.approx(3.0, abs=1e-3)
+        assert float(figures[f"im3_asymmetry_{name}_db"]) == pytest.approx(0.0, abs=1e-3)
+    assert len(figures) == 12
+
+
+def test_bench_with_a_slope_off_prints_no_figure(monkeypatch, tmp_path, capsys):
+    bench = load_bench()
+    bench_environment(monkeypatch, tmp_path)
+
+    def flattened(values):
+        level = tones.dbm(float(values["AMPLITUDE"]) / 2)
+        return amplifier(values, iip3_dbm=-11.0 + 0.4 * (level + 45))
+
+    fake_deck(monkeypatch, flattened)
+    with pytest.raises(DataError, match="slopes"):
+        bench.main()
+    assert capsys.readouterr().out == ""

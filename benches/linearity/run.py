@@ -20,13 +20,13 @@ def main():
     count = linearity.jobs()
 
     cases = [linearity.TWO_TONE[name] for name in CASES]
-    calls = [(case.settle + case.length, linearity.two_tone, folder, header, cells, case, level)
-             for case in cases for level in LEVELS]
-    results = linearity.run_all(calls, count)
+    plan = [(case, level) for case in cases for level in LEVELS]
+    results = linearity.run_all([(case.settle + case.length, linearity.two_tone, folder, header, cells, case, level)
+                                 for case, level in plan], count)
 
     figures = {}
     for case in cases:
-        found = [(call[6], result) for call, result in zip(calls, results) if call[5] is case]
+        found = [(level, result) for (planned, level), result in zip(plan, results) if planned is case]
         linearity.describe_two_tone(case, found, sys.stderr)
         iip3, _, slope = tones.intercept(linearity.intercept_rows(found))
         lowest = min(found, key=lambda pair: pair[0])[1]
