@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hayloft import linearity, spice, tones
+from hayloft import linearity, model, spice, tones
 from hayloft.rf import Z0
 from hayloft.wrdata import DataError
+from tests.test_model import cubic_path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = linearity.TwoToneCase("2g4_50mhz", 2.4e9, 50e6, 20e-9, 200e-9, 10e-12)
@@ -200,3 +201,68 @@ def test_bench_with_a_slope_off_prints_no_figure(monkeypatch, tmp_path, capsys):
     with pytest.raises(DataError, match="slopes"):
         bench.main()
     assert capsys.readouterr().out == ""
+
+
+# MAKE IIP3
+
+def load_sweep():
+    spec = importlib.util.spec_from_file_location("make_iip3", ROOT / "benches" / "model" / "linearity.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_runs(tmp_path, corners):
+    """Folders as the model bench leaves them, with a parameter file of a plain amplifier."""
+    runs = tmp_path / "model" / "spec" / "model"
+    for corner in corners:
+        (runs / corner).mkdir(parents=True)
+        (runs / corner / "header.spice").write_text("* tt\n")
+        (runs / corner / "cells.spice").write_text("* The cells of bench model\n* lna_core, extracted by Magic\n")
+        model.write_parameters(runs / corner / "model_parameters.json", cubic_path(-0.05))
+    (tmp_path / "model" / "spice").mkdir()
+    (tmp_path / "model" / "spice" / ".spiceinit").write_text(spice.SPICEINIT)
+    return runs
+
+
+def sweep_deck(values):
+    """Two tones with IIP3 of -11 dBm and IIP2 of 20 dBm, or one tone that compresses 1 dB at -9 dBm."""
+    level = tones.dbm(float(values["AMPLITUDE"]) / 2)
+    time = np.arange(0, float(values["STOP"]), 10e-12)
+    if "FREQUENCY" in values:
+        frequency = float(values["FREQUENCY"])
+        knee = -9.0 - 10 * math.log10(math.sqrt(10 ** 0.1 - 1))
+        output = level + 12.0 - 10 * math.log10(1 + 10 ** ((level - knee) / 5))
+        signal = amplitude(output) * np.cos(2 * math.pi * frequency * time)
+        return time, signal + amplitude(output - 24.0) * np.cos(4 * math.pi * frequency * time)
+    time, signal = amplifier(values, gain_db=12.0, iip3_dbm=-11.0)
+    first, second = float(values["FIRST"]), float(values["SECOND"])
+    for frequency in (second - first, first + second):
+        signal += amplitude(2 * level + 12.0 - 20.0) * np.cos(2 * math.pi * frequency * time)
+    return time, signal
+
+
+def test_make_iip3_table_of_known_signals(monkeypatch, tmp_path, capsys):
+    sweep = load_sweep()
+    runs = model_runs(tmp_path, ["tt", "ss_cold"])
+    fake_deck(monkeypatch, sweep_deck)
+    monkeypatch.setattr(sweep, "TWO_TONE", ("2g4_20mhz", "0g915_20mhz"))
+    monkeypatch.setattr(sweep, "COMPRESSION_DBM", (-30.0, -20.0, -14.0, -10.0, -8.0, -6.0))
+    table = tmp_path / "linearity.rst"
+    monkeypatch.setattr("sys.argv", ["linearity.py", "--jobs", "2", "--compression-corners", "ss_cold", str(table), str(runs), "tt"])
+    assert sweep.main() == 0
+
+    rows = {}
+    lines = table.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("   * - ") and not line.endswith("Figure"):
+            rows[line[7:]] = [cell.strip()[2:] for cell in lines[index + 1:index + 3]]
+    assert float(rows["IIP3 at 2.4 GHz, tones 20 MHz apart, transistors (dBm)"][0]) == pytest.approx(-11.0, abs=0.01)
+    assert rows["IIP3 at 0.915 GHz, tones 20 MHz apart, transistors (dBm)"][1] == "not run"
+    assert float(rows["IIP2 at 2.4 GHz, tones 20 MHz apart, difference product at 20 MHz (dBm)"][0]) == pytest.approx(20.0, abs=0.01)
+    assert float(rows["IIP2 at 2.4 GHz, tones 20 MHz apart, sum product at 4.82 GHz (dBm)"][0]) == pytest.approx(20.0, abs=0.01)
+    for corner in range(2):
+        assert float(rows["Input P1dB at 2.4 GHz (dBm)"][corner]) == pytest.approx(-9.0, abs=0.05)
+        assert float(rows["Input P1dB at 0.915 GHz (dBm)"][corner]) == pytest.approx(-9.0, abs=0.05)
+        assert float(rows["Second harmonic of a -30 dBm tone at 0.915 GHz, at 1.83 GHz, transistors (dBc)"][corner]) == pytest.approx(-24.0, abs=0.01)
+    assert "model" in capsys.readouterr().out

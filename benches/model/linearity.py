@@ -149,34 +149,34 @@ def main():
         print(note)
 
     # RUNS
-    calls = []
+    plan, calls = [], []
     for name, (folder, header, cells, _, _) in corners.items():
         if name in full:
             for case in (linearity.TWO_TONE[key] for key in TWO_TONE):
                 products = ("intermodulation", *SECOND_ORDER_PRODUCTS) if case.name == SECOND_ORDER else ("intermodulation",)
                 for level in TWO_TONE_DBM:
+                    plan.append((name, case, level))
                     calls.append((case.settle + case.length, linearity.two_tone, folder, header, cells, case, level, products))
         for frequency in COMPRESSION_FREQUENCIES:
             length = tones.whole_cycles(frequency, COMPRESSION_WINDOW)
             for level in COMPRESSION_DBM:
+                plan.append((name, frequency, level))
                 calls.append((COMPRESSION_SETTLE + length, linearity.one_tone, folder, header, cells, frequency, level,
                               COMPRESSION_SETTLE, length, COMPRESSION_STEP))
     results = linearity.run_all(calls, count)
 
     # FIGURES
     rows = {}
-    for name, (folder, _, _, parameters_path, _) in corners.items():
+    for name, (_, _, _, parameters_path, _) in corners.items():
         print(f"== {name}")
         parameters = model.load_parameters(parameters_path)
         figures = {}
         if name in full:
             for case in (linearity.TWO_TONE[key] for key in TWO_TONE):
-                found = [(call[6], result) for call, result in zip(calls, results)
-                         if call[1] is linearity.two_tone and call[2] == folder and call[5] is case]
+                found = [(level, result) for (where, what, level), result in zip(plan, results) if where == name and what is case]
                 figures.update(two_tone_figures(case, found, parameters, sys.stdout))
         for frequency in COMPRESSION_FREQUENCIES:
-            found = [(call[6], result) for call, result in zip(calls, results)
-                     if call[1] is linearity.one_tone and call[2] == folder and call[5] == frequency]
+            found = [(level, result) for (where, what, level), result in zip(plan, results) if where == name and what == frequency]
             figures.update(compression_figures(frequency, found, parameters, sys.stdout))
         for label, value in figures.items():
             rows.setdefault(label, {})[name] = value
