@@ -328,3 +328,79 @@ The plan for large signals and the whole macro was reviewed before it was built,
      - Nothing may resonate: each stage's 10 MHz figure no higher than the larger of its 1 and 100 MHz figures. The datasheet gives every figure and the ripple that it allows.
      - ripple bench at tt, rows ripple_stage1 to ripple_stage3
      - Partly met. Stage 1 meets the row (ratio 0.87). Stage 2 (1.07) and stage 3 (8.47, a peak of 30.9% at 10 MHz) are listed. The datasheet gives the figures.
+
+Review of the large-signal runs
+-------------------------------
+
+The amplifier with both drawn cells extracted was read again at large signal, with the benches, notes and pending list and a CI run on a clean clone. Status gives the runs named in each row, with both drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - L1
+     - IIP3 at 2.4 GHz falls with the tone spacing, from -5.3 dBm with tones 1 MHz apart to -11.7 dBm at 20 MHz, and is -14.5 dBm at 0.915 GHz with tones 20 MHz apart. Above the 2 to 4 MHz corners of the gate-bias networks each drain is a current-source node at the difference frequency.
+     - major
+     - A circuit change chosen after the option table of the design notes (Q1), with the drain-tied PMOS resistors kept (Q2). Budgets of -8 dBm at 2.4 GHz for every spacing from 1 to 50 MHz at tt and ss_hot, and -11 dBm at 0.915 GHz at tt.
+     - linearity bench at tt (rows iip3_2g4_5mhz, iip3_2g4_20mhz, iip3_2g4_50mhz, iip3_0g915_20mhz), ``make iip3`` for 1 MHz and ss_hot
+     - L1_STATUS
+   * - L2
+     - The model's IIP3 is the same at every spacing, 2.4 dB above the transistors at 1 MHz and 8 dB above at 20 MHz.
+     - major
+     - Each node's impedance at the difference frequency and each stage's second-order terms in the model, from the block benches. Budgets of 1 dB on IIP3 and 2 dB on the second harmonic.
+     - tests/test_model.py, model bench, ``make iip3``
+     - L2_STATUS
+   * - L3
+     - After a 1 us, 0 dBm blocker the stage currents take 388 ns at ss_cold to come back within 2%, and stage 3 draws nearly three times its current during the blocker.
+     - major
+     - A budget of 200 ns at every corner.
+     - blocker bench at every corner, row blocker_recovery
+     - L3_STATUS
+   * - L4
+     - A 180 mV supply step moves the stage 3 current by -99 and +179% and rings at 9 to 11 MHz, and 10 mV of ripple moves it by 12.9% at 10 MHz against 3.3% at 1 and 100 MHz.
+     - major
+     - Find the loop that rings and damp it, with no stage's 10 MHz figure above the larger of its 1 and 100 MHz figures (Q5). The datasheet gives each stage's figures and the ripple that they allow.
+     - ripple bench at tt, rows ripple_stage1 to ripple_stage3
+     - L4_STATUS
+   * - L5
+     - The even-order products of the single-ended path and the compression were nowhere in the datasheet.
+     - minor
+     - The second harmonic, IIP2 and input P1dB at both bands in the datasheet, with their runs and the model's second harmonic.
+     - ``make iip3``
+     - L5_STATUS
+   * - L6
+     - The worst NF is at 0.8 GHz, where the cancelling pair's own noise is 72% of the output noise.
+     - minor
+     - No corner worse after the L1 to L4 changes, and 3.5 dB at tt wanted. The design notes give the noise by device and where the 12 mW goes.
+     - sparam bench at every corner, ``make noise-table``
+     - L6_STATUS
+   * - L7
+     - The supply bench read an operating point, the device comments gave old currents, the notes put the pole at W near 1 GHz, and crossing_s22 had no attempts.
+     - minor
+     - A transient supply bench, the measured currents beside the devices, the measured pole, and three attempts for crossing_s22.
+     - supply bench, design notes (Node W), doc/attempts (s22_*)
+     - Met. The supply bench is a transient that agrees with the operating points within 0.001% on the schematic at tt. The comments give 1.74, 2.50 and 1.68 mA. The pole at W is 1.49 to 1.63 GHz from the impedance at W and v(W)/v(X) falls 3 dB at 2.00 GHz. crossing_s22 has three attempts, and the output termination at 110 ohm that meets it costs the S21 budget at ss_cold, so it stays listed.
+   * - L8
+     - After EN falls the supply current takes about 0.6 us at tt to fall under 5 uA, which the datasheet did not say.
+     - minor
+     - The time from EN low to the power-down current in the datasheet.
+     - shutdown bench at the five corners (``make shutdown``)
+     - L8_STATUS
+   * - L9
+     - ``make sim`` stopped after the sparam run on a clean clone, because ``signoff sim`` exits non-zero when a row misses at tt.
+     - major
+     - ``make sim`` runs every bench that it names and draws its plot whatever rows miss, lists the missed rows, and fails only when a run fails. ``.ci/run`` runs it.
+     - ``make sim`` in ``.ci/run``, tests/test_sim_summary.py
+     - L9_STATUS
+   * - L10
+     - The review tables were missing.
+     - minor
+     - The tables Q1 to Q5 and L1 to L10 in this document.
+     - this document
+     - Met.

@@ -106,8 +106,11 @@ def two_tone(folder, header, cells, case, level, products=("intermodulation",)):
     return found[-1]
 
 
-def one_tone(folder, header, cells, frequency, level, settle, length, step):
-    """Gain (dB) and second harmonic (dBc) of a single tone at level (dBm), read over the window from settle."""
+def one_tone(folder, header, cells, frequency, level, settle, length, step, harmonic=True):
+    """Gain (dB) and second harmonic (dBc) of a single tone at level (dBm), read over the window from settle.
+
+    With harmonic false the harmonic is neither checked for settling nor returned (None).
+    """
     name = f"one_tone_{frequency / 1e6:g}mhz_{-level:g}dbm"
     spice.run_deck(DECKS / "one_tone.sp", folder, header, cells, run_name=name, values={
         "AMPLITUDE": f"{tones.emf(level):.6g}",
@@ -120,6 +123,8 @@ def one_tone(folder, header, cells, frequency, level, settle, length, step):
     found = [tones.harmonics_dbm(time, columns["v(rfout)"], frequency, start, length) for start in starts(settle)]
     # The gain feeds a 1 dB compression, so it is held four times tighter than the products.
     settled(name, [levels[0] for levels in found], "gain", settle, SETTLED_DB / 4)
+    if not harmonic:
+        return found[-1][0] - level, None
     settled(name, [levels[1] - levels[0] for levels in found], "second harmonic", settle)
     return found[-1][0] - level, found[-1][1] - found[-1][0]
 

@@ -109,6 +109,24 @@ def test_one_tone_run_reads_gain_and_second_harmonic(monkeypatch, tmp_path):
     assert harmonic == pytest.approx(-24.0, abs=0.01)
 
 
+def test_one_tone_holds_only_a_harmonic_that_it_gives_to_the_settling_check(monkeypatch, tmp_path):
+    def drifting(values):
+        frequency = float(values["FREQUENCY"])
+        level = tones.dbm(float(values["AMPLITUDE"]) / 2)
+        time = np.arange(0, float(values["STOP"]), 10e-12)
+        signal = amplitude(level + 12.0) * np.cos(2 * math.pi * frequency * time)
+        signal += amplitude(level + 12.0 - 24.0) * (1 + time / 300e-9) * np.cos(4 * math.pi * frequency * time + 1.0)
+        return time, signal
+
+    fake_deck(monkeypatch, drifting)
+    length = tones.whole_cycles(2.4e9, 20e-9)
+    gain, harmonic = linearity.one_tone(tmp_path, "header.spice", "cells.spice", 2.4e9, -4.0, 300e-9, length, 10e-12, harmonic=False)
+    assert gain == pytest.approx(12.0, abs=1e-3)
+    assert harmonic is None
+    with pytest.raises(DataError, match="second harmonic moves"):
+        linearity.one_tone(tmp_path, "header.spice", "cells.spice", 2.4e9, -4.0, 300e-9, length, 10e-12)
+
+
 def test_every_case_window_lies_on_its_bins():
     for case in linearity.TWO_TONE.values():
         tones.check_bins([case.first, case.spacing], case.length)

@@ -99,9 +99,9 @@ def two_tone_figures(case, results, parameters, stream):
 
 
 def compression_figures(frequency, results, parameters, stream):
-    print(f"single tone at {frequency / 1e9:g} GHz: input (dBm), gain (dB), second harmonic (dBc)", file=stream)
+    print(f"single tone at {frequency / 1e9:g} GHz: input (dBm), gain (dB), second harmonic (dBc) where read", file=stream)
     for level, (gain, harmonic) in sorted(results):
-        print(f"  {level:7.2f}  {gain:7.3f}  {harmonic:7.2f}", file=stream)
+        print(f"  {level:7.2f}  {gain:7.3f}" + (f"  {harmonic:7.2f}" if harmonic is not None else ""), file=stream)
     p1db = tones.compression_point([(level, gain) for level, (gain, _) in results])
     print(f"  input P1dB {p1db:.2f} dBm", file=stream)
     figures = {f"Input P1dB at {frequency / 1e9:g} GHz (dBm)": p1db}
@@ -147,8 +147,11 @@ def main():
             length = tones.whole_cycles(frequency, COMPRESSION_WINDOW)
             for level in COMPRESSION_DBM:
                 plan.append((name, frequency, level))
+                # Only the harmonic that the table gives is held to the settling check, since deep in
+                # compression the bias shifts slowly and moves the harmonic, but not the gain, for longer.
+                harmonic = frequency == HARMONIC_FREQUENCY and level == HARMONIC_DBM
                 calls.append((COMPRESSION_SETTLE + length, linearity.one_tone, folder, header, cells, frequency, level,
-                              COMPRESSION_SETTLE, length, COMPRESSION_STEP))
+                              COMPRESSION_SETTLE, length, COMPRESSION_STEP, harmonic))
     results = linearity.run_all(calls, count)
 
     # FIGURES
