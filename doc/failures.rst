@@ -113,3 +113,143 @@ Linearity
 
 - **A settling check that a 50 MHz ring passed.** Windows started 40 ns apart in a 600 ns run with tones 50 MHz apart (tt, -45 dBm, both cells extracted) agreed within 0.02 dB from 100 ns, so the first linearity bench (commit 158ed67) started that window at 200 ns. Its own check, which reads the window started 25 to 100 ns earlier, failed at tt because IM3 moved by 0.105 dB from 125 to 200 ns. Windows started every 2 ns showed IM3 ringing at the 20 ns beat, by up to 0.17 dB either side at 100 ns and 0.02 dB at 150 ns, which every start 40 ns apart had sampled at one phase. The 50 MHz window now starts at 250 ns, and the check reads starts 25 ns apart so that no ring shares their spacing. With tones 5 MHz apart IM3 rings near 10 MHz and moved by up to 0.25 dB before 260 ns, so that window starts at 300 ns.
 - **A numerical floor under IM3 at -45 dBm.** With tones 5 MHz apart at tt and -45 dBm a tone, IM3 is about 1 uV at RFOUT, and the intercept read from 300 ns depended on the solver settings: -7.927 dBm at a reltol of 1e-6 and a 10 ps step, -7.829 dBm at 1e-5 and 10 ps (the settings of ``make iip3`` until then, whose step control took 8.6 ps on average), -7.937 dBm at 1e-4 and 10 ps, and -7.882 dBm at 1e-4 and 20 ps. At -35 dBm, 1e-5 at 10 ps and 1e-4 at 20 ps agreed within 0.02 dB, so the spread is a floor and not the circuit. The decks now run at 1e-4 with KLU on a fixed 10 ps step at 2.4 GHz, which is also 1.4 times faster than 1e-5. These were scratch runs of benches/linearity/two_tone.sp on the netlists of ``signoff sim signoff/hayloft.toml model --corner tt`` at commit 38a0fe3, both cells extracted.
+
+
+Large signals
+-------------
+
+- **Slow recovery after a blocker (open).** The blocker bench reads 463 ns at ss_cold and 283 ns at ff_hot against the 200 ns row (blocker_recovery). The stage currents follow X back. While the 0 dBm blocker is on, the rectified current lifts the mean of Y and W by 105 and 128 mV at ss_cold, and the PMOS gates follow them through their bias resistors. When it stops, the mean of Y falls by about 240 mV within a few nanoseconds, and CF1 couples that step into X, which holds 37 pF with the 22 pF source block (5 pF times 0.24 V over 37 pF, or 32 mV). X then returns through the 2.5 kohm X resistor with a time constant of about 95 ns. This is the path that held the bias 2.34% off at ready (Signal path). Every stage gate sits on X, or on a drain that follows X, behind a network of 40 to 73 ns, close to X's own, so each gate first follows X and then crosses over by up to 7 mV and returns with it. The cancelling pair has both its gates on X behind the two longest networks, so stage 2 comes back last, with a tail of 120 to 170 ns. The bias loop is not the cause, since VB is within 0.5 mV of its idle value from 200 ns on. The table gives the means over ten blocker periods in a copy of the ss_cold deck that also saves the nodes (run base_ss_cold_probe, commit 7159a01, both drawn cells extracted, 463 ns as the bench). Currents are in % of their idle value and voltages in mV from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Idle
+     - During the blocker
+     - 5 ns after
+     - 100 ns after
+     - 200 ns after
+     - 300 ns after
+     - 400 ns after
+   * - Stage 1 current
+     - 1.192 mA
+     - +37.2%
+     - -46.9%
+     - +1.0%
+     - +6.2%
+     - +3.3%
+     - +1.3%
+   * - Stage 2 current
+     - 1.714 mA
+     - +14.7%
+     - -60.4%
+     - -5.3%
+     - +6.6%
+     - +5.6%
+     - +3.1%
+   * - Stage 3 current
+     - 1.150 mA
+     - +279.7%
+     - +43.4%
+     - -14.5%
+     - +4.7%
+     - +5.6%
+     - +2.7%
+   * - X
+     - 0 mV
+     - +1.0
+     - -32.3
+     - -19.1
+     - -6.8
+     - -2.3
+     - -0.8
+   * - Y
+     - 548 mV
+     - +104.9
+     - -69.4
+     - -36.9
+     - -10.6
+     - -3.0
+     - -0.9
+   * - W
+     - 540 mV
+     - +128.4
+     - -28.3
+     - -12.5
+     - -14.0
+     - -5.7
+     - -2.2
+   * - OUT
+     - 498 mV
+     - -0.7
+     - +776.5
+     - -297.7
+     - -48.1
+     - -8.6
+     - -1.9
+   * - Gate of M1P
+     - 548 mV
+     - +106.0
+     - +64.3
+     - +2.1
+     - -5.6
+     - -3.2
+     - -1.3
+   * - Gate of M2N
+     - 892 mV
+     - +0.3
+     - -31.8
+     - +2.0
+     - +5.4
+     - +2.8
+     - +1.1
+   * - Gate of M3P
+     - 540 mV
+     - +129.6
+     - +86.1
+     - +6.9
+     - -5.9
+     - -5.5
+     - -3.2
+   * - Gate of M4N
+     - 892 mV
+     - -0.2
+     - -31.7
+     - -2.8
+     - +5.9
+     - +4.7
+     - +2.6
+   * - Gate of M5P
+     - 498 mV
+     - -2.4
+     - -134.5
+     - +45.1
+     - -2.0
+     - -6.5
+     - -3.4
+   * - Gate of M6N
+     - 892 mV
+     - -1.0
+     - -124.5
+     - +0.2
+     - +6.5
+     - +4.8
+     - +2.2
+   * - VB of the bias cell
+     - 892 mV
+     - -0.1
+     - -34.7
+     - +1.3
+     - +0.4
+     - +0.1
+     - 0.0
+   * - VBN2
+     - 892 mV
+     - -0.1
+     - -34.5
+     - +0.8
+     - +1.1
+     - +0.6
+     - +0.3
+
+No fix was kept. A third of the X resistor gave 307 ns and every gate resistor at half its length 355 ns, and both together 219 ns at a cost of 0.24 dB of NF and 0.47 dB of S21 at tt (doc/attempts/blocker_recovery_x_resistor.txt, blocker_recovery_gate_resistors.txt and blocker_recovery_both.txt). X needs a DC hold that is fast without a noisy resistor at the input, or the step at Y kept out of it.
