@@ -118,7 +118,7 @@ Linearity
 Large signals
 -------------
 
-- **Slow recovery after a blocker (open).** The blocker bench reads 463 ns at ss_cold and 283 ns at ff_hot against the 200 ns row (blocker_recovery). The stage currents follow X back. While the 0 dBm blocker is on, the rectified current lifts the mean of Y and W by 105 and 128 mV at ss_cold, and the PMOS gates follow them through their bias resistors. When it stops, the mean of Y falls by about 240 mV within a few nanoseconds, and CF1 couples that step into X, which holds 37 pF with the 22 pF source block (5 pF times 0.24 V over 37 pF, or 32 mV). X then returns through the 2.5 kohm X resistor with a time constant of about 95 ns. This is the path that held the bias 2.34% off at ready (Signal path). Every stage gate sits on X, or on a drain that follows X, behind a network of 40 to 73 ns, close to X's own, so each gate first follows X and then crosses over by up to 7 mV and returns with it. The cancelling pair has both its gates on X behind the two longest networks, so stage 2 comes back last, with a tail of 120 to 170 ns. The bias loop is not the cause, since VB is within 0.5 mV of its idle value from 200 ns on. The table gives the means over ten blocker periods in a copy of the ss_cold deck that also saves the nodes (run base_ss_cold_probe, commit 7159a01, both drawn cells extracted, 463 ns as the bench). Currents are in % of their idle value and voltages in mV from it.
+- **Slow recovery after a blocker (open).** The blocker bench reads 463 ns at ss_cold, 283 ns at ff_hot and 207 ns at ff_cold against the 200 ns row (blocker_recovery), and 110 ns at tt and 166 ns at ss_hot (``signoff sim signoff/hayloft.toml blocker --corner CORNER --samples 0`` at commit 7159a01, both drawn cells extracted). The stage currents follow X back. While the 0 dBm blocker is on, the rectified current lifts the mean of Y and W by 105 and 128 mV at ss_cold, and the PMOS gates follow them through their bias resistors. When it stops, the mean of Y falls by about 240 mV within a few nanoseconds, and CF1 couples that step into X, which holds 37 pF with the 22 pF source block (5 pF times 0.24 V over 37 pF, or 32 mV). X then returns through the 2.5 kohm X resistor with a time constant of about 95 ns. This is the path that held the bias 2.34% off at ready (Signal path). Every stage gate sits on X, or on a drain that follows X, behind a network of 40 to 73 ns, close to X's own, so each gate first follows X and then crosses over by up to 7 mV and returns with it. The cancelling pair has both its gates on X behind the two longest networks, so stage 2 comes back last, with a tail of 120 to 170 ns. The bias loop is not the cause, since VB is within 0.5 mV of its idle value from 200 ns on. The table gives the means over ten blocker periods in a copy of the ss_cold deck that also saves the nodes (run base_ss_cold_probe, commit 7159a01, both drawn cells extracted, 463 ns as the bench). Currents are in % of their idle value and voltages in mV from it.
 
 .. list-table::
    :header-rows: 1
@@ -251,5 +251,7 @@ Large signals
      - +1.1
      - +0.6
      - +0.3
+
+A second path shows once X is held faster. The steps of Y and W reach the gates of stage 3 through Cc5p and Cc6n, so its current drops by 88 to 98% for 20 to 60 ns after the blocker and then overshoots by 10 to 17%, which sets the figure in attempts 1 and 3.
 
 No fix was kept. A third of the X resistor gave 307 ns and every gate resistor at half its length 355 ns, and both together 219 ns at a cost of 0.24 dB of NF and 0.47 dB of S21 at tt (doc/attempts/blocker_recovery_x_resistor.txt, blocker_recovery_gate_resistors.txt and blocker_recovery_both.txt). X needs a DC hold that is fast without a noisy resistor at the input, or the step at Y kept out of it.
