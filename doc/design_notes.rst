@@ -394,7 +394,7 @@ Four benches take the whole amplifier (lna_analog) through a transient that rais
 - The supply bench settles at 1.62 V for 2 us, ramps VDDA to 1.98 V over 1 us and reads both ends over 200 ns. On the schematic at tt it agrees with the two operating points that it replaces within 0.001%.
 - The shutdown bench (benches/shutdown.sp) runs the sequencer with its clock, drops EN at 2 us with a 0.2 ns edge through 100 ohm, and gives the time from the EN edge until the current of VDDA and VDDD together, averaged over one clock period, stays under 5 uA. No row judges it, so it runs outside CI at the five corners (``make shutdown``, which ``make datasheet-runs`` also runs).
 
-The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner CORNER --samples 0`` at commit a274880, with both drawn cells extracted. Each run took about 4.5 minutes, two at a time. The other three corners were not run.
+The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner CORNER --samples 0`` with both drawn cells extracted, at commit a274880 for tt and ss_cold and at commit 7159a01 for the other three corners, whose cells are the same. Reruns of tt and ss_cold at commit 7159a01 gave the same figures. Each run took about 4.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -434,8 +434,53 @@ The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner
      - 1.150
      - 4.366
      - 436.7
+   * - ss_hot
+     - 1
+     - 1.850
+     - 1.826
+     - 58.2
+   * - ss_hot
+     - 2
+     - 2.659
+     - 2.191
+     - 44.9
+   * - ss_hot
+     - 3
+     - 1.787
+     - 4.547
+     - 166.3
+   * - ff_hot
+     - 1
+     - 2.485
+     - 3.041
+     - 208.2
+   * - ff_hot
+     - 2
+     - 3.569
+     - 3.759
+     - 282.7
+   * - ff_hot
+     - 3
+     - 2.389
+     - 7.612
+     - 260.2
+   * - ff_cold
+     - 1
+     - 1.473
+     - 2.372
+     - 144.9
+   * - ff_cold
+     - 2
+     - 2.116
+     - 2.783
+     - 207.1
+   * - ff_cold
+     - 3
+     - 1.421
+     - 7.790
+     - 109.2
 
-The row blocker_recovery (200 ns) is met at tt and missed at ss_cold, where every stage overshoots by 6 to 7% about 0.2 us after the blocker and then settles with the gate-bias networks. BIAS_OK did not fall, and the gain after the blocker is within 0.03 dB of the gain before it at both corners. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
+The row blocker_recovery (200 ns) is met at tt and ss_hot and missed at ss_cold, ff_hot and ff_cold. When the blocker stops, Y falls by about 240 mV in a few ns and CF1 couples that step into X (32 mV at ss_cold), which comes back through the 2.5 kohm X resistor with a time constant of about 95 ns. Every gate network (40 to 73 ns) follows X, so the stages overshoot by 6 to 7% and settle with it, and stage 2, whose two gates both sit on X, is last (Design failures, Large signals). BIAS_OK did not fall, and the gain after the blocker is within 0.035 dB of the gain before it at every corner. Three attempts on the X resistor and the gate resistors came no closer than 219 ns at ss_cold, at 0.24 dB of NF at tt (doc/attempts/blocker_recovery_*.txt). On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
 
 The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7faa365, with both drawn cells extracted (2.5 minutes).
 
