@@ -97,6 +97,71 @@ The intercept and compression of the whole amplifier at 2.4 GHz were run with bo
      - -5.29
      - -13.83
 
+Blockers and supply
+-------------------
+
+After a 1 us, 0 dBm blocker at 2.45 GHz the gain returns within 0.035 dB and READY holds at every corner, but the stage currents come back within 2% of their idle values only after the times below. During the blocker stage 3 draws 2.5 to 5.5 times its idle current. The figures are from the blocker bench with both drawn cells extracted (``signoff sim signoff/hayloft.toml blocker --samples 0`` at commit a274880 for tt and ss_cold and 7159a01 for the others, with the same cells). The specification's architecture sets a budget of 200 ns, which is missed at three corners (Design notes, Large signals and supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Recovery, stages 1, 2 and 3 (ns)
+     - Stage 3 during the blocker (mA)
+     - Stage 3 idle (mA)
+   * - tt
+     - 39, 65 and 110
+     - 6.01
+     - 1.68
+   * - ss_cold
+     - 355, 463 and 437
+     - 4.37
+     - 1.15
+   * - ss_hot
+     - 58, 45 and 166
+     - 4.55
+     - 1.79
+   * - ff_hot
+     - 208, 283 and 260
+     - 7.61
+     - 2.39
+   * - ff_cold
+     - 145, 207 and 109
+     - 7.79
+     - 1.42
+
+RIPPLE_TABLE
+
+When EN falls the stage currents are gone within 0.1 us, and the remaining tail of under 70 uA decays with a time constant of 0.2 to 0.4 us. A radio that duty-cycles the amplifier can count on the power-down current after the times below, from the shutdown bench with both drawn cells extracted and the sequencer clocked (``make shutdown``, ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit af4aa9b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enabled current, VDDA and VDDD (mA)
+     - EN low to under 5 uA (us)
+     - Current 1.5 us after EN low (uA)
+   * - tt
+     - 6.470
+     - 0.633
+     - 0.873
+   * - ss_cold
+     - 4.432
+     - 0.797
+     - 1.406
+   * - ss_hot
+     - 6.866
+     - 0.766
+     - 1.465
+   * - ff_hot
+     - 9.230
+     - 0.508
+     - 0.655
+   * - ff_cold
+     - 5.509
+     - 0.508
+     - 0.496
+
 Power-down and wake-up
 ----------------------
 

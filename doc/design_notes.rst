@@ -526,7 +526,7 @@ The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple -
 
 Stage 3 peaks at 10 MHz, where it rings after a supply step, and stage 2 peaks slightly, so the rows ripple_stage2 and ripple_stage3 are missed. The 1 and 100 MHz figures of stage 3 are close to the 3.3% that the architecture (Revision 4) gives, but its 10 MHz figure is 2.4 times the 12.9% given there. The amplitude read here is steady over the last four of six periods at exactly 10 MHz. The supply bench at tt on the same netlist gives changes of 1.69, 1.77 and 2.23% for the three stages (commit 7faa365).
 
-The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit 7faa365, with both drawn cells extracted, at three corners (about 80 s a corner). The stage currents are gone within 0.1 us of the EN edge, and the tail of under 70 uA that remains decays with a time constant of 0.2 to 0.4 us, which sets the time.
+The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` with both drawn cells extracted, at commit 7faa365 for tt, ss_cold and ff_hot and at commit af4aa9b (``make shutdown``, same cells) for ss_hot and ff_cold, which also gave the same figures at the other three (about 80 s a corner). The stage currents are gone within 0.1 us of the EN edge, and the tail of under 70 uA that remains decays with a time constant of 0.2 to 0.4 us, which sets the time.
 
 .. list-table::
    :header-rows: 1
@@ -543,10 +543,18 @@ The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samp
      - 4.432
      - 0.797
      - 1.406
+   * - ss_hot
+     - 6.866
+     - 0.766
+     - 1.465
    * - ff_hot
      - 9.230
      - 0.508
      - 0.655
+   * - ff_cold
+     - 5.509
+     - 0.508
+     - 0.496
 
 Gate networks at large signal
 -----------------------------

@@ -15,6 +15,9 @@ from hayloft.wrdata import DataError  # noqa: E402
 
 TWO_TONE = ("2g4_1mhz", "2g4_5mhz", "2g4_20mhz", "2g4_50mhz", "0g915_20mhz")
 TWO_TONE_DBM = (-45.0, -40.0)
+# At ss_hot the bias still drifts at 300 ns: IM3 with tones 5 MHz apart moved by 0.12 dB between
+# the windows at 225 and 300 ns, and by 0.10 dB at 1 MHz, so these two windows start later here.
+LATE_SETTLE = {"2g4_1mhz": 500e-9, "2g4_5mhz": 500e-9}
 # IIP2 comes from the same runs as IIP3 with tones at 2.400 and 2.420 GHz.
 SECOND_ORDER = "2g4_20mhz"
 SECOND_ORDER_PRODUCTS = {"difference": "difference product at 20 MHz", "sum": "sum product at 4.82 GHz"}
@@ -135,10 +138,11 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(spiceinits.pop().parent)
 
     # RUNS
+    cases = [linearity.TWO_TONE[key]._replace(settle=LATE_SETTLE.get(key, linearity.TWO_TONE[key].settle)) for key in TWO_TONE]
     plan, calls = [], []
     for name, (folder, header, cells, _, _) in corners.items():
         if name in full:
-            for case in (linearity.TWO_TONE[key] for key in TWO_TONE):
+            for case in cases:
                 products = ("intermodulation", *SECOND_ORDER_PRODUCTS) if case.name == SECOND_ORDER else ("intermodulation",)
                 for level in TWO_TONE_DBM:
                     plan.append((name, case, level))
@@ -161,7 +165,7 @@ def main():
         parameters = model.load_parameters(parameters_path)
         figures = {}
         if name in full:
-            for case in (linearity.TWO_TONE[key] for key in TWO_TONE):
+            for case in cases:
                 found = [(level, result) for (where, what, level), result in zip(plan, results) if where == name and what is case]
                 figures.update(two_tone_figures(case, found, parameters, sys.stdout))
         for frequency in COMPRESSION_FREQUENCIES:
