@@ -113,3 +113,8 @@ Linearity
 
 - **A settling check that a 50 MHz ring passed.** Windows started 40 ns apart in a 600 ns run with tones 50 MHz apart (tt, -45 dBm, both cells extracted) agreed within 0.02 dB from 100 ns, so the first linearity bench (commit 158ed67) started that window at 200 ns. Its own check, which reads the window started 25 to 100 ns earlier, failed at tt because IM3 moved by 0.105 dB from 125 to 200 ns. Windows started every 2 ns showed IM3 ringing at the 20 ns beat, by up to 0.17 dB either side at 100 ns and 0.02 dB at 150 ns, which every start 40 ns apart had sampled at one phase. The 50 MHz window now starts at 250 ns, and the check reads starts 25 ns apart so that no ring shares their spacing. With tones 5 MHz apart IM3 rings near 10 MHz and moved by up to 0.25 dB before 260 ns, so that window starts at 300 ns.
 - **A numerical floor under IM3 at -45 dBm.** With tones 5 MHz apart at tt and -45 dBm a tone, IM3 is about 1 uV at RFOUT, and the intercept read from 300 ns depended on the solver settings: -7.927 dBm at a reltol of 1e-6 and a 10 ps step, -7.829 dBm at 1e-5 and 10 ps (the settings of ``make iip3`` until then, whose step control took 8.6 ps on average), -7.937 dBm at 1e-4 and 10 ps, and -7.882 dBm at 1e-4 and 20 ps. At -35 dBm, 1e-5 at 10 ps and 1e-4 at 20 ps agreed within 0.02 dB, so the spread is a floor and not the circuit. The decks now run at 1e-4 with KLU on a fixed 10 ps step at 2.4 GHz, which is also 1.4 times faster than 1e-5. These were scratch runs of benches/linearity/two_tone.sp on the netlists of ``signoff sim signoff/hayloft.toml model --corner tt`` at commit 38a0fe3, both cells extracted.
+
+Large signals
+-------------
+
+- **Stage 3 ripple peak driven by the cancelling pair (open).** Stage 3 moves by 31% at 10 MHz for 10 mV on VDDA at tt, but only 4.4% with the ripple on VDD3 alone and 29% with it on VDD2 alone (scratch AC runs on the extracted netlists of ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7159a01). Above its gate corner M3P turns the ripple into current at W, CC6N passes W (4 times the ripple) to M6N, and M5P supplies M6N's current through its active inductor, which with the capacitance at OUT forms a tank of 382 ohm at 10.6 MHz with a Q of 0.76. Since the Q is already low, a snubber at OUT only lowered the 10 MHz figure to 22.6%. A lower rb6n with VBN3 decoupled removes most of the drive and meets the stage 2 row, and an RC from G5P to VDD3 on top of it takes stage 3 to a ratio of 1.10 for 0.39 dB of S21. Neither is in the cells (Supply ripple, attempts 1 to 3).
