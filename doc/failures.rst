@@ -258,3 +258,5 @@ Large signals
 A second path shows once X is held faster. The steps of Y and W reach the gates of stage 3 through Cc5p and Cc6n, so its current drops by 88 to 98% for 20 to 60 ns after the blocker and then overshoots by 10 to 17%, which sets the figure in attempts 1 and 3.
 
 No fix was kept. A third of the X resistor gave 307 ns and every gate resistor at half its length 355 ns, and both together 219 ns at a cost of 0.24 dB of NF and 0.47 dB of S21 at tt (doc/attempts/blocker_recovery_x_resistor.txt, blocker_recovery_gate_resistors.txt and blocker_recovery_both.txt). X needs a DC hold that is fast without a noisy resistor at the input, or the step at Y kept out of it.
+
+- **Stage 3 ripple peak driven by the cancelling pair (open).** Stage 3 moves by 31% at 10 MHz for 10 mV on VDDA at tt, but only 4.4% with the ripple on VDD3 alone and 29% with it on VDD2 alone (scratch AC runs on the extracted netlists of ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7159a01). Above its gate corner M3P turns the ripple into current at W, CC6N passes W (4 times the ripple) to M6N, and M5P supplies M6N's current through its active inductor, which with the capacitance at OUT forms a tank of 382 ohm at 10.6 MHz with a Q of 0.76. Since the Q is already low, a snubber at OUT only lowered the 10 MHz figure to 22.6%. A lower rb6n with VBN3 decoupled removes most of the drive and meets the stage 2 row, and an RC from G5P to VDD3 on top of it takes stage 3 to a ratio of 1.10 for 0.39 dB of S21. Neither is in the cells (Supply ripple, attempts 1 to 3).
