@@ -50,7 +50,8 @@ xcc5p_3 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc5p_4 G5P Y sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc6n G6N W sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, 15 x Cgg of xm6n
 xrb5p G5P OUT VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 70 ns with xcc5p and xm5p
-xrb6n G6N VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=20 ; 21 k, tau 40 ns with xcc6n and xm6n
+xrb6n G6N VBN3 VSS sky130_fd_pr__res_high_po_0p35 l=1 ; 2 k, tau 4 ns with xcc6n and xm6n, keeps W's 10 MHz ripple off G6N
+xcvbn3 VSS VBN3 VSS VSS sky130_fd_pr__nfet_01v8 w=682.5 l=8 nf=35 ad=116.51 as=116.51 pd=791.95 ps=791.95 ; 40 pF at the VBN3 level from tt to ss_cold, so VBN3 stays still behind the lower rb6n; L = 8 keeps its channel corner far above 10 MHz
 
 * OUTPUT FEEDBACK
 xrf2 OUT F2 sky130_fd_pr__res_generic_po w=0.5 l=12 ; RF2 = 1.32 k, light on W for S21 at ss_cold, S22 held by the wider M6N

@@ -19,6 +19,7 @@ SWITCH_PITCH = 1.4  # a single finger needs room for its gate and drain stubs
 RESISTOR_PITCH = 2.0
 CAP_GAP = 1.2  # capm to capm inside one capacitor
 REACH = 3.0  # tab and strap past a plate's right edge
+WIDE_METAL = 3.0  # met2 this wide takes the wider spacing
 
 
 class Design:
@@ -141,6 +142,9 @@ def draw_segment(canvas, x0, y0, fingers, width, length, pitch, nets, dummy):
     # The drain rail takes the half away from the gate bar, so the source rail lies between them.
     if fingers == 1:
         rails = {"source": (0, width), "drain": (0, width)}
+    elif middle - 0.07 > WIDE_METAL:
+        # Rails wider than 3 um need 0.28 um to other met2, the gate stubs above included.
+        rails = {"source": (middle + 0.14, width - 0.02), "drain": (0, middle - 0.14)}
     else:
         rails = {"source": (middle + 0.07, width), "drain": (0, middle - 0.07)}
     # The met1 of a column covers its own rail only, so no source and drain met1 run side by

@@ -20,6 +20,7 @@ TRANSISTORS = {
     "msw2n": dict(fingers=1, width=0.42, length=0.15),
     "msw4n": dict(fingers=1, width=0.42, length=0.15),
     "msw6n": dict(fingers=1, width=0.42, length=0.15),
+    "mcvbn3": dict(fingers=7, width=19.5, length=8.0),  # 5 segments
 }
 DUMMY_FINGERS = 2
 
@@ -40,7 +41,7 @@ RESISTORS = {  # res_high_po_0p35 unless a model is given
     "rb3p": dict(length=20),
     "rb4n": dict(length=20),
     "rb5p": dict(length=20),
-    "rb6n": dict(length=20),
+    "rb6n": dict(length=1),
     "rxdc": dict(length=2),
     "rf1": dict(length=13.5, width=1.0, model="generic_po"),
     "rf2": dict(length=12, width=0.5, model="generic_po"),
@@ -57,6 +58,7 @@ NETS = {
     "m5p": ("OUT", "G5P", "VDD3"), "m6n": ("OUT", "G6N", "VSS"),
     "msw1p": ("G1P", "PDB", "VDD1"), "msw3p": ("G3P", "PDB", "VDD2"), "msw5p": ("G5P", "PDB", "VDD3"),
     "msw2n": ("G2N", "PD", "VSS"), "msw4n": ("G4N", "PD", "VSS"), "msw6n": ("G6N", "PD", "VSS"),
+    "mcvbn3": ("VSS", "VBN3", "VSS"),
     "cc1p": ("G1P", "X"), "cc2n": ("G2N", "X"), "cf1": ("F1", "X"),
     "cc3p": ("G3P", "X"), "cc4n": ("G4N", "X"),
     "cc5p": ("G5P", "Y"), "cc6n": ("G6N", "W"), "cf2": ("W", "F2"),
@@ -84,6 +86,13 @@ BLOCKS = [
         ["D", "m5p", "m5p", "D"],
         ["msw5p"]]),
 ]
+
+# VBN3 DECOUPLING
+# The NMOS capacitor fills the corner left of the arrays and below the capacitor grid, so the
+# outline does not grow. Its tracks end on two met3 straps at its right edge, and one met4
+# wire per net takes VSS and VBN3 over the arrays to the spine.
+DECOUPLING = dict(name="vbn3_nmos", well=None, ring="VSS", rows=[["mcvbn3"] for _ in range(5)])
+STRAP_WIDTH = {"VSS": 1.0, "VBN3": 0.6}
 
 # CAPACITOR GRID
 # Rows of (far, near) capacitors from the bottom, above the resistors. A near capacitor
@@ -137,10 +146,48 @@ def draw_capacitor_row(canvas, row, near_right, y0, met4_wires, met5_wires):
     return max(row_top, tab[1] + 0.8) + 2.0
 
 
+# DECOUPLING
+def draw_decoupling(canvas, x0, y0, ceiling, met4_wires):
+    tracks = []
+    top = draw_block(canvas, DESIGN, DECOUPLING, x0, y0, tracks)
+    if top > ceiling:
+        raise SystemExit(f"{DECOUPLING['name']}: top at {top:.2f} um runs into the capacitor grid at {ceiling:.2f} um")
+    x = x0 + block_right(DECOUPLING) + 1.0
+
+    # straps
+    strap_x = {}
+    for net in ("VSS", "VBN3"):
+        strap_x[net] = x + STRAP_WIDTH[net] / 2
+        x += STRAP_WIDTH[net] + 1.0
+    for net, track_y, x_from in tracks:
+        centre, width = strap_x[net], STRAP_WIDTH[net]
+        half = 0.35 if net in SUPPLIES else 0.15
+        region = (centre - width / 2, track_y - half, centre + width / 2, track_y + half)
+        canvas.box("m1", x_from, track_y - half, region[2], track_y + half)
+        canvas.box("m2", *region)
+        canvas.cuts("via1", region[0] + 0.085, region[1] + 0.085, region[2] - 0.085, region[3] - 0.085, 0.15, 0.17)
+        canvas.cuts("via2", region[0] + 0.085, region[1] + 0.085, region[2] - 0.085, region[3] - 0.085, 0.2, 0.2)
+
+    # one met4 wire per net, from its highest track
+    for net, centre in strap_x.items():
+        heights = [track_y for name, track_y, _ in tracks if name == net]
+        width = STRAP_WIDTH[net]
+        canvas.box("m3", centre - width / 2, min(heights) - 0.4, centre + width / 2, max(heights) + 0.4)
+        canvas.cuts("via3", centre - width / 2 + 0.09, max(heights) - 0.1, centre + width / 2 - 0.09,
+                    max(heights) + 0.1, 0.2, 0.2)
+        met4_wires.append((net, max(heights), centre - width / 2))
+
+
+def block_right(block):
+    scratch = Canvas("scratch")
+    draw_block(scratch, DESIGN, block, 0.0, 0.0, [])
+    return scratch.bbox().right
+
+
 # TOP LEVEL
 def build(path):
     canvas = Canvas("lna_core")
-    check_placement(DESIGN, BLOCKS)
+    check_placement(DESIGN, BLOCKS + [DECOUPLING])
     met1_wires, met4_wires, met5_wires = [], [], []  # (net, y, x from) into the spine
 
     # arrays and resistors
@@ -149,12 +196,14 @@ def build(path):
         y = draw_block(canvas, DESIGN, block, 0.0, y, met1_wires) + BLOCK_GAP
     y = draw_resistors(canvas, DESIGN, canvas.bbox().right - 1.0, y, met1_wires)
     near_right = canvas.bbox().right
+    grid_bottom = y
 
     # capacitors above the resistors
     # The plates are kept clear of the arrays, because a met3 plate over the drain rails
     # loads Y and W and couples X into them.
     for row in MIM_ROWS:
         y = draw_capacitor_row(canvas, row, near_right, y, met4_wires, met5_wires)
+    draw_decoupling(canvas, canvas.bbox().left, 0.0, grid_bottom, met4_wires)
 
     # spine
     draw_spine(canvas, DESIGN, canvas.bbox().right + 1.5, met1_wires, met4_wires, met5_wires,
