@@ -48,6 +48,11 @@ Every stage NMOS and the replica NMOS in lna_bias have L = 0.15 um and 2 um fing
      - 36 x 2 um
      - 1.68
      - stage 3 current from VBN3, most of S21 through path B and the S21 margin at ss_cold
+   * - MCVBN3
+     - 682.5 / 8
+     - 35 x 19.5 um
+     - 0
+     - 40 pF from VBN3 to VSS, which holds VBN3 still behind the 2 kohm rb6n
 
 RF1 is 700 ohm and RF2 1.32 kohm (res_generic_po). CF1 and CF2 are 5 pF and the output block CO is 9.8 pF. L1 is 3.3 nH with 4.98 ohm in series (Q of 10 at 2.4 GHz), which tunes out part of C_X. The X resistor is 2.5 kohm, so that X recovers in 90 ns with the 37 pF that a 22 pF source block adds.
 
@@ -86,19 +91,22 @@ Each gate's Rb (Cc + Cgate) at nominal values must be 100 ns or less, so that ev
      - 3.2
      - 70
    * - M6N
-     - 21
+     - 2
      - 1.8
-     - 40
+     - 4
+
+M6N's gate resistor is a tenth of the others, so its corner lies near 40 MHz. With 21 kohm the corner was at 4 MHz, and above it G6N took the ripple at W through CC6N and drove stage 3 into the tank at OUT (Large signals and supply). A lower resistor alone lets VBN3 follow G6N, so VBN3 carries 40 pF to VSS. The capacitor is a long NMOS (L = 8 um), which gives 7.3 to 7.5 fF/um2 at VBN3's level of 0.81 to 0.89 V at ff_hot, tt and ss_cold, about four times the density of MIM. We sized it to the 40 pF of MIM that the first scratch runs used. Down to 10 pF the stage 2 row still holds, but stage 3 rises to a ratio of 2.86 and, at 2.4 pF, stage 1 reaches 1.01, because VBN3 and, through VB, VBN1 then carry W (the ripple deck at tt on scratch copies of the netlists of ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7159a01).
 
 Drawn core
 ----------
 
-lna_core holds the three stages, RF1, CF1, RF2, CF2, every coupling capacitor and gate resistor, the X resistor and the power-down switches. It is drawn by layout/lna_core.py with klayout.db from the size tables at its top, into build/layout/lna_core.gds (``make layout``), and measures 136 by 337 um (45838 um2). The plot is doc/figures/lna_core_layout.png (``make layout-plot``).
+lna_core holds the three stages, RF1, CF1, RF2, CF2, every coupling capacitor and gate resistor, the X resistor, the VBN3 capacitor and the power-down switches. It is drawn by layout/lna_core.py with klayout.db from the size tables at its top, into build/layout/lna_core.gds (``make layout``), and measures 136 by 337 um (45838 um2). The plot is doc/figures/lna_core_layout.png (``make layout-plot``).
 
 - M2N with M4N and M1P with M3P are common-centroid arrays, with segments in ABBA over BAAB order, two dummy fingers at each end of every row and a guard ring. The combining pair sits in two smaller blocks beside them.
 - Drains leave every row downwards into a channel of their own, while gates and supplies leave upwards, so no gate track runs beside its own drain. Each source or drain column's met1 covers only its own rail.
 - The capacitors sit above the resistors, not over the arrays, and each MIM's bottom plate is on the lower-impedance side (X for the gate couplings and CF1, Y for CC5P, W for CC6N, F2 for CF2).
 - Every port is labelled on metal in the top cell. Y and W are ports too, so that the benches can probe them.
+- The VBN3 capacitor, five rows of seven 19.5/8 um fingers in a VSS ring, fills the corner left of the arrays and below the capacitor grid, so the outline did not grow. Its tracks end on met3 straps at its right edge, and one met4 wire per net crosses the arrays to the spine. Its met2 rails are wider than 3 um, so layout/draw.py gives rails of that width 0.28 um of space, which leaves every other device as it was (a KLayout XOR of lna_bias against its previous GDS gave no difference).
 
 The wiring that the extraction adds (``signoff extract signoff/core.toml lna_core``, capacitors summed by net) is below. Couplings that sit in parallel with a MIM of the same two nets (X to F1 and to the gates, Y to G5P, W to F2 and G6N) are left out.
 
@@ -287,7 +295,7 @@ VB, which feeds VBN1 to VBN3 through 2 kohm each, comes from a loop around a rep
      - 53
      - 53
 
-The change is from ``signoff sim signoff/hayloft.toml supply`` and the margin from ``signoff sim signoff/hayloft.toml loop``, both cells extracted. The loop bench breaks the drawn cell's netlist at the gates of the replica NMOS, which the extraction names by their labels, feeds them through a 1 MH choke and measures the return at VB with the three stages as load. Before the loop, a droop from 1.8 to 1.62 V at tt cut every stage current by 12%.
+The change is from ``signoff sim signoff/hayloft.toml supply`` and the margin from ``signoff sim signoff/hayloft.toml loop``, both cells extracted. The 40 pF on VBN3 lowers the unity-gain frequency and raises the margin, to 92.5 degrees at 12.4 MHz at tt and 90.2 degrees at 9.5 MHz at ss_cold (the loop bench's script on a scratch copy of the netlists of ``signoff sim signoff/hayloft.toml loop`` at commit 7159a01, both cells extracted). The other three corners were not run with it. The loop bench breaks the drawn cell's netlist at the gates of the replica NMOS, which the extraction names by their labels, feeds them through a 1 MH choke and measures the return at VB with the three stages as load. Before the loop, a droop from 1.8 to 1.62 V at tt cut every stage current by 12%.
 
 lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD are high enough. Its detector diodes and the upper devices of its stack are 40 um wide and run below threshold. The lower supply at release is 1.149 V at tt, 1.379 V at worst over 50 samples at ss_cold and 0.861 V at ff_hot (``signoff sim signoff/hayloft.toml por --corner CORNER``). At ff_hot the sequencer's flip-flops still count the 32 MHz clock at a VDDD of 0.64 V and keep their state down to 0.13 V, measured on the synthesised netlist with the kit's cells, so the row por_release_fast asks for 0.75 V.
 
@@ -435,9 +443,9 @@ The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner
      - 4.366
      - 436.7
 
-The row blocker_recovery (200 ns) is met at tt and missed at ss_cold, where every stage overshoots by 6 to 7% about 0.2 us after the blocker and then settles with the gate-bias networks. BIAS_OK did not fall, and the gain after the blocker is within 0.03 dB of the gain before it at both corners. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
+The row blocker_recovery (200 ns) is met at tt and missed at ss_cold, where every stage overshoots by 6 to 7% about 0.2 us after the blocker and then settles with the gate-bias networks. BIAS_OK did not fall, and the gain after the blocker is within 0.03 dB of the gain before it at both corners. On a scratch copy of the netlists of the same command at ss_cold and commit 7159a01, with rb6n at 2 kohm and 40 pF on VBN3, the three stages recovered in 352, 458 and 178 ns, against 355, 463 and 437 ns from that run unchanged. Stage 3 now recovers within the row, while stages 1 and 2 still miss it. BIAS_OK did not fall, and the gain moved by -0.023 dB against -0.010 dB. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
 
-The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7faa365, with both drawn cells extracted (2.5 minutes).
+The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 4a260ff, with both drawn cells extracted (2.5 minutes).
 
 .. list-table::
    :header-rows: 1
@@ -452,34 +460,34 @@ The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple -
      - Step up, settling (ns)
      - Step down, settling (ns)
    * - 1
-     - 0.66
-     - 3.98
-     - 4.57
-     - 0.87
-     - 95.0
-     - -67.8
-     - 239
-     - 251
+     - 0.68
+     - 3.18
+     - 4.58
+     - 0.70
+     - 94.7
+     - -67.9
+     - 268
+     - 275
    * - 2
-     - 0.69
-     - 4.76
-     - 4.44
-     - 1.07
-     - 91.0
-     - -63.0
-     - 305
-     - 319
+     - 0.71
+     - 3.08
+     - 4.57
+     - 0.67
+     - 92.7
+     - -64.5
+     - 337
+     - 342
    * - 3
-     - 3.04
-     - 30.9
-     - 3.64
-     - 8.47
-     - 208.9
-     - -98.5
-     - 167
-     - 271
+     - 0.98
+     - 6.09
+     - 3.27
+     - 1.86
+     - 63.0
+     - 57.6
+     - 441
+     - 444
 
-Stage 3 peaks at 10 MHz, where it rings after a supply step, and stage 2 peaks slightly, so the rows ripple_stage2 and ripple_stage3 are missed. The 1 and 100 MHz figures of stage 3 are close to the 3.3% that the architecture (Revision 4) gives, but its 10 MHz figure is 2.4 times the 12.9% given there. The amplitude read here is steady over the last four of six periods at exactly 10 MHz. The supply bench at tt on the same netlist gives changes of 1.69, 1.77 and 2.23% for the three stages (commit 7faa365).
+Stages 1 and 2 no longer peak. Stage 3 still peaks at 10 MHz, so the row ripple_stage3 is missed. Its 10 MHz figure is less than half the 12.9% that the architecture (Revision 4) gives, and its 1 and 100 MHz figures are under the 3.3% given there. After a supply step stage 3 now moves by 63 and 58% and settles with VBN3's 40 pF in about 440 ns. Before rb6n was lowered and VBN3 decoupled, the same bench read stage 3 at 3.04, 30.9 and 3.64% (ratio 8.47), with excursions of 208.9 and -98.5% that settled in 167 and 271 ns, and stage 2 at a ratio of 1.07 (commit 7faa365, Design failures, Large signals). The amplitude read here is steady over the last four of six periods at exactly 10 MHz. The supply bench at tt gave changes of 1.69, 1.77 and 2.23% for the three stages at commit 7faa365, and 1.69, 1.77 and 2.25% on a scratch copy of its netlists with the VBN3 change.
 
 The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit 7faa365, with both drawn cells extracted, at three corners (about 80 s a corner). The stage currents are gone within 0.1 us of the EN edge, and the tail of under 70 uA that remains decays with a time constant of 0.2 to 0.4 us, which sets the time.
 
@@ -509,7 +517,7 @@ Gate networks at large signal
 Every stage gate takes its RF through a MIM capacitor and its bias through a res_high_po resistor, and the corner of the two lies at 2 to 4 MHz. Below the corner each PMOS is diode-connected through its resistor, so Y, W and OUT are low impedances. Above it the drains are current-source nodes, and the self-biased PMOS behaves as an active inductor of about Rb Cc / gm (7.7 uH for M5P) that resonates with the capacitance at its drain near 10 MHz with a Q of several. Three findings of the review follow from this one mechanism:
 
 - With tones 20 MHz apart the second-order products at the tone difference reach 0.92 mV at OUT, 0.12 mV at W and 0.02 mV at Y for -45 dBm a tone at tt, against 0.001 mV at X, and mix back into third order through M5P, M6N and the output conductance. A scratch run with an ideal shunt of 20 mS at OUT below 300 MHz, which leaves the band untouched, raised IIP3 from -11.68 to -9.22 dBm, and the same shunt at Y, W and OUT together to -8.79 dBm. The rest is the direct third-order term of M6N, whose current density (23 uA/um) lies near the most compressive point of the device (a3/a1 of -2.9 /V^2 at 25 uA/um against 0 near 16 uA/um, from a DC sweep of one 2/0.15 um finger at tt).
-- The stage 3 current under supply ripple peaks at 10.6 MHz (31% for 10 mV, against 3.6% at 100 MHz). AC runs from VDDA to the stage currents, which agree with the ripple bench at 1, 10 and 100 MHz, show OUT moving 27 times the ripple at 11 MHz and W four times. Holding the PMOS gates to their drains below 300 MHz with ideal elements removes the peak, while halving Cc3p and Cc5p, doubling or halving rb5p or rb6n, and a four times larger CO leave it between 22 and 38%.
+- The stage 3 current under supply ripple peaked at 10.6 MHz (31% for 10 mV, against 3.6% at 100 MHz). AC runs from VDDA to the stage currents, which agree with the ripple bench at 1, 10 and 100 MHz, show OUT moving 27 times the ripple at 11 MHz and W four times. Holding the PMOS gates to their drains below 300 MHz with ideal elements removes the peak, while halving Cc3p and Cc5p, doubling or halving rb5p or rb6n, and a four times larger CO leave it between 22 and 38%. Most of the drive was W's ripple reaching M6N through CC6N. With rb6n at 2 kohm and 40 pF on VBN3 (Gate bias time constants) stage 3 reads 6.1% at 10 MHz. The rest comes through Y, which carries stage 1's ripple into M5P's gate, with M5P's active inductor still a tank at OUT.
 - After a blocker the stages overshoot by 6 to 7% and settle with the same networks, which at ss_cold take 0.36 to 0.46 us to come within 2%.
 
 The remedy is a drain that stays a low impedance from DC to beyond 50 MHz while the gate still follows X (or Y) in the band. A resistor cannot do both: the drain-tied PMOS resistors that would put the corners above 50 MHz (a twentieth of today's) join X to the drains like a second RF1. The options below were run at tt on the netlists of ``signoff sim signoff/hayloft.toml model --corner tt --samples 0`` at commit 38a0fe3 (both drawn cells extracted), each change applied to a copy of those netlists. IIP3 is from scratch two-tone runs at 2.4 GHz with -45 dBm a tone, read over one beat after 300 ns, and S21, NF and the path phases come from the sparam bench's deck and post script on the same copy. The phases are those of v(Y)/v(X) (path A) and v(W)/v(X) (path B) at 0.8 GHz. An ideal follower is a voltage-controlled current into each PMOS gate (G1P, G3P, G5P) of g times the difference between its drain and its gate, low-passed at 300 MHz and blocked at DC, with no noise. Its power is our estimate for a differential pair at a gm/ID of 20 with its mirror, three times over.
@@ -588,7 +596,7 @@ The remedy is a drain that stays a low impedance from DC to beyond 50 MHz while 
      - 160.9, 159.2
      - 0.28
 
-None of these meets the -8 dBm budget at both spacings within the other rows. Raising every corner comes closest but costs 0.54 dB of NF at tt, which would take the worst corner (4.67 dB at ff_hot) past the 5.0 dB row, and 1.9 dB of S21. The follower of 4 mS turns path A by 50 degrees at 0.8 GHz, where S11 rises to -7.2 dB. The follower of 1 mS keeps the band (path A turns by 9 degrees, NF rises by 0.15 dB) and also removes the ripple peak, but it is ideal and noiseless. A transistor-level follower (a five-transistor amplifier a stage, 0.28 mW for all three) met the budget at 20 MHz but rang with the PMOS at 42 MHz, lost 0.6 dB at 50 MHz, and switched off at ss_cold, where the drains sit below its NMOS pair's input range. Its noise reaches X through the coupling capacitors unless its output is filtered, and the filter's lag is what makes it ring. A follower that keeps its phase to beyond 50 MHz with a complementary input, inside 0.37 mW, is the direction for the next revision of the core. We changed no gate network, so the drain-tied PMOS resistors keep their values and the loop bench needed no new run. The linearity, blocker and ripple rows that miss are listed with these runs (doc/attempts/iip3_*.txt).
+None of these meets the -8 dBm budget at both spacings within the other rows. Raising every corner comes closest but costs 0.54 dB of NF at tt, which would take the worst corner (4.67 dB at ff_hot) past the 5.0 dB row, and 1.9 dB of S21. The follower of 4 mS turns path A by 50 degrees at 0.8 GHz, where S11 rises to -7.2 dB. The follower of 1 mS keeps the band (path A turns by 9 degrees, NF rises by 0.15 dB) and also removes the ripple peak, but it is ideal and noiseless. A transistor-level follower (a five-transistor amplifier a stage, 0.28 mW for all three) met the budget at 20 MHz but rang with the PMOS at 42 MHz, lost 0.6 dB at 50 MHz, and switched off at ss_cold, where the drains sit below its NMOS pair's input range. Its noise reaches X through the coupling capacitors unless its output is filtered, and the filter's lag is what makes it ring. A follower that keeps its phase to beyond 50 MHz with a complementary input, inside 0.37 mW, is the direction for the next revision of the core. None of these options went into the cells, so the drain-tied PMOS resistors keep their values. The later change of rb6n with 40 pF on VBN3, made for the supply ripple, raised IIP3 to -7.03, -10.19 and -10.49 dBm with tones 5, 20 and 50 MHz apart at 2.4 GHz and to -12.78 dBm at 0.915 GHz, against -7.94, -11.61, -11.16 and -14.58 dBm unchanged (the linearity bench's script on a scratch copy of the netlists of ``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` at commit 7159a01, both cells extracted). The linearity, blocker and ripple rows that miss are listed with these runs (doc/attempts/iip3_*.txt).
 
 Model
 -----

@@ -113,3 +113,8 @@ Linearity
 
 - **A settling check that a 50 MHz ring passed.** Windows started 40 ns apart in a 600 ns run with tones 50 MHz apart (tt, -45 dBm, both cells extracted) agreed within 0.02 dB from 100 ns, so the first linearity bench (commit 158ed67) started that window at 200 ns. Its own check, which reads the window started 25 to 100 ns earlier, failed at tt because IM3 moved by 0.105 dB from 125 to 200 ns. Windows started every 2 ns showed IM3 ringing at the 20 ns beat, by up to 0.17 dB either side at 100 ns and 0.02 dB at 150 ns, which every start 40 ns apart had sampled at one phase. The 50 MHz window now starts at 250 ns, and the check reads starts 25 ns apart so that no ring shares their spacing. With tones 5 MHz apart IM3 rings near 10 MHz and moved by up to 0.25 dB before 260 ns, so that window starts at 300 ns.
 - **A numerical floor under IM3 at -45 dBm.** With tones 5 MHz apart at tt and -45 dBm a tone, IM3 is about 1 uV at RFOUT, and the intercept read from 300 ns depended on the solver settings: -7.927 dBm at a reltol of 1e-6 and a 10 ps step, -7.829 dBm at 1e-5 and 10 ps (the settings of ``make iip3`` until then, whose step control took 8.6 ps on average), -7.937 dBm at 1e-4 and 10 ps, and -7.882 dBm at 1e-4 and 20 ps. At -35 dBm, 1e-5 at 10 ps and 1e-4 at 20 ps agreed within 0.02 dB, so the spread is a floor and not the circuit. The decks now run at 1e-4 with KLU on a fixed 10 ps step at 2.4 GHz, which is also 1.4 times faster than 1e-5. These were scratch runs of benches/linearity/two_tone.sp on the netlists of ``signoff sim signoff/hayloft.toml model --corner tt`` at commit 38a0fe3, both cells extracted.
+
+Large signals
+-------------
+
+- **Stage 3 ripple peak driven by the cancelling pair.** With 10 mV of ripple on VDDA at tt, stage 3 moved by 30.9% at 10 MHz against 3.04 and 3.64% at 1 and 100 MHz (ratio 8.47), and stage 2 peaked at a ratio of 1.07 (``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7faa365, both cells extracted). Above its gate corner M3P turns the ripple into current at W, and CC6N passed W's ripple, four times that on VDDA, to M6N's gate. M5P supplied M6N's current through its active inductor, which forms a broad tank with the capacitance at OUT near 10.6 MHz. rb6n is now 2 kohm instead of 21 kohm, which holds G6N to VBN3 up to about 40 MHz, and a 40 pF NMOS capacitor (682.5/8 um) keeps VBN3 from following G6N through the lower resistor. It sits in the unused corner of the core, whose area stays 45838 um2. The same bench at commit 4a260ff reads stage 3 at a ratio of 1.86 (6.09% at 10 MHz) and stages 1 and 2 at 0.70 and 0.67, and the sparam bench gives 13.01 dB of S21, 3.83 dB of NF and -10.85 dB of S11 at tt. With only 2.4 pF on VBN3, stage 1 reached a ratio of 1.01 (the ripple deck on a scratch copy of the netlists of the same command at commit 7159a01), since VBN3 and, through VB, VBN1 then carry W. Stage 3 still peaks, because Y carries stage 1's ripple into M5P's gate.
