@@ -443,7 +443,7 @@ The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner
      - 4.366
      - 436.7
 
-The row blocker_recovery (200 ns) is met at tt and missed at ss_cold, where every stage overshoots by 6 to 7% about 0.2 us after the blocker and then settles with the gate-bias networks. BIAS_OK did not fall, and the gain after the blocker is within 0.03 dB of the gain before it at both corners. On a scratch copy of the netlists of the same command at ss_cold and commit 7159a01, with rb6n at 2 kohm and 40 pF on VBN3, the three stages recovered in 352, 458 and 178 ns, against 355, 463 and 437 ns from that run unchanged. Stage 3 now recovers within the row, while stages 1 and 2 still miss it. BIAS_OK did not fall, and the gain moved by -0.023 dB against -0.010 dB. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
+The row blocker_recovery (200 ns) is met at tt and missed at ss_cold, where every stage overshoots by 6 to 7% about 0.2 us after the blocker and then settles with the gate-bias networks. BIAS_OK did not fall, and the gain after the blocker is within 0.03 dB of the gain before it at both corners. With rb6n at 2 kohm and 40 pF on VBN3 (the same command at commit 4a260ff) the three stages recover in 40.8, 60.2 and 37.8 ns at tt and in 351, 457 and 178 ns at ss_cold. Stage 3 now recovers within the row at ss_cold, while stages 1 and 2 still miss it. BIAS_OK did not fall, and the gain moved by less than 0.02 dB. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
 
 The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 4a260ff, with both drawn cells extracted (2.5 minutes).
 
