@@ -259,4 +259,4 @@ A second path shows once X is held faster. The steps of Y and W reach the gates 
 
 No fix was kept. A third of the X resistor gave 307 ns and every gate resistor at half its length 355 ns, and both together 219 ns at a cost of 0.24 dB of NF and 0.47 dB of S21 at tt (doc/attempts/blocker_recovery_x_resistor.txt, blocker_recovery_gate_resistors.txt and blocker_recovery_both.txt). X needs a DC hold that is fast without a noisy resistor at the input, or the step at Y kept out of it.
 
-- **Stage 3 ripple peak driven by the cancelling pair (open).** Stage 3 moves by 31% at 10 MHz for 10 mV on VDDA at tt, but only 4.4% with the ripple on VDD3 alone and 29% with it on VDD2 alone (scratch AC runs on the extracted netlists of ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7159a01). Above its gate corner M3P turns the ripple into current at W, CC6N passes W (4 times the ripple) to M6N, and M5P supplies M6N's current through its active inductor, which with the capacitance at OUT forms a tank of 382 ohm at 10.6 MHz with a Q of 0.76. Since the Q is already low, a snubber at OUT only lowered the 10 MHz figure to 22.6%. A lower rb6n with VBN3 decoupled removes most of the drive and meets the stage 2 row, and an RC from G5P to VDD3 on top of it takes stage 3 to a ratio of 1.10 for 0.39 dB of S21. Neither is in the cells (Supply ripple, attempts 1 to 3).
+- **Stage 3 ripple peak driven by the cancelling pair.** With 10 mV of ripple on VDDA at tt, stage 3 moved by 30.9% at 10 MHz against 3.04 and 3.64% at 1 and 100 MHz (ratio 8.47), and stage 2 peaked at a ratio of 1.07 (``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 7faa365, both cells extracted). Above its gate corner M3P turns the ripple into current at W, and CC6N passed W's ripple, four times that on VDDA, to M6N's gate. M5P supplied M6N's current through its active inductor, which forms a broad tank with the capacitance at OUT near 10.6 MHz. rb6n is now 2 kohm instead of 21 kohm, which holds G6N to VBN3 up to about 40 MHz, and a 40 pF NMOS capacitor (682.5/8 um) keeps VBN3 from following G6N through the lower resistor. It sits in the unused corner of the core, whose area stays 45838 um2. The same bench at commit 4a260ff reads stage 3 at a ratio of 1.86 (6.09% at 10 MHz) and stages 1 and 2 at 0.70 and 0.67, and the sparam bench gives 13.01 dB of S21, 3.83 dB of NF and -10.85 dB of S11 at tt. With only 2.4 pF on VBN3, stage 1 reached a ratio of 1.01 (the ripple deck on a scratch copy of the netlists of the same command at commit 7159a01), since VBN3 and, through VB, VBN1 then carry W. Stage 3 still peaks, because Y carries stage 1's ripple into M5P's gate.
