@@ -596,7 +596,7 @@ The remedy is a drain that stays a low impedance from DC to beyond 50 MHz while 
      - 160.9, 159.2
      - 0.28
 
-None of these meets the -8 dBm budget at both spacings within the other rows. Raising every corner comes closest but costs 0.54 dB of NF at tt, which would take the worst corner (4.67 dB at ff_hot) past the 5.0 dB row, and 1.9 dB of S21. The follower of 4 mS turns path A by 50 degrees at 0.8 GHz, where S11 rises to -7.2 dB. The follower of 1 mS keeps the band (path A turns by 9 degrees, NF rises by 0.15 dB) and also removes the ripple peak, but it is ideal and noiseless. A transistor-level follower (a five-transistor amplifier a stage, 0.28 mW for all three) met the budget at 20 MHz but rang with the PMOS at 42 MHz, lost 0.6 dB at 50 MHz, and switched off at ss_cold, where the drains sit below its NMOS pair's input range. Its noise reaches X through the coupling capacitors unless its output is filtered, and the filter's lag is what makes it ring. A follower that keeps its phase to beyond 50 MHz with a complementary input, inside 0.37 mW, is the direction for the next revision of the core. None of these options went into the cells, so the drain-tied PMOS resistors keep their values. The later change of rb6n with 40 pF on VBN3, made for the supply ripple, raised IIP3 to -7.03, -10.19 and -10.49 dBm with tones 5, 20 and 50 MHz apart at 2.4 GHz and to -12.78 dBm at 0.915 GHz, against -7.94, -11.61, -11.16 and -14.58 dBm unchanged (the linearity bench's script on a scratch copy of the netlists of ``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` at commit 7159a01, both cells extracted). The linearity, blocker and ripple rows that miss are listed with these runs (doc/attempts/iip3_*.txt).
+None of these meets the -8 dBm budget at both spacings within the other rows. Raising every corner comes closest but costs 0.54 dB of NF at tt, which would take the worst corner (4.67 dB at ff_hot) past the 5.0 dB row, and 1.9 dB of S21. The follower of 4 mS turns path A by 50 degrees at 0.8 GHz, where S11 rises to -7.2 dB. The follower of 1 mS keeps the band (path A turns by 9 degrees, NF rises by 0.15 dB) and also removes the ripple peak, but it is ideal and noiseless. A transistor-level follower (a five-transistor amplifier a stage, 0.28 mW for all three) met the budget at 20 MHz but rang with the PMOS at 42 MHz, lost 0.6 dB at 50 MHz, and switched off at ss_cold, where the drains sit below its NMOS pair's input range. Its noise reaches X through the coupling capacitors unless its output is filtered, and the filter's lag is what makes it ring. A follower that keeps its phase to beyond 50 MHz with a complementary input, inside 0.37 mW, is the direction for the next revision of the core. None of these options went into the cells, so the drain-tied PMOS resistors keep their values. The later change of rb6n with 40 pF on VBN3, made for the supply ripple, raised IIP3 to -7.06, -10.22 and -10.51 dBm with tones 5, 20 and 50 MHz apart at 2.4 GHz and to -12.79 dBm at 0.915 GHz, against -7.94, -11.61, -11.16 and -14.58 dBm before it (``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` at commits 4a260ff and 7159a01, both cells extracted). The linearity, blocker and ripple rows that miss are listed with these runs (doc/attempts/iip3_*.txt).
 
 Model
 -----
