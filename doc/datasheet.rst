@@ -130,7 +130,27 @@ After a 1 us, 0 dBm blocker at 2.45 GHz the gain returns within 0.035 dB and REA
      - 7.79
      - 1.42
 
-RIPPLE_TABLE
+Supply ripple on VDDA reaches the stage currents, because above their gate corners (2 to 4 MHz) the PMOS gates of stages 1 and 2 follow X and not the supply, so the whole ripple appears across their gate and source. The table gives the change of each stage current for 10 mV of ripple on VDDA at tt, and the ripple that moves it by 1%, from the ripple bench with both drawn cells extracted (``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 4a260ff). Stage 3 still peaks at 10 MHz, against the architecture's rule that no stage may, and is listed as out of reach (Design notes, Large signals and supply). The same run steps VDDA from 1.8 to 1.98 V and back with 1 ns edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 10 mV at 1, 10 and 100 MHz (% of the stage current)
+     - Ripple for a 1% change at 1, 10 and 100 MHz (mV)
+     - Largest change after the 180 mV step up and down (%)
+   * - 1
+     - 0.68, 3.18 and 4.58
+     - 14.7, 3.1 and 2.2
+     - +94.7 and -67.9
+   * - 2
+     - 0.71, 3.08 and 4.57
+     - 14.1, 3.2 and 2.2
+     - +92.7 and -64.5
+   * - 3
+     - 0.98, 6.09 and 3.27
+     - 10.2, 1.6 and 3.1
+     - +63.0 and +57.6
 
 When EN falls the stage currents are gone within 0.1 us, and the remaining tail of under 70 uA decays with a time constant of 0.2 to 0.4 us. A radio that duty-cycles the amplifier can count on the power-down current after the times below, from the shutdown bench with both drawn cells extracted and the sequencer clocked (``make shutdown``, ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit af4aa9b).
 

@@ -187,7 +187,7 @@ The table below splits the output noise of the sparam bench's ``.noise`` run by 
 
 .. include:: noise_by_device.rst
 
-The cancelling pair is 72% of the output noise at 0.9 GHz, and M4N alone is half of the output noise. At 2.4 GHz the cancelling pair falls to 40%, while the matching pair and RF1 rise to 31%, because the cancellation weakens at the top of the band. L1's loss is about 0.10 of the noise factor at both frequencies. The gate-bias resistors, the bias cell and the control each stay below 1% of the output noise.
+The cancelling pair is 70% of the output noise at 0.9 GHz, and M4N alone is half of the output noise. At 2.4 GHz the cancelling pair falls to 40%, while the matching pair and RF1 rise to 30%, because the cancellation weakens at the top of the band. L1's loss is about 0.10 of the noise factor at both frequencies. The gate-bias resistors, the bias cell and the control each stay below 1% of the output noise. rb6n, at 2 kohm since the VBN3 change, is 0.9% at 0.9 GHz.
 
 Node W
 ~~~~~~
