@@ -18,6 +18,9 @@ from hayloft.wrdata import DataError
 # PARAMETER FILE
 STAGE_KEYS = ("gm", "transcapacitance", "gamma", "a1", "a2", "a11", "a3", "a21", "a12", "q2", "q11", "q3", "q21", "q12")
 NODE_KEYS = ("conductance", "capacitance", "a2", "q2", "a3", "q3")  # powers of the node's own voltage
+# A stage whose gate is tied to a decoupled bias through a low resistance sees its input through
+# a high pass, which the forward term carries as gm j f / (j f + gate_corner). Zero is no corner.
+OPTIONAL_STAGE_KEYS = {"gate_corner": 0.0}
 PARAMETERS = {
     "l1": ("inductance", "resistance"),
     "x": ("conductance", "capacitance"),
@@ -66,6 +69,9 @@ def checked_parameters(data, source="parameters"):
         if not isinstance(values, dict):
             raise DataError(f"{source}: block {block} is missing")
         checked[block] = {key: _number(values, key, f"{source}: {block}") for key in keys}
+        if keys is STAGE_KEYS:
+            for key, default in OPTIONAL_STAGE_KEYS.items():
+                checked[block][key] = _number(values, key, f"{source}: {block}") if key in values else default
     for name, shape in TABLES.items():
         checked[name] = _table(data.get(name), shape, f"{source}: {name}")
     return checked
@@ -151,7 +157,7 @@ def respond(parameters, frequency):
         return 1 / (p[name]["resistance"] + 1 / (1j * omega * p[name]["capacitance"]))
 
     def transconductance(stage):
-        return p[stage]["gm"] - 1j * omega * p[stage]["transcapacitance"]
+        return forward_admittance(p, stage, frequency)
 
     # BRANCHES AND STAGES
     y_f1, y_f2 = series("rf1"), series("rf2")
@@ -301,6 +307,13 @@ def intercept_amplitude(a1, a3):
 NODES = ("x", "y", "w", "out")
 
 
+def forward_admittance(p, stage, frequency):
+    """gm behind the gate's high pass, less the transcapacitance."""
+    corner = p[stage].get("gate_corner", 0.0)
+    gate = 1j * frequency / (1j * frequency + corner)
+    return p[stage]["gm"] * gate - 2j * math.pi * frequency * p[stage]["transcapacitance"]
+
+
 def _shunt(p, name, omega):
     return p[name]["conductance"] + 1j * omega * p[name]["capacitance"]
 
@@ -340,7 +353,7 @@ def node_admittance(parameters, frequency):
         matrix[index[a], index[b]] -= value
         matrix[index[b], index[a]] -= value
     for stage, node in STAGE_INPUTS.items():
-        matrix[index[STAGE_OUTPUTS[stage]], index[node]] += p[stage]["gm"] - 1j * omega * p[stage]["transcapacitance"]
+        matrix[index[STAGE_OUTPUTS[stage]], index[node]] += forward_admittance(p, stage, frequency)
     y_source, y_load, _ = _terminations(p, frequency)
     matrix[0, 0] += y_source
     matrix[3, 3] += y_load
@@ -403,7 +416,8 @@ def gate_transfer(parameters, frequency):
     as they do in the band. At the difference frequency M5P and M6N take the voltage that
     their gates carry, from every port, over the share of their input that reaches the gate
     at the top of the table. The pairs have two gates with their own networks, and take
-    their input scaled by their forward transadmittance over gm.
+    their input scaled by their forward transadmittance over gm. A gate corner near the top of
+    the table lowers the share there, so the top is first referred to the band.
     """
     table = parameters["gates_low"]
     if not table["frequency"][0] <= frequency <= table["frequency"][-1]:
@@ -416,7 +430,9 @@ def gate_transfer(parameters, frequency):
     for stage, node in STAGE_INPUTS.items():
         if stage in GATES:
             row = GATES[stage]
-            transfer[stage] = {name: gates[row, k] / top[row, index[node]] for k, name in enumerate(NODES)}
+            highest = table["frequency"][-1]
+            band = top[row, index[node]] * (1j * highest + parameters[stage].get("gate_corner", 0.0)) / (1j * highest)
+            transfer[stage] = {name: gates[row, k] / band for k, name in enumerate(NODES)}
         else:
             output = STAGE_OUTPUTS[stage]
             forward = matrix[index[output], index[node]] - matrix[index[node], index[output]]
@@ -531,6 +547,29 @@ def fit_shunt(omega, admittance):
     return _fit_real_and_reactive(omega, admittance, "shunt")
 
 
+def fit_stage(omega, forward):
+    """gm, transcapacitance and gate corner (Hz) of gm j f / (j f + fc) - j omega Ct, by least squares."""
+    omega, forward = _sweep(omega, forward)
+    gm, capacitance = _fit_real_and_reactive(omega, forward, "stage", tolerance=math.inf)
+    scale = np.array([abs(gm) or 1e-3, abs(capacitance) or 1e-15, 1e6])
+
+    def model(x):
+        g, c, corner = x * scale
+        return g * 1j * omega / (1j * omega + 2 * math.pi * corner) + 1j * omega * c
+
+    def residual(x):
+        error = (model(x) - forward) / np.abs(forward)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.array([gm, capacitance, 0.0]) / scale
+    result = least_squares(residual, start, bounds=([-np.inf, -np.inf, 0], np.inf), x_scale="jac")
+    if not result.success:
+        raise DataError(f"stage fit failed: {result.message}")
+    _check_fit(forward, model(result.x), "stage")
+    gm, capacitance, corner = (float(value) for value in result.x * scale)
+    return gm, -capacitance, corner
+
+
 def fit_feedback(omega, admittance):
     """R and C in series, in parallel with G + j omega Cp: (R, C, G, Cp) by least squares."""
     omega, admittance = _sweep(omega, admittance)
@@ -558,12 +597,12 @@ def fit_series(omega, impedance):
     return _fit_real_and_reactive(omega, impedance, "series")
 
 
-def _fit_real_and_reactive(omega, values, what):
+def _fit_real_and_reactive(omega, values, what, tolerance=0.03):
     """a and b of a + j omega b, by least squares."""
     omega, values = _sweep(omega, values)
     real = float(np.mean(values.real))
     reactive = float(np.sum(omega * values.imag) / np.sum(omega ** 2))
-    _check_fit(values, real + 1j * omega * reactive, what)
+    _check_fit(values, real + 1j * omega * reactive, what, tolerance)
     return real, reactive
 
 
@@ -629,8 +668,8 @@ def core_elements(frequency, matrix):
         "combining_n": matrix[:, out, w] + y_wout,
     }
     for name, forward in stages.items():
-        gm, capacitance = fit_shunt(omega, forward)
-        elements[name] = {"gm": gm, "transcapacitance": -capacitance}
+        gm, transcapacitance, corner = fit_stage(omega, forward)
+        elements[name] = {"gm": gm, "transcapacitance": transcapacitance, "gate_corner": corner}
     return elements
 
 

@@ -605,6 +605,49 @@ def test_gate_of_m5p_that_follows_out_adds_out_to_its_input():
     assert drawn["out"] == pytest.approx(0.05 * 2.0 * (0.1 + 0.5 / 0.9 * 3.0), rel=1e-12)
 
 
+# GATE CORNERS
+
+@pytest.mark.parametrize("corner", [0.0, 2.5e6, 40e6])
+def test_stage_fit_recovers_a_gate_corner(corner):
+    frequency = np.linspace(0.2e9, 2.8e9, 14)
+    forward = 0.0157 * 1j * frequency / (1j * frequency + corner) - 2j * math.pi * frequency * 16e-15
+    gm, transcapacitance, found = model.fit_stage(2 * math.pi * frequency, forward)
+    assert gm == pytest.approx(0.0157, rel=1e-4)
+    assert transcapacitance == pytest.approx(16e-15, rel=1e-2)
+    assert found == pytest.approx(corner, abs=0.01e6)
+
+
+def test_stage_fit_refuses_a_forward_term_of_another_shape():
+    frequency = np.linspace(0.2e9, 2.8e9, 14)
+    resonant = 0.0157 / (1 - (frequency / 1.4e9) ** 2 + 0.3j * frequency / 1.4e9)
+    with pytest.raises(DataError, match="stage fit"):
+        model.fit_stage(2 * math.pi * frequency, resonant)
+
+
+def test_gate_corner_defaults_to_none_and_shapes_the_forward_term():
+    parameters = cascade()
+    assert parameters["combining_n"]["gate_corner"] == 0.0
+    parameters["combining_n"]["gate_corner"] = 40e6
+    checked = model.checked_parameters(parameters)
+    assert checked["combining_n"]["gate_corner"] == 40e6
+    for frequency in (20e6, 0.8e9):
+        moved = model.node_admittance(checked, frequency)[3, 2] - model.node_admittance(cascade(), frequency)[3, 2]
+        assert moved == pytest.approx(0.016 * (1j * frequency / (1j * frequency + 40e6) - 1), rel=1e-9)
+        assert model.forward_admittance(checked, "combining_n", frequency) == pytest.approx(
+            0.016 * 1j * frequency / (1j * frequency + 40e6) - 2j * math.pi * frequency * checked["combining_n"]["transcapacitance"], rel=1e-12)
+
+
+def test_gate_behind_a_corner_is_referred_to_the_band():
+    """M6N's gate follows W by 0.9 through a high pass at 40 MHz, so at 100 MHz it is not yet 0.9."""
+    parameters = cascade()
+    parameters["combining_n"]["gate_corner"] = 40e6
+    high_pass = 1j * LOW_BAND / (1j * LOW_BAND + 40e6)
+    parameters["gates_low"] = model.admittance_table(LOW_BAND, following_gates(combining_n=0.9 * high_pass))
+    for point in (2, 6, 11):
+        transfer = model.gate_transfer(parameters, LOW_BAND[point])
+        assert transfer["combining_n"]["w"] == pytest.approx(high_pass[point], rel=1e-9)
+
+
 def test_spacing_outside_the_measured_table_fails():
     parameters = cascade()
     with pytest.raises(DataError, match="no measured admittance"):
