@@ -666,7 +666,7 @@ The transistors' IIP3 falls as the tones move apart, because every stage gate is
 
 Here i3 is the direct third-order current above and S(a, b) is the second-order current of two tones of node phasors a and b, in which a product x_j x_k gives (a_j b_k + a_k b_j)/2. A tone with itself gives half of that at its second harmonic. The upper product takes f1 and f2 the other way round. At the difference frequency a stage's input is the voltage at its gate. M5P and M6N take it from their gate voltages measured with each port driven, divided by the share of their input node that reaches the gate at 100 MHz, because M5P's gate follows OUT through its bias resistor (0.11 of OUT at 20 MHz at tt). The pairs take their input node scaled by their forward transadmittance over gm. ``model.iip3_dbm`` gives the mean in dB of the intercepts of the lower and upper products, as the two-tone runs read them, and ``model.second_harmonic_dbc`` gives the second harmonic of one tone at RFOUT in dBc.
 
-The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm and transcapacitance, RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma). A 200 MHz tone at 20 and 40 mV on one port, with the other ports held, gives each stage's a1. The third-order terms come from the same tone on each port alone, then on each stage input together with its output, once in phase and once a quarter period later. Every product of port voltages has a conductive and a charge coefficient, which are solved from the third harmonic of each port current by least squares after the two amplitudes are extrapolated to zero. The quadrature drive starts a quarter period late, because a source that starts at its peak steps its 10 nF port capacitor (Design failures, Model). The second-order terms come from the second harmonic of the same runs. The four-port is also swept from 0.5 to 100 MHz (20 points a decade) and from 1.6 to 5 GHz (35 points), and the low sweep records the gates of M5P and M6N. The model interpolates both sweeps linearly and refuses a frequency outside them. L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 45 s a corner on one thread) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference. The table is from ``signoff run signoff/hayloft.toml`` at commit 27bde22, with both drawn cells extracted.
+The parameters come from block benches at the same corner, on the extracted core (benches/model). The four-port admittance of lna_core, biased by lna_bias and swept from 0.2 to 2.8 GHz, gives each stage's gm, transcapacitance and gate corner (its forward term is gm j f / (j f + fc), since M6N's gate sits behind the 2 kohm rb6n and its corner of about 40 MHz shows at 0.2 GHz), RF1 and RF2 with their capacitors, the gate branches, and the conductance and capacitance at X, Y, W and OUT. Per-device ``.noise`` gives each stage's channel noise (stored as gamma). A 200 MHz tone at 20 and 40 mV on one port, with the other ports held, gives each stage's a1. The third-order terms come from the same tone on each port alone, then on each stage input together with its output, once in phase and once a quarter period later. Every product of port voltages has a conductive and a charge coefficient, which are solved from the third harmonic of each port current by least squares after the two amplitudes are extrapolated to zero. The quadrature drive starts a quarter period late, because a source that starts at its peak steps its 10 nF port capacitor (Design failures, Model). The second-order terms come from the second harmonic of the same runs. The four-port is also swept from 0.5 to 100 MHz (20 points a decade) and from 1.6 to 5 GHz (35 points), and the low sweep records the gates of M5P and M6N. The model interpolates both sweeps linearly and refuses a frequency outside them. L1 and the output network come from their own cells. The command bench (``signoff sim signoff/hayloft.toml model --corner CORNER``, about 45 s a corner on one thread) then runs the whole amplifier at 2.4 GHz on the same netlists and prints the difference. The table is from ``signoff run signoff/hayloft.toml`` at commit 27bde22, with both drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
