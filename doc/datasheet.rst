@@ -152,7 +152,7 @@ Supply ripple on VDDA reaches the stage currents, because above their gate corne
      - 10.2, 1.6 and 3.1
      - +63.0 and +57.6
 
-When EN falls the stage currents are gone within 0.1 us, and the remaining tail of under 70 uA decays with a time constant of 0.2 to 0.4 us. A radio that duty-cycles the amplifier can count on the power-down current after the times below, from the shutdown bench with both drawn cells extracted and the sequencer clocked (``make shutdown``, ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit af4aa9b).
+When EN falls the stage currents are gone within 0.1 us, and the remaining tail of under 70 uA decays with a time constant of 0.2 to 0.4 us. A radio that duty-cycles the amplifier can count on the power-down current after the times below, from the shutdown bench with both drawn cells extracted and the sequencer clocked (``make shutdown``, ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit 80b2117). The 40 pF on VBN3 adds 0.03 to 0.09 us to these times.
 
 .. list-table::
    :header-rows: 1
@@ -163,24 +163,24 @@ When EN falls the stage currents are gone within 0.1 us, and the remaining tail 
      - Current 1.5 us after EN low (uA)
    * - tt
      - 6.470
-     - 0.633
-     - 0.873
+     - 0.664
+     - 0.946
    * - ss_cold
-     - 4.432
-     - 0.797
-     - 1.406
+     - 4.431
+     - 0.820
+     - 1.505
    * - ss_hot
-     - 6.866
-     - 0.766
-     - 1.465
+     - 6.865
+     - 0.859
+     - 1.784
    * - ff_hot
      - 9.230
-     - 0.508
-     - 0.655
+     - 0.547
+     - 0.701
    * - ff_cold
      - 5.509
-     - 0.508
-     - 0.496
+     - 0.516
+     - 0.506
 
 Power-down and wake-up
 ----------------------

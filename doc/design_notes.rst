@@ -534,7 +534,7 @@ The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple -
 
 Stages 1 and 2 no longer peak. Stage 3 still peaks at 10 MHz, so the row ripple_stage3 is missed. Its 10 MHz figure is less than half the 12.9% that the architecture (Revision 4) gives, and its 1 and 100 MHz figures are under the 3.3% given there. After a supply step stage 3 now moves by 63 and 58% and settles with VBN3's 40 pF in about 440 ns. Before rb6n was lowered and VBN3 decoupled, the same bench read stage 3 at 3.04, 30.9 and 3.64% (ratio 8.47), with excursions of 208.9 and -98.5% that settled in 167 and 271 ns, and stage 2 at a ratio of 1.07 (commit 7faa365, Design failures, Large signals). The amplitude read here is steady over the last four of six periods at exactly 10 MHz. The supply bench at tt gave changes of 1.69, 1.77 and 2.23% for the three stages at commit 7faa365, and 1.69, 1.77 and 2.25% on a scratch copy of its netlists with the VBN3 change.
 
-The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` with both drawn cells extracted, at commit 7faa365 for tt, ss_cold and ff_hot and at commit af4aa9b (``make shutdown``, same cells) for ss_hot and ff_cold, which also gave the same figures at the other three (about 80 s a corner). The stage currents are gone within 0.1 us of the EN edge, and the tail of under 70 uA that remains decays with a time constant of 0.2 to 0.4 us, which sets the time.
+The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` with both drawn cells extracted at commit 80b2117 (``make shutdown``, about 80 s a corner on a quiet machine). Before the VBN3 change (commit af4aa9b) the times were 0.03 to 0.09 us shorter, 0.508 to 0.797 us. The stage currents are gone within 0.1 us of the EN edge, and the tail of under 70 uA that remains decays with a time constant of 0.2 to 0.4 us, which sets the time.
 
 .. list-table::
    :header-rows: 1
@@ -545,24 +545,24 @@ The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samp
      - Current 1.5 us after EN low (uA)
    * - tt
      - 6.470
-     - 0.633
-     - 0.873
+     - 0.664
+     - 0.946
    * - ss_cold
-     - 4.432
-     - 0.797
-     - 1.406
+     - 4.431
+     - 0.820
+     - 1.505
    * - ss_hot
-     - 6.866
-     - 0.766
-     - 1.465
+     - 6.865
+     - 0.859
+     - 1.784
    * - ff_hot
      - 9.230
-     - 0.508
-     - 0.655
+     - 0.547
+     - 0.701
    * - ff_cold
      - 5.509
-     - 0.508
-     - 0.496
+     - 0.516
+     - 0.506
 
 Gate networks at large signal
 -----------------------------
