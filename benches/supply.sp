@@ -2,16 +2,19 @@ hayloft-lna stage currents at both ends of the VDDA range
 
 .include $ROOT/cells/lna_analog.spice
 
-* EN at 100 ns, VDDA ramps from 1.62 V to 1.98 V over 2 to 3 us
+* EN at 100 ns at the corner's supply, VDDA moves to 1.62 V over 1 to 1.1 us and ramps to 1.98 V
+* over 3 to 4 us
 .param ten=100n
-.param tramp=2u
-.param tramp_end=3u
-.param tstop=4u
+.param tlow=1u
+.param tlow_end=1.1u
+.param tramp=3u
+.param tramp_end=4u
+.param tstop=5u
 .param low=1.62
 .param high=1.98
 
 * SUPPLIES
-vdda VDDA 0 pwl(0 {low} {tramp} {low} {tramp_end} {high})
+vdda VDDA 0 pwl(0 {vdd} {tlow} {vdd} {tlow_end} {low} {tramp} {low} {tramp_end} {high})
 vddd VDDD 0 {vddd}
 vdd1 VDDA VDD1 0
 vdd2 VDDA VDD2 0
@@ -36,12 +39,12 @@ set num_threads=1
 run
 
 * Each end is read over the last 200 ns before the ramp and before the stop.
-meas tran low1 avg i(vdd1) from=1.8u to=2u
-meas tran low2 avg i(vdd2) from=1.8u to=2u
-meas tran low3 avg i(vdd3) from=1.8u to=2u
-meas tran high1 avg i(vdd1) from=3.8u to=4u
-meas tran high2 avg i(vdd2) from=3.8u to=4u
-meas tran high3 avg i(vdd3) from=3.8u to=4u
+meas tran low1 avg i(vdd1) from=2.8u to=3u
+meas tran low2 avg i(vdd2) from=2.8u to=3u
+meas tran low3 avg i(vdd3) from=2.8u to=3u
+meas tran high1 avg i(vdd1) from=4.8u to=5u
+meas tran high2 avg i(vdd2) from=4.8u to=5u
+meas tran high3 avg i(vdd3) from=4.8u to=5u
 
 * Each change is read against the current at 1.98 V, whichever way it goes.
 let change1 = 100 * abs(high1 - low1) / high1

@@ -399,7 +399,7 @@ Four benches take the whole amplifier (lna_analog) through a transient that rais
 
 - The blocker bench (benches/blocker.sp) takes the idle currents over 1.7 to 1.9 us and then drives a 0 dBm (available) blocker at 2.45 GHz from 2 to 3 us, through the 50 ohm source and the 22 pF block of the system bench. The recovery is the time from the end of the blocker until the mean of every stage current over ten blocker periods stays within 2% of its idle value. A -45 dBm tone at 2.4 GHz before the blocker and again 1.5 us after it gives the gain change. The bench also counts falls of BIAS_OK, which with EN is the only input that takes READY low.
 - The ripple bench (benches/ripple.sp) puts 10 mV bursts at 1, 10 and 100 MHz on VDDA in turn, and VDD1 to VDD3 follow it. Each stage's component at the ripple frequency is read over two, four and twenty periods at the end of each burst, as a percentage of the stage's DC current before the ripple. A read fails unless both halves of its window agree within 2% and VDDA's own ripple reads within 1% of 10 mV. The peak ratio is the 10 MHz figure over the larger of the other two. The same run then steps VDDA from 1.8 to 1.98 V and back with 1 ns edges, and gives each stage's largest excursion from its value before the edge and the time until its 1 ns mean stays within 1% of the new settled value.
-- The supply bench settles at 1.62 V for 2 us, ramps VDDA to 1.98 V over 1 us and reads both ends over 200 ns. On the schematic at tt it agrees with the two operating points that it replaces within 0.001%.
+- The supply bench starts at the corner's supply, moves VDDA to 1.62 V at 1 us, holds it for 2 us, ramps it to 1.98 V over 1 us and reads both ends over the last 200 ns of each hold. On the schematic at tt it agrees with the two operating points that it replaces within 0.001%.
 - The shutdown bench (benches/shutdown.sp) runs the sequencer with its clock, drops EN at 2 us with a 0.2 ns edge through 100 ohm, and gives the time from the EN edge until the current of VDDA and VDDD together, averaged over one clock period, stays under 5 uA. No row judges it, so it runs outside CI at the five corners (``make shutdown``, which ``make datasheet-runs`` also runs).
 
 The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner CORNER --samples 0`` with both drawn cells extracted, at commit a274880 for tt and ss_cold and at commit 7159a01 for the other three corners, whose cells are the same. Reruns of tt and ss_cold at commit 7159a01 gave the same figures. Each run took about 4.5 minutes.

@@ -92,6 +92,7 @@ Testbenches
 - **Recovery read from trapezoidal ringing.** The first blocker run at ss_cold read a recovery of 1489 ns for stage 1, whose current was back within 2% after about 400 ns (``signoff sim signoff/hayloft.toml blocker --corner ss_cold --samples 0``, both cells extracted). Once the blocker stopped and the step grew to 1 ns, the trapezoidal steps carried each capacitor's last RF current on as a point-to-point swing, 4 mA on the stage 1 sense current at ss_cold and 1 mA at tt, and the 4 ns mean over ten blocker periods covers only four samples of it. A PWL corner at the end of the blocker cut the swing to 0.1 mA on the schematic but did not remove it. The bench now runs with ``xmu=0.45``, which clears it within 20 ns, gives the same 101 ns at tt on the schematic and reads the gain about 0.8 dB low both before and after the blocker.
 - **One-period tone window refused.** The ripple bench checks that the amplitude of each burst is steady by reading both halves of its window, and at 1 MHz each half is one period. The first run failed there, because the half held 0.9999999999999997 periods and the tone measure asked for at least one before rounding. It now rounds first.
 - **Supply ripple read low at 100 MHz.** At a 1 ns largest step the ripple bench read the 10 mV on VDDA at 100 MHz as 9.68 mV (schematic, tt), because the output points were 1 ns apart and the tone was interpolated between them. The bench steps at 0.2 ns at most and fails unless VDDA's ripple reads within 1% of 10 mV at each frequency. The same interpolation reads the blocker's 2.45 GHz EMF 1.2% low, so the blocker bench allows 5% in the check of its drive.
+- **A supply bench that never used the corner's supply.** The transient supply bench (commit b23df48) fed VDDA from its own ramp of 1.62 to 1.98 V and never used the corner's supply, so the first whole ``signoff run signoff/hayloft.toml`` after it (commit 80b2117, CI on a clean clone) gave no value for supply_stage1 to supply_stage3. The bench now wakes the amplifier at the corner's supply and moves VDDA to 1.62 V at 1 us before the ramp. At tt it reads 1.689, 1.768 and 2.237% against 1.690, 1.770 and 2.250% before (``signoff sim signoff/hayloft.toml supply --corner tt --samples 0``).
 
 Model
 -----
