@@ -349,37 +349,37 @@ The amplifier with both drawn cells extracted was read again at large signal, wi
      - major
      - A circuit change chosen after the option table of the design notes (Q1), with the drain-tied PMOS resistors kept (Q2). Budgets of -8 dBm at 2.4 GHz for every spacing from 1 to 50 MHz at tt and ss_hot, and -11 dBm at 0.915 GHz at tt.
      - linearity bench at tt (rows iip3_2g4_5mhz, iip3_2g4_20mhz, iip3_2g4_50mhz, iip3_0g915_20mhz), ``make iip3`` for 1 MHz and ss_hot
-     - L1_STATUS
+     - Partly met. No option of the design notes' table met -8 dBm at every spacing within the other rows, and no gate network was changed for IIP3. The change of rb6n to 2 kohm with 40 pF on VBN3, made for L4, raised IIP3 at tt to -7.06, -10.22 and -10.51 dBm with tones 5, 20 and 50 MHz apart and to -12.79 dBm at 0.915 GHz (linearity bench at commit 4a260ff). iip3_2g4_5mhz is met, and the three other rows are out of reach after three recorded attempts each (listed). ``make iip3`` gives 1 MHz and ss_hot (datasheet, Linearity).
    * - L2
      - The model's IIP3 is the same at every spacing, 2.4 dB above the transistors at 1 MHz and 8 dB above at 20 MHz.
      - major
      - Each node's impedance at the difference frequency and each stage's second-order terms in the model, from the block benches. Budgets of 1 dB on IIP3 and 2 dB on the second harmonic.
      - tests/test_model.py, model bench, ``make iip3``
-     - L2_STATUS
+     - Open. The model has second-order terms with each node's measured admittance and the gates' measured voltages at the difference frequency, and each stage's gate corner, so its IIP3 follows the spacing (tests/test_model.py). On the core with the VBN3 change it reads 2.6 to 4.1 dB below the transistors at tt, because the tone runs at 200 MHz see M6N's gate lag W by 11 degrees (listed as iip3_model, datasheet Linearity).
    * - L3
      - After a 1 us, 0 dBm blocker the stage currents take 388 ns at ss_cold to come back within 2%, and stage 3 draws nearly three times its current during the blocker.
      - major
      - A budget of 200 ns at every corner.
      - blocker bench at every corner, row blocker_recovery
-     - L3_STATUS
+     - Open. After the VBN3 change stage 3 recovers within 200 ns at every corner, but stages 1 and 2 follow X, which CF1 steps by 32 mV when the blocker stops and the 2.5 kohm X resistor brings back in about 95 ns. The worst figure is 457 ns at ss_cold (stage 2). Out of reach after three recorded attempts on the X resistor and the gate resistors, the best 219 ns at ss_cold for 0.24 dB of NF (listed). The datasheet gives every corner.
    * - L4
      - A 180 mV supply step moves the stage 3 current by -99 and +179% and rings at 9 to 11 MHz, and 10 mV of ripple moves it by 12.9% at 10 MHz against 3.3% at 1 and 100 MHz.
      - major
      - Find the loop that rings and damp it, with no stage's 10 MHz figure above the larger of its 1 and 100 MHz figures (Q5). The datasheet gives each stage's figures and the ripple that they allow.
      - ripple bench at tt, rows ripple_stage1 to ripple_stage3
-     - L4_STATUS
+     - Partly met. The loop is the cancelling pair's ripple at W, passed to M6N's gate through CC6N, with M5P's active inductor and OUT's capacitance as the tank. rb6n of 2 kohm with a 40 pF NMOS capacitor on VBN3 holds G6N up to about 40 MHz: stages 1 and 2 meet the rule (0.70 and 0.67) and stage 3 falls from 8.47 to 1.86 (ripple bench at commit 4a260ff), out of reach after three recorded attempts (listed). The core's area is unchanged and signoff/core.toml ends SIGNOFF PASS. The datasheet gives each stage's figures and the ripple that moves it by 1%.
    * - L5
      - The even-order products of the single-ended path and the compression were nowhere in the datasheet.
      - minor
      - The second harmonic, IIP2 and input P1dB at both bands in the datasheet, with their runs and the model's second harmonic.
      - ``make iip3``
-     - L5_STATUS
+     - Met. The datasheet's Linearity section gives the second harmonic, IIP2 and input P1dB at 2.4 and 0.915 GHz from ``make iip3``, with the model's second harmonic beside them.
    * - L6
      - The worst NF is at 0.8 GHz, where the cancelling pair's own noise is 72% of the output noise.
      - minor
      - No corner worse after the L1 to L4 changes, and 3.5 dB at tt wanted. The design notes give the noise by device and where the 12 mW goes.
      - sparam bench at every corner, ``make noise-table``
-     - L6_STATUS
+     - Partly met. The VBN3 change lowered NF at every corner run (3.83 dB at tt, 4.62 dB at ff_hot and 4.28 dB at ss_hot, against 3.89, 4.67 and 4.35 dB). 3.5 dB at tt is still missed (stretch row nf_typical). The design notes give the noise by device at 0.9 and 2.4 GHz (``make noise-table``) and where the 12 mW goes.
    * - L7
      - The supply bench read an operating point, the device comments gave old currents, the notes put the pole at W near 1 GHz, and crossing_s22 had no attempts.
      - minor
@@ -391,13 +391,13 @@ The amplifier with both drawn cells extracted was read again at large signal, wi
      - minor
      - The time from EN low to the power-down current in the datasheet.
      - shutdown bench at the five corners (``make shutdown``)
-     - L8_STATUS
+     - Met. The datasheet gives the time from EN low to under 5 uA at the five corners, 0.52 to 0.86 us (``make shutdown`` at commit 80b2117).
    * - L9
      - ``make sim`` stopped after the sparam run on a clean clone, because ``signoff sim`` exits non-zero when a row misses at tt.
      - major
      - ``make sim`` runs every bench that it names and draws its plot whatever rows miss, lists the missed rows, and fails only when a run fails. ``.ci/run`` runs it.
      - ``make sim`` in ``.ci/run``, tests/test_sim_summary.py
-     - L9_STATUS
+     - Met. ``make sim`` runs the sparam, system and power benches whatever rows miss, lists the missed rows with scripts/sim_summary.py and draws its plot, and ``.ci/run`` runs it before ``make test``.
    * - L10
      - The review tables were missing.
      - minor
