@@ -303,13 +303,13 @@ The plan for large signals and the whole macro was reviewed before it was built,
      - major
      - Before choosing, the design notes tabulate each option's IIP3 gain beside its noise, its turn of paths A and B at 0.8 GHz and its power.
      - the option table (Design notes, Gate networks at large signal), sparam and the linearity bench at tt
-     - Run. No option meets -8 dBm at 20 and 50 MHz within the other rows. An ideal follower of 4 mS on the PMOS gates turns path A by 50 degrees at 0.8 GHz, as the review estimated, and one of 1 mS reads -8.68 and -8.10 dBm for about 0.27 mW, noiseless. No circuit was changed, and the IIP3 rows are listed with three attempts each.
+     - Run. No option meets -8 dBm at 20 and 50 MHz within the other rows. An ideal follower of 4 mS on the PMOS gates turns path A by 50 degrees at 0.8 GHz, as the review estimated, and one of 1 mS reads -8.68 and -8.10 dBm for about 0.27 mW, noiseless. None of the table's options was taken. The later change of rb6n to 2 kohm with 40 pF on VBN3, made for the supply ripple, raised IIP3 by 0.9 to 1.8 dB at tt at no cost in power, and the rows still missed are listed with three attempts each.
    * - Q2
      - Gate corners above 50 MHz take the PMOS bias resistors to 0.9 to 1.4 kohm, which join X to the drains like a second RF1 (about 10 mS at X and 0.17 more noise factor), and moving the NMOS gate zeros to 15 to 25 MHz removes what the bias loop's margin rests on.
      - major
      - The drain-tied PMOS bias resistors keep their values, and the loop bench is run again after any change to a gate network.
      - loop bench at every corner, sparam S11 and NF at every corner
-     - Met. No gate network was changed. A scratch copy with all six gate resistors at a twentieth read -5.90 dBm at 20 MHz but NF of 4.43 dB at tt (3.89 dB today) and 1.9 dB less S21, which bears the finding out.
+     - Met. The drain-tied PMOS resistors keep their values. The one gate network changed is M6N's, whose rb6n fell from 21 to 2 kohm with 40 pF on VBN3, and the loop bench, run again with it, gives 92.5 degrees at tt and 90.2 degrees at ss_cold against 76.1 and 78.2 (row bias_loop_margin at every corner in CI). A scratch copy with all six gate resistors at a twentieth read -5.90 dBm at 20 MHz but NF of 4.43 dB at tt (3.89 dB today) and 1.9 dB less S21, which bears the finding out.
    * - Q3
      - With capacitance-only extraction and ideal pins the macro's supply drop and its agreement with the leaf cells pass by construction, and one shared VSS pin of 0.5 to 1 nH closes a loop from the output to the input with a gain near one.
      - major
@@ -327,7 +327,7 @@ The plan for large signals and the whole macro was reviewed before it was built,
      - major
      - Nothing may resonate: each stage's 10 MHz figure no higher than the larger of its 1 and 100 MHz figures. The datasheet gives every figure and the ripple that it allows.
      - ripple bench at tt, rows ripple_stage1 to ripple_stage3
-     - Partly met. Stage 1 meets the row (ratio 0.87). Stage 2 (1.07) and stage 3 (8.47, a peak of 30.9% at 10 MHz) are listed. The datasheet gives the figures.
+     - Partly met. With rb6n at 2 kohm and 40 pF on VBN3, stages 1 and 2 meet the rule (ratios 0.70 and 0.67) and stage 3 reads 1.86 (6.09% at 10 MHz, 30.9% before), out of reach after three recorded attempts (listed). The datasheet gives the figures and the ripple that each stage allows.
 
 Review of the large-signal runs
 -------------------------------
