@@ -702,6 +702,8 @@ The parameters come from block benches at the same corner, on the extracted core
      - 3.13 and 3.13
      - -7.17
 
+The figures of this section up to here are of the core before the VBN3 change, with the stage fit that had no gate corner. With rb6n at 2 kohm, 40 pF on VBN3 and the gate corner in the stage fit, ``signoff sim signoff/hayloft.toml model --corner tt,ss_hot,ss_cold --samples 0`` at commit ede5123 (run by ``make iip3``, both drawn cells extracted) reads an S21 error of 0.078, 0.129 and 0.113 dB at tt, ss_hot and ss_cold, and NF within 0.01 dB of the transistors. Its IIP3 at 2.4 GHz is -12.38, -12.67, -13.62 and -14.17 dBm at tt with tones 1, 5, 20 and 50 MHz apart, -12.52 dBm at 0.915 GHz with tones 20 MHz apart, and its quasi-static figure -10.40 dBm, so the model now reads below the transistors (Design failures, Model). The datasheet's Linearity section sets both side by side.
+
 The model bench prints as ``iip3_dbm`` the lowest IIP3 over 18 tone spacings from 1 to 50 MHz at 2.4 GHz, which is the figure of the stretch row, and beside it the IIP3 at each spacing of the table below, at 0.915 GHz with tones 20 MHz apart, the second harmonic of a -30 dBm tone at 0.915 GHz (``h2_0g915_dbc``), and the third-order terms' own figure (``iip3_quasi_static_dbm``). The model's figures below are from ``signoff sim signoff/hayloft.toml model --corner tt,ss_hot --samples 0`` at commit f7a8f14 with both drawn cells extracted. The transistor figures at tt with tones 20 MHz apart and the second harmonic are scratch runs of the two-tone and single-tone decks of ``make iip3`` on the same netlists, read at -45 dBm a tone (IM3 slopes of 2.98 and 2.96 to -40 dBm) and at -30 dBm. The other transistor figures are those of the plan (Revision 4, Large signals) and were not run again here.
 
 .. list-table::
