@@ -133,7 +133,7 @@ flow: setup
 
 # LINEARITY, OUTSIDE CI
 # The model bench gives each corner's netlists and parameters, and linearity.py then runs the
-# whole amplifier: two tones 1, 5, 20 and 50 MHz apart at 2.4 GHz and 20 MHz apart at 0.915 GHz,
+# whole amplifier into the datasheet's table: two tones 1, 5, 20 and 50 MHz apart at 2.4 GHz and 20 MHz apart at 0.915 GHz,
 # and single-tone sweeps at 2.4 and 0.915 GHz for P1dB and the second harmonic. The sweeps alone
 # also run at COMPRESSION_CORNERS.
 IIP3_CORNERS := tt,ss_hot
@@ -146,7 +146,7 @@ iip3: setup rtl layout
 	$(SIGNOFF) sim signoff/hayloft.toml model --corner $(IIP3_CORNERS),$(COMPRESSION_CORNERS) --samples 0 -j $(IIP3_JOBS) \
 		--out $(IIP3_RUNS)/model || echo "iip3: signoff sim reported a missed row or a failed run"
 	$(PYTHON) benches/model/linearity.py --jobs $(IIP3_JOBS) --compression-corners $(COMPRESSION_CORNERS) \
-		$(IIP3_RUNS)/linearity.rst $(IIP3_RUNS)/model/spec/model $(IIP3_CORNERS)
+		doc/datasheet_linearity.rst $(IIP3_RUNS)/model/spec/model $(IIP3_CORNERS)
 
 # NOISE BY DEVICE, OUTSIDE CI
 # The sparam run at tt, split by device at 0.9 and 2.4 GHz into doc/noise_by_device.rst.

@@ -805,7 +805,7 @@ The window starts late because the output settles slowly after the tones start. 
 
 The decks run at a reltol of 1e-4 with KLU and a fixed largest step. With tones 5 MHz apart at -45 dBm, this reads the intercept 0.01 dB from a run at 1e-6, where 1e-5 read 0.10 dB away (Design failures, Linearity). The eight decks run on a pool of two threads, each one ngspice on one thread. The environment variable HAYLOFT_LINEARITY_JOBS sets from 1 to 4 threads. The bench took 6.9 minutes at tt on a shared machine (``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` at commit 656e3bc, both drawn cells extracted), and the 5 MHz decks took 3 of them.
 
-``make iip3`` runs the same decks through benches/model/linearity.py, outside CI, after the model bench at each corner. At tt and ss_hot it runs every case above. IIP2 is read from the 2.4 GHz runs with tones 20 MHz apart, for the difference product at 20 MHz and the sum product at 4.82 GHz, with slopes of 1 and 2 checked within 0.1 and 0.2. A single tone at 2.4 and at 0.915 GHz, at -30 dBm and from -20 to -4 dBm in 2 dB steps, gives the gain over 20 ns of whole cycles from 300 ns, and the input P1dB is interpolated where the gain has fallen 1 dB below the gain at -30 dBm. The -30 dBm run at 0.915 GHz also gives the second harmonic at 1.83 GHz in dBc. The single-tone sweeps alone also run at ss_cold. The table (build/iip3/linearity.rst) has one row a figure and one column a corner. Its model rows take ``model.iip3_dbm(parameters, frequency, spacing)`` at the first tone and ``model.second_harmonic_dbc`` of the -30 dBm tone at 0.915 GHz, from the parameters of the same corner's model bench run.
+``make iip3`` runs the same decks through benches/model/linearity.py, outside CI, after the model bench at each corner. At tt and ss_hot it runs every case above. IIP2 is read from the 2.4 GHz runs with tones 20 MHz apart, for the difference product at 20 MHz and the sum product at 4.82 GHz, with slopes of 1 and 2 checked within 0.1 and 0.2. A single tone at 2.4 and at 0.915 GHz, at -30 dBm and from -20 to -4 dBm in 2 dB steps, gives the gain over 20 ns of whole cycles from 300 ns, and the input P1dB is interpolated where the gain has fallen 1 dB below the gain at -30 dBm. The -30 dBm run at 0.915 GHz also gives the second harmonic at 1.83 GHz in dBc. The single-tone sweeps alone also run at ss_cold. The table (doc/datasheet_linearity.rst, which the datasheet includes) has one row a figure and one column a corner. Its model rows take ``model.iip3_dbm(parameters, frequency, spacing)`` at the first tone and ``model.second_harmonic_dbc`` of the -30 dBm tone at 0.915 GHz, from the parameters of the same corner's model bench run.
 
 Wake-up sequencer
 -----------------

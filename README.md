@@ -87,7 +87,7 @@ The model's IIP3 reads 1.6 to 2.4 dB above the transistors' two-tone runs at tt 
 | `make datasheet-runs`, `make datasheet-figures` | outside CI: the sparam, power and shutdown benches at the five corners and the system bench at tt on the extracted cells, then the datasheet's plots in doc/figures |
 | `make shutdown` | outside CI: the time from EN low until the supply current stays under 5 uA, at the five corners on the extracted cells, into build/datasheet/shutdown |
 | `make datasheet-power` | the datasheet's supply current table (doc/datasheet_power.rst) from the power runs of `make datasheet-runs` |
-| `make iip3` | outside CI: the model bench at tt, ss_hot and ss_cold, then on its netlists two-tone runs 1, 5, 20 and 50 MHz apart at 2.4 GHz and 20 MHz apart at 0.915 GHz (IIP3, and IIP2 from the 20 MHz run at 2.4 GHz) at tt and ss_hot, and single-tone sweeps at 2.4 and 0.915 GHz (input P1dB, second harmonic) at all three, each beside the model, into build/iip3/linearity.rst |
+| `make iip3` | outside CI: the model bench at tt, ss_hot and ss_cold, then on its netlists two-tone runs 1, 5, 20 and 50 MHz apart at 2.4 GHz and 20 MHz apart at 0.915 GHz (IIP3, and IIP2 from the 20 MHz run at 2.4 GHz) at tt and ss_hot, and single-tone sweeps at 2.4 and 0.915 GHz (input P1dB, second harmonic) at all three, each beside the model, into the datasheet's table doc/datasheet_linearity.rst |
 | `make noise-table` | outside CI: the sparam bench at tt on the extracted cells, split by device at 0.9 and 2.4 GHz into doc/noise_by_device.rst |
 | `make datasheet-tables` | the datasheet's characteristics tables, from the values of the last whole `signoff run signoff/hayloft.toml` |
 | `make touchstone` | one Touchstone file a corner (build/touchstone/hayloft_lna_CORNER.s2p) from the extracted sparam runs at the five corners (`make sparam-corners`, which `make datasheet-runs` also runs) |
