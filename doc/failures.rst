@@ -105,7 +105,7 @@ Model
 - **Two-tone products read before the bias had settled.** The first two-tone run read its products from 20 ns, and gave -8.87 dBm at tt with an IM3 slope of 2.88. The gate-bias networks (tau of 40 to 73 ns) were still taking up the rectified current of the tones. The same run carried on to 620 ns reads -8.12 dBm from 220 ns and -8.13 dBm from 420 ns, with slopes of 1.00 and 2.99. linearity.py drops the first 300 ns and fails unless the IM3 of two successive beats at 5 MHz agrees within 0.1 dB.
 - **Model IIP3 4.3 dB above the transistors.** With each stage's a3 taken with its output held at AC ground, the model gave -4.54 dBm at tt. The tone bench now also drives each stage's output, alone and together with its input in phase and a quarter period later, and the model adds the terms in which the output swing takes part (Design notes, Model). The same bench now gives -6.26 dBm at tt.
 - **An output term 36 times the input term.** The first quadrature tones started at a phase of 90 degrees, so each driven output port stepped to its peak at time zero. The 10 nF port capacitor then recovered slowly through the node, and the harmonic fit read that recovery as a third harmonic that grew in proportion to the drive (the normalised value fell by 3.2 times from 20 to 40 mV). The fit gave a12 of 0.68 A/V^3 for the matching pair and a model IIP3 of -19.7 dBm. The quadrature ports now start a quarter period late, and a12 is 0.008 A/V^3.
-- **A stage fit that the VBN3 change broke.** With rb6n at 2 kohm (commit 4a260ff) the model bench stopped at every corner, because M6N's forward term missed its fit of gm and transcapacitance by 4.9 to 6.2% (``make iip3`` at commit 80b2117). The gate now follows W through a high pass at about 40 MHz, which turns the forward term by 11 degrees at 0.2 GHz. Each stage's forward term is now fitted with a gate corner, which reads 39.8 MHz for M6N and 1.8 to 2.6 MHz for the others at tt, and M6N's gate voltages at the difference frequency are referred to the band through the same corner. The tone runs that give the stage coefficients stay at 200 MHz, where M6N's gate still lags W by 11 degrees, and the model's IIP3 at tt fell from -10.07 to -14.17 dBm against -10.22 to -10.51 dBm from the transistors with tones 20 and 50 MHz apart (``signoff sim signoff/hayloft.toml model --corner tt --samples 0`` at commit ede5123), so the model now reads below the transistors (listed as iip3_model).
+- **A stage fit that the VBN3 change broke.** With rb6n at 2 kohm (commit 4a260ff) the model bench stopped at every corner, because M6N's forward term missed its fit of gm and transcapacitance by 4.9 to 6.2% (``make iip3`` at commit 80b2117). The gate now follows W through a high pass at about 40 MHz, which turns the forward term by 11 degrees at 0.2 GHz. Each stage's forward term is now fitted with a gate corner, which reads 39.8 MHz for M6N and 1.8 to 2.6 MHz for the others at tt, and M6N's gate voltages at the difference frequency are referred to the band through the same corner. The tone runs that give the stage coefficients stay at 200 MHz, where M6N's gate still lags W by 11 degrees, and the model's IIP3 at tt fell from -10.07 to -14.17 dBm against -10.22 to -10.51 dBm from the transistors with tones 20 and 50 MHz apart (``signoff sim signoff/hayloft.toml model --corner tt --samples 0`` at commit ede5123), so the model now reads below the transistors (listed as iip3_model). The next CI run (commit 9e6a924) stopped the bench again at ff_hot and ff_cold, where its check found M6N's a1 from the tones 5.8 and 6.4% under gm. a1 is the in-phase part of the forward term at the 200 MHz tone, which the gate corner lowers, so the check now compares a1 with the in-phase part of the fitted forward term at 200 MHz.
 - **Model IIP3 against the transistors with tones 5 MHz apart (budget not met).** The model gives -6.26 dBm at tt and -4.63 dBm at ss_hot. The transistors read -6.43 and -5.24 dBm with tones 1 MHz apart, within the 1 dB budget, but -8.13 and -7.78 dBm with tones 5 MHz apart, 1.87 and 3.15 dB under the model (``make iip3``, extracted core). The model is quasi-static, so it cannot follow the spacing. The gate-bias networks have their corners at 2 to 4 MHz, and above them the products at f2 - f1 that the stages make reach each gate and mix with the tones once more. A scratch run at tt, with a copy of the extracted core whose six gate resistors were cut to a tenth of their length (corners above 20 MHz), read -5.95 dBm at 5 MHz (-45 dBm a tone, products from 220 ns). Tones 25 and 50 MHz apart, in a short run with only 20 ns of settling, read about -11 dBm. Matching the model at 5 MHz would need the second-order terms of each stage and the impedance of every node at f2 - f1, which the model does not have.
 - **Model IIP3 apart from the transistors again with the new bias (open).** ``make iip3`` at commit 27bde22, with both drawn cells extracted, reads -5.93 and -6.84 dBm at 1 MHz spacing at tt and ss_hot, against -3.54 and -5.29 dBm from the model. The model had been within 0.2 and 0.6 dB of the transistors with the bias that followed the supply. The model's figure at tt moved by 2.7 dB while the transistors moved by 0.5 dB, and no run has yet shown which fitted term moved.
 - **Second-order terms with every gate taken from its input node.** The first model with second-order terms scaled each stage's input at the difference frequency by its forward transadmittance over gm, and read -9.41 dBm at tt with tones 20 MHz apart at 2.4 GHz, against -11.70 dBm from the transistors. A scratch two-tone run at -45 dBm a tone that recorded X, Y, W, OUT and the six gates (extracted cells of the model bench's tt run) put the model's voltages at the difference frequency within 9% of the transistors' at Y, W and OUT, but M5P's gate carried six times Y's voltage there, because it follows OUT (0.11 of it) through its bias resistor. The low sweep of the block bench now records the gates of M5P and M6N, and the model reads -10.01 dBm. The pairs' own PMOS gates follow their drains in the same way (M3P's gate carries 0.10 of W), and the model's voltages at the second harmonic are twice the transistors' at X, Y and W, so the 1 dB budget is still missed (Design notes, Model).

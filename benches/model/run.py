@@ -189,8 +189,11 @@ def parameters(folder, header, cells, temperature_c):
         a1, _ = model.stage_coefficients(single_drive(tone_runs(folder, port, drive), drive), TONE)
         # The held port also carries the linear branch beside the stage, which is added back.
         a1 += branch_conductance(elements, stage, TONE)
-        if abs(a1 - elements[stage]["gm"]) > 0.05 * elements[stage]["gm"]:
-            raise DataError(f"{stage}: a1 of {a1 * 1e3:.2f} mS from the tones is not its gm of {elements[stage]['gm'] * 1e3:.2f} mS")
+        # A gate corner turns the forward term at the tone, and a1 is its in-phase part.
+        in_phase = model.forward_admittance(elements, stage, TONE).real
+        if abs(a1 - in_phase) > 0.05 * in_phase:
+            raise DataError(f"{stage}: a1 of {a1 * 1e3:.2f} mS from the tones is not the in-phase forward term of "
+                            f"{in_phase * 1e3:.2f} mS at {TONE / 1e6:g} MHz")
         elements[stage]["a1"] = a1
     for port, (patterns, terms) in THIRD_ORDER.items():
         found = model.product_terms([tone_runs(folder, port, pattern) for pattern in patterns], list(terms), TONE)
