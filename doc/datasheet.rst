@@ -76,31 +76,16 @@ The amplifier draws the currents below from VDDA once enabled, with the mute rel
 Linearity
 ---------
 
-The intercept and compression of the whole amplifier at 2.4 GHz were run with both drawn cells extracted at tt and ss_hot (``make iip3`` at commit 27bde22), with the model's IIP3 from the same run beside them. The intercept depends on the tone spacing, because the gate-bias networks respond at the difference frequency, so it is given for tones 1 and 5 MHz apart. The model reads 1.6 to 2.4 dB above the 1 MHz figures.
+The intercept of the whole amplifier depends on the tone spacing, because above the 2 to 4 MHz corners of the gate-bias networks the second-order products at the tone difference build up at the drains and mix back into third order (Design notes, Gate networks at large signal). The table gives IIP3 at 2.4 GHz for tones 1, 5, 20 and 50 MHz apart and at 0.915 GHz for tones 20 MHz apart, IIP2 for the difference and sum products, the input P1dB at both bands and the second harmonic of a -30 dBm tone at 0.915 GHz, which lands in the band at 1.83 GHz. Each transistor figure is from two-tone or single-tone transients of the whole amplifier with both drawn cells extracted, and each model figure from the parameters of the same corner's model bench. IIP3 is read at -45 dBm a tone, with the slopes between -45 and -40 dBm checked.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_linearity.rst
 
-   * - Corner
-     - IIP3, tones 1 MHz apart (dBm)
-     - IIP3, tones 5 MHz apart (dBm)
-     - IIP3, model (dBm)
-     - Input P1dB (dBm)
-   * - tt
-     - -5.93
-     - -8.01
-     - -3.54
-     - -10.38
-   * - ss_hot
-     - -6.84
-     - -8.07
-     - -5.29
-     - -13.83
+LINEARITY_NOTES
 
 Blockers and supply
 -------------------
 
-After a 1 us, 0 dBm blocker at 2.45 GHz the gain returns within 0.035 dB and READY holds at every corner, but the stage currents come back within 2% of their idle values only after the times below. During the blocker stage 3 draws 2.5 to 5.5 times its idle current. The figures are from the blocker bench with both drawn cells extracted (``signoff sim signoff/hayloft.toml blocker --samples 0`` at commit a274880 for tt and ss_cold and 7159a01 for the others, with the same cells). The specification's architecture sets a budget of 200 ns, which is missed at three corners (Design notes, Large signals and supply).
+After a 1 us, 0 dBm blocker at 2.45 GHz the gain returns within 0.05 dB and READY holds at every corner, but the stage currents come back within 2% of their idle values only after the times below. During the blocker stage 3 draws 2.5 to 5.4 times its idle current. The figures are from the blocker bench with both drawn cells extracted (``signoff run signoff/hayloft.toml`` at commit 3015af2). The architecture's budget of 200 ns is missed at ss_cold, ff_hot and ff_cold by stages 1 and 2, whose gates follow the input node X back after the step that the blocker's end couples into it (Design notes, Large signals and supply).
 
 .. list-table::
    :header-rows: 1
@@ -110,25 +95,25 @@ After a 1 us, 0 dBm blocker at 2.45 GHz the gain returns within 0.035 dB and REA
      - Stage 3 during the blocker (mA)
      - Stage 3 idle (mA)
    * - tt
-     - 39, 65 and 110
-     - 6.01
-     - 1.68
+     - 41, 60 and 38
+     - 5.959
+     - 1.678
    * - ss_cold
-     - 355, 463 and 437
-     - 4.37
-     - 1.15
+     - 351, 457 and 178
+     - 4.379
+     - 1.149
    * - ss_hot
-     - 58, 45 and 166
-     - 4.55
-     - 1.79
+     - 55, 48 and 53
+     - 4.543
+     - 1.786
    * - ff_hot
-     - 208, 283 and 260
-     - 7.61
-     - 2.39
+     - 190, 270 and 113
+     - 7.469
+     - 2.389
    * - ff_cold
-     - 145, 207 and 109
-     - 7.79
-     - 1.42
+     - 61, 207 and 82
+     - 7.646
+     - 1.421
 
 Supply ripple on VDDA reaches the stage currents, because above their gate corners (2 to 4 MHz) the PMOS gates of stages 1 and 2 follow X and not the supply, so the whole ripple appears across their gate and source. The table gives the change of each stage current for 10 mV of ripple on VDDA at tt, and the ripple that moves it by 1%, from the ripple bench with both drawn cells extracted (``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 4a260ff). Stage 3 still peaks at 10 MHz, against the architecture's rule that no stage may, and is listed as out of reach (Design notes, Large signals and supply). The same run steps VDDA from 1.8 to 1.98 V and back with 1 ns edges.
 

@@ -402,7 +402,7 @@ Four benches take the whole amplifier (lna_analog) through a transient that rais
 - The supply bench starts at the corner's supply, moves VDDA to 1.62 V at 1 us, holds it for 2 us, ramps it to 1.98 V over 1 us and reads both ends over the last 200 ns of each hold. On the schematic at tt it agrees with the two operating points that it replaces within 0.001%.
 - The shutdown bench (benches/shutdown.sp) runs the sequencer with its clock, drops EN at 2 us with a 0.2 ns edge through 100 ohm, and gives the time from the EN edge until the current of VDDA and VDDD together, averaged over one clock period, stays under 5 uA. No row judges it, so it runs outside CI at the five corners (``make shutdown``, which ``make datasheet-runs`` also runs).
 
-The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner CORNER --samples 0`` with both drawn cells extracted, at commit a274880 for tt and ss_cold and at commit 7159a01 for the other three corners, whose cells are the same. Reruns of tt and ss_cold at commit 7159a01 gave the same figures. Each run took about 4.5 minutes.
+The blocker figures are from ``signoff run signoff/hayloft.toml`` at commit 3015af2 (CI on a clean clone), with both drawn cells extracted, rb6n at 2 kohm and 40 pF on VBN3. Each corner took about 4.5 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -415,80 +415,80 @@ The blocker figures are from ``signoff sim signoff/hayloft.toml blocker --corner
    * - tt
      - 1
      - 1.740
-     - 2.068
-     - 38.8
+     - 2.075
+     - 40.8
    * - tt
      - 2
      - 2.500
-     - 2.432
-     - 65.3
+     - 2.508
+     - 60.2
    * - tt
      - 3
      - 1.678
-     - 6.014
-     - 110.2
+     - 5.959
+     - 37.8
    * - ss_cold
      - 1
      - 1.192
-     - 1.635
-     - 355.1
+     - 1.632
+     - 351.0
    * - ss_cold
      - 2
      - 1.714
-     - 1.966
-     - 463.3
+     - 1.996
+     - 457.1
    * - ss_cold
      - 3
-     - 1.150
-     - 4.366
-     - 436.7
+     - 1.149
+     - 4.379
+     - 177.6
    * - ss_hot
      - 1
      - 1.850
-     - 1.826
-     - 58.2
+     - 1.830
+     - 55.1
    * - ss_hot
      - 2
-     - 2.659
-     - 2.191
-     - 44.9
+     - 2.660
+     - 2.240
+     - 48.0
    * - ss_hot
      - 3
-     - 1.787
-     - 4.547
-     - 166.3
+     - 1.786
+     - 4.543
+     - 53.1
    * - ff_hot
      - 1
      - 2.485
-     - 3.041
-     - 208.2
+     - 3.046
+     - 189.8
    * - ff_hot
      - 2
      - 3.569
-     - 3.759
-     - 282.7
+     - 3.850
+     - 270.4
    * - ff_hot
      - 3
      - 2.389
-     - 7.612
-     - 260.2
+     - 7.469
+     - 113.3
    * - ff_cold
      - 1
      - 1.473
-     - 2.372
-     - 144.9
+     - 2.395
+     - 61.2
    * - ff_cold
      - 2
      - 2.116
-     - 2.783
+     - 2.900
      - 207.1
    * - ff_cold
      - 3
      - 1.421
-     - 7.790
-     - 109.2
+     - 7.646
+     - 81.6
 
-The row blocker_recovery (200 ns) is met at tt and ss_hot and missed at ss_cold, ff_hot and ff_cold. When the blocker stops, Y falls by about 240 mV in a few ns and CF1 couples that step into X (32 mV at ss_cold), which comes back through the 2.5 kohm X resistor with a time constant of about 95 ns. Every gate network (40 to 73 ns) follows X, so the stages overshoot by 6 to 7% and settle with it, and stage 2, whose two gates both sit on X, is last (Design failures, Large signals). BIAS_OK did not fall, and the gain after the blocker is within 0.035 dB of the gain before it at every corner. Three attempts on the X resistor and the gate resistors came no closer than 219 ns at ss_cold, at 0.24 dB of NF at tt (doc/attempts/blocker_recovery_*.txt). With rb6n at 2 kohm and 40 pF on VBN3 (the same command at commit 4a260ff) the three stages recover in 40.8, 60.2 and 37.8 ns at tt and in 351, 457 and 178 ns at ss_cold, so stage 3 now recovers within the row at ss_cold while stages 1 and 2, which follow X, still miss it. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
+The row blocker_recovery (200 ns) is met at tt and ss_hot and missed at ss_cold, ff_hot and ff_cold by stages 1 and 2, while stage 3 recovers within it at every corner. When the blocker stops, Y falls by about 240 mV in a few ns and CF1 couples that step into X (32 mV at ss_cold), which comes back through the 2.5 kohm X resistor with a time constant of about 95 ns. Every gate network (40 to 73 ns) follows X, so the stages overshoot by 6 to 7% and settle with it, and stage 2, whose two gates both sit on X, is last (Design failures, Large signals). BIAS_OK did not fall, and the gain after the blocker is within 0.05 dB of the gain before it at every corner. Three attempts on the X resistor and the gate resistors came no closer than 219 ns at ss_cold, at 0.24 dB of NF at tt (doc/attempts/blocker_recovery_*.txt). Before the VBN3 change stage 3 was also slow (437 ns at ss_cold, 260 ns at ff_hot, ``signoff sim signoff/hayloft.toml blocker --samples 0`` at commit 7159a01), and the gate of M6N, now held to VBN3 up to about 40 MHz, no longer follows W back. On the schematic at tt, a largest step of 10 ps and the 1 ns step with and without damping all gave 101 ns, with stage currents during the blocker within 3% of each other.
 
 The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple --corner tt --samples 0`` at commit 4a260ff, with both drawn cells extracted (2.5 minutes).
 
