@@ -40,40 +40,50 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
 
 ## Results
 
-The noise-cancelling core (lna_core) and the bias cell (lna_bias) are drawn, and every amplifier figure below is from both extracted cells (capacitance only) with the other blocks on their schematics, unless the table says otherwise. All come from one run, `signoff run signoff/hayloft.toml` at commit 27bde22 (as `make test` runs it), at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). The worst corner is named. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of each row.
+The noise-cancelling core (lna_core) and the bias cell (lna_bias) are drawn, and every amplifier figure below is from both extracted cells (capacitance only) with the other blocks on their schematics, unless the table says otherwise. All come from one run, `signoff run signoff/hayloft.toml` at commit 3015af2, as `.ci/run` runs it on a clean clone, at the five corners of the specification (tt; ss at 1.62 V, -40 and 105 C; ff at 1.98 V, 105 and -40 C). The worst corner is named. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of each row.
 
 | Row | Limit | Worst figure | Corner | Netlist |
 |---|---|---|---|---|
-| S21, 0.8 to 2.5 GHz | 9 dB or more | 12.19 dB (13.11 dB at tt) | ff_cold | extracted core and bias |
-| NF, 0.8 to 2.5 GHz | 5.0 dB or less | 4.67 dB | ff_hot | extracted core and bias |
-| S11, 0.8 to 2.5 GHz | -7 dB or less | -9.79 dB | ss_hot | extracted core and bias |
+| S21, 0.8 to 2.5 GHz | 9 dB or more | 12.04 dB (13.01 dB at tt) | ff_cold | extracted core and bias |
+| NF, 0.8 to 2.5 GHz | 5.0 dB or less | 4.62 dB | ff_hot | extracted core and bias |
+| S11, 0.8 to 2.5 GHz | -7 dB or less | -9.56 dB | ss_hot | extracted core and bias |
 | mu, 0.1 to 10 GHz | above 1 | 2.19 | ss_hot | extracted core and bias |
-| S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 11.46 dB | ss_cold | extracted core and bias |
-| Two-tone gain after ready, whole circuit | 9 dB or more | 12.02 dB (12.93 dB at tt) | ff_cold | extracted core and bias |
+| S21 at 2.4 GHz, worst of 50 mismatch samples | 8 dB or more | 11.44 dB | ss_cold | extracted core and bias |
+| Two-tone gain after ready, whole circuit | 9 dB or more | 11.86 dB (12.82 dB at tt) | ff_cold | extracted core and bias |
 | Wake-up, enable to ready | 2 us or less | 1.59 us | ss_cold | extracted core and bias |
-| Stage bias error at ready | 2% or less | 0.26% | ss_cold | extracted core and bias |
+| Stage bias error at ready | 2% or less | 0.31% | ss_cold | extracted core and bias |
 | Bias start-up, current ratio, whole bias and control | 0.98 to 1.02 | 1.0000 | every corner | extracted bias |
 | Bias start-up, current ratio, bias cell alone | 0.98 to 1.02 | 0.99999 to 1.00001 | every corner | extracted bias (signoff/bias.toml) |
 | Power-down current, VDDA and VDDD | 5 uA or less | 0.438 uA | ff_hot | extracted core and bias |
 | Active power at 1.8 V | 12 mW or less | 11.63 mW | tt | extracted core and bias |
-| Model S21 at 2.4 GHz against the transistors | 0.5 dB or less | 0.133 dB | ss_hot | model and extracted |
-| Stage current spread, 50 samples | 8% or less | 8.2, 8.3 and 8.1%, out of reach | ss_cold | extracted core and bias |
-| Sigma of S21 at 2.4 GHz, 50 samples | 0.6 dB or less | 0.56 dB | ss_cold | extracted core and bias |
+| Model S21 at 2.4 GHz against the transistors | 0.5 dB or less | 0.129 dB | ss_hot | model and extracted |
+| Stage current spread, 50 samples | 8% or less | 8.45, 7.76 and 8.14%, stages 1 and 3 out of reach | ss_cold | extracted core and bias |
+| Sigma of S21 at 2.4 GHz, 50 samples | 0.6 dB or less | 0.603 dB, missed (listed) | ss_cold | extracted core and bias |
 | Sequencer testbench failures, reset unknowns | 0 | 0 and 0 | RTL and gates | Icarus |
 | Sequencer setup and hold slack, 5% derate | 0 ns or more | 2.162 and 0.103 ns | slow and fast Liberty | routed |
 | Sequencer routing and antenna violations | 0 | 0 | routed | routed |
-| IIP3 at 2.4 GHz (stretch) | -8 dBm or more | -7.17 dBm | ff_cold | model |
-| NF at tt (stretch) | 3.5 dB or less | 3.89 dB, missed | tt | extracted core and bias |
+| IIP3 at 2.4 GHz, least over tones 1 to 50 MHz apart (stretch) | -8 dBm or more | -16.14 dBm, missed | ff_cold | model |
+| NF at tt (stretch) | 3.5 dB or less | 3.83 dB, missed | tt | extracted core and bias |
+
+The large-signal rows are the project's own, from the budgets of the architecture (Revision 4, Large signals), in the same run.
+
+| Row | Limit | Figure | Corner | Netlist |
+|---|---|---|---|---|
+| IIP3 at 2.4 GHz, tones 5 MHz apart | -8 dBm or more | -7.06 dBm | tt | extracted core and bias |
+| IIP3 at 2.4 GHz, tones 20 and 50 MHz apart | -8 dBm or more | -10.22 and -10.51 dBm, out of reach | tt | extracted core and bias |
+| IIP3 at 0.915 GHz, tones 20 MHz apart | -11 dBm or more | -12.79 dBm, out of reach | tt | extracted core and bias |
+| Stage currents within 2% after a 0 dBm, 1 us blocker | 200 ns or less | 457 ns, out of reach (60 ns at tt) | ss_cold | extracted core and bias |
+| Supply ripple at 10 MHz over the larger of 1 and 100 MHz, stages 1, 2 and 3 | 1 or less | 0.70, 0.67 and 1.86, stage 3 out of reach | tt | extracted core and bias |
 
 `signoff run signoff/core.toml` and `signoff run signoff/bias.toml` each end SIGNOFF PASS: DRC, LVS, extraction and the cell's own row (the core's stability, the bias cell's start-up) at every corner. The core measures 136 by 337 um (45838 um2) and the bias cell 88.2 by 315.3 um (27809 um2).
 
-The bias cell holds the stage currents against the supply. A replica of the matching stage, in a loop with 74 to 78 degrees of phase margin, sets VB, so each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (budget 5%), where it moved by 12% for 1.8 to 1.62 V before. S21 at ss_cold is 12.49 dB (budget 12 dB). The project's own rows on S22 (-11.43 dB at tt and -8.40 dB at worst, ss_hot, against -10 and -8 dB), the power-on reset (1.379 V at worst over 50 samples at ss_cold, 1.42 V or less), short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. `signoff run signoff/hayloft.toml` ends SIGNOFF OPEN, and every open item is in signoff/pending:
+The bias cell holds the stage currents against the supply. A replica of the matching stage, in a loop with 90 to 96 degrees of phase margin, sets VB, so each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (budget 5%). M6N's gate is held to VBN3, which carries 40 pF, through 2 kohm up to about 40 MHz, so that the ripple of the cancelling pair at W no longer drives stage 3 near 10 MHz. S21 at ss_cold is 12.41 dB (budget 12 dB). The project's own rows on S22, the power-on reset, short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. `signoff run signoff/hayloft.toml` ends SIGNOFF OPEN, and every open item is in signoff/pending:
 
-- the three stage spread rows, 2 to 3% over their 8% limit and recorded as out of reach, since the replica that met them on the schematic draws 11.81 mW;
-- the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.67 dB at ff_hot), and the cancellation residual at tt (0.37, 0.73 and 1.04 against 0.25, 0.25 and 0.45), each recorded as out of reach with three attempts (doc/attempts and the design failures);
-- two crossings outside CI, where S22 misses the -10 dB budget that is set at tt (-9.37 and -9.53 dB), which a scratch run with the output termination at 110 ohm meets with every other row held (doc/attempts).
+- rows recorded as out of reach, each with three attempts in doc/attempts: the stage 1 and 3 spreads, the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.62 dB at ff_hot), the cancellation residual at tt (0.29, 0.67 and 1.00 against 0.25, 0.25 and 0.45), the blocker recovery, the stage 3 ripple and three of the four IIP3 rows;
+- the sigma of S21 over the mismatch samples, 0.603 dB against 0.6 dB since the VBN3 change (0.556 dB before), which is not yet explained;
+- two crossings outside CI, where S22 misses the -10 dB budget that is set at tt (-9.37 and -9.53 dB), the model's IIP3, which reads 3 to 6 dB below the transistors since the VBN3 change against the 1 dB budget, and the whole macro, which is not drawn yet.
 
-The model's IIP3 reads 1.6 to 2.4 dB above the transistors' two-tone runs at tt and ss_hot with tones 1 MHz apart (`make iip3` at commit 27bde22, datasheet Linearity), against the 1 dB budget, which is listed. Since commit f7a8f14 the model has second-order terms and follows the tone spacing, and its stretch figure is the lowest IIP3 over spacings of 1 to 50 MHz at 2.4 GHz (-10.07 dBm at tt, -9.47 dBm at ss_hot, `signoff sim` of the model bench with both cells extracted). It still reads 1.7 dB above the transistors with tones 20 MHz apart at tt (design notes, Model). With tones 5 MHz apart the transistors read -8.01 and -8.07 dBm, just under the -8 dBm stretch goal. The design notes (Noise) give the noise by stage and by device, where the power goes and the pole at W, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
+The transistors' IIP3 falls as the tones move apart, because above the 2 to 4 MHz corners of the gate-bias networks each drain is a current-source node at the tone difference. The datasheet's Linearity section gives IIP3 at every spacing at 2.4 and 0.915 GHz, IIP2, P1dB and the second harmonic at tt and ss_hot (``make iip3``), and its section on blockers and supply gives the recovery at every corner, the supply ripple that each stage allows and the time from EN low to the power-down current. The design notes give the noise by device, where the power goes, the pole at W and the options tried for large signals, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
 
 ## Use
 
