@@ -7,6 +7,8 @@ from hayloft.wrdata import DataError
 
 DECKS = spice.ROOT / "benches" / "linearity"
 SETTLED_DB = 0.1
+# Read the decks already in a run folder instead of running them again (make iip3 after a stop)
+REUSE = False
 # The settling check reads the same window started up to 100 ns sooner, which costs no
 # simulated time. Starts 25 ns apart catch a ring at 10, 20 or 50 MHz at more than one phase,
 # and the earliest holds the rest of a 73 ns decay to a third of what it moved.
@@ -90,7 +92,7 @@ def starts(settle):
 def two_tone(folder, header, cells, case, level, products=("intermodulation",)):
     """Output products of a two-tone run at level (dBm a tone), read over the case's window."""
     name = f"two_tone_{case.name}_{-level:g}dbm"
-    spice.run_deck(DECKS / "two_tone.sp", folder, header, cells, run_name=name, values={
+    spice.run_deck(DECKS / "two_tone.sp", folder, header, cells, run_name=name, reuse=REUSE, values={
         "AMPLITUDE": f"{tones.emf(level):.6g}",
         "FIRST": f"{case.first:.10g}",
         "SECOND": f"{case.first + case.spacing:.10g}",
@@ -112,7 +114,7 @@ def one_tone(folder, header, cells, frequency, level, settle, length, step, harm
     With harmonic false the harmonic is neither checked for settling nor returned (None).
     """
     name = f"one_tone_{frequency / 1e6:g}mhz_{-level:g}dbm"
-    spice.run_deck(DECKS / "one_tone.sp", folder, header, cells, run_name=name, values={
+    spice.run_deck(DECKS / "one_tone.sp", folder, header, cells, run_name=name, reuse=REUSE, values={
         "AMPLITUDE": f"{tones.emf(level):.6g}",
         "FREQUENCY": f"{frequency:.10g}",
         "STOP": f"{settle + length:.6g}",

@@ -26,16 +26,26 @@ def environment(name):
     return value
 
 
-def run(folder, name, text):
-    """Writes the deck NAME.sp into folder, runs ngspice on it there and returns its log."""
+def run(folder, name, text, reuse=False):
+    """Writes the deck NAME.sp into folder, runs ngspice on it there and returns its log.
+
+    With reuse, a deck of the same text whose log is already in folder is not run again, so
+    that a long sweep stopped by a later check can be read again.
+    """
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
     log = folder / f"{name}.log"
+    if reuse and deck.exists() and log.exists() and deck.read_text() == text:
+        return _checked(name, log, log.read_text(errors="replace"))
+    deck.write_text(text)
     with log.open("w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise DataError(f"ngspice exited with {done.returncode} on {name}; see {log}")
+    return _checked(name, log, text)
+
+
+def _checked(name, log, text):
     if failure := FAILED.search(text):
         raise DataError(f"{name}: {failure.group(0).strip()}; see {log}")
     # signoff runs every deck with ngbehavior=hsa, and the kit's models read differently without it.
@@ -44,7 +54,7 @@ def run(folder, name, text):
     return text
 
 
-def run_deck(path, folder, header, cells, values=None, run_name=None):
+def run_deck(path, folder, header, cells, values=None, run_name=None, reuse=False):
     """Runs the deck at path on the given header and cells, in folder, and returns its log.
 
     values replaces each $KEY of the deck ($ROOT is the project's root), and run_name names
@@ -56,4 +66,4 @@ def run_deck(path, folder, header, cells, values=None, run_name=None):
         body = body.replace(f"${key}", str(value))
     if unset := re.search(r"\$[A-Z]+\b", body):
         raise DataError(f"{path.name}: {unset.group(0)} is not set")
-    return run(folder, run_name or path.stem, f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}")
+    return run(folder, run_name or path.stem, f"{title}\n.include \"{header}\"\n.include \"{cells}\"\n{body}", reuse)

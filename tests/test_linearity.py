@@ -24,7 +24,7 @@ def fake_deck(monkeypatch, write):
     """Stands in for ngspice: write(values) gives the time and v(rfout) of the run."""
     runs = []
 
-    def run_deck(path, folder, header, cells, values=None, run_name=None):
+    def run_deck(path, folder, header, cells, values=None, run_name=None, reuse=False):
         runs.append((path.name, values))
         written = write(values)
         if written is not None:
@@ -265,7 +265,7 @@ def test_make_iip3_table_of_known_signals(monkeypatch, tmp_path):
     runs = model_runs(tmp_path, ["tt", "ss_cold"])
     fake_deck(monkeypatch, sweep_deck)
     monkeypatch.setattr(sweep, "TWO_TONE", ("2g4_20mhz", "0g915_20mhz"))
-    monkeypatch.setattr(sweep, "COMPRESSION_DBM", (-30.0, -20.0, -14.0, -10.0, -8.0, -6.0))
+    monkeypatch.setattr(sweep, "COMPRESSION_DBM", {frequency: (-30.0, -20.0, -14.0, -10.0, -8.0, -6.0) for frequency in (2.4e9, 0.915e9)})
     table = tmp_path / "linearity.rst"
     monkeypatch.setattr("sys.argv", ["linearity.py", "--jobs", "2", "--compression-corners", "ss_cold", str(table), str(runs), "tt"])
     assert sweep.main() == 0

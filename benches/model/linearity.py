@@ -22,7 +22,9 @@ LATE_SETTLE = {"2g4_1mhz": 500e-9, "2g4_5mhz": 500e-9}
 SECOND_ORDER = "2g4_20mhz"
 SECOND_ORDER_PRODUCTS = {"difference": "difference product at 20 MHz", "sum": "sum product at 4.82 GHz"}
 COMPRESSION_FREQUENCIES = (2.400e9, 0.915e9)
-COMPRESSION_DBM = (-30.0, *np.arange(-20.0, -3.0, 2.0))
+# The 0.915 GHz sweep stops at -8 dBm, where its gain drifted by 0.03 dB over 100 ns at -4 dBm
+# and the input P1dB lies 4 dB or more lower.
+COMPRESSION_DBM = {2.400e9: (-30.0, *np.arange(-20.0, -3.0, 2.0)), 0.915e9: (-30.0, *np.arange(-20.0, -7.0, 2.0))}
 COMPRESSION_SETTLE = 300e-9
 COMPRESSION_WINDOW = 20e-9
 COMPRESSION_STEP = 10e-12
@@ -125,7 +127,9 @@ def main():
     parser.add_argument("corners", help="corners of every figure, separated by commas")
     parser.add_argument("--compression-corners", default="", help="corners of the P1dB and second harmonic only")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read decks that an earlier run left in the folders")
     arguments = parser.parse_args()
+    linearity.REUSE = arguments.reuse
     count = linearity.jobs(arguments.jobs)
 
     full = [name for name in arguments.corners.split(",") if name]
@@ -151,7 +155,7 @@ def main():
                     calls.append((case.settle + case.length, linearity.two_tone, folder, header, cells, case, level, products))
         for frequency in COMPRESSION_FREQUENCIES:
             length = tones.whole_cycles(frequency, COMPRESSION_WINDOW)
-            for level in COMPRESSION_DBM:
+            for level in COMPRESSION_DBM[frequency]:
                 plan.append((name, frequency, level))
                 # Only the harmonic that the table gives is held to the settling check, since deep in
                 # compression the bias shifts slowly and moves the harmonic, but not the gain, for longer.
