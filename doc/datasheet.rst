@@ -80,7 +80,9 @@ The intercept of the whole amplifier depends on the tone spacing, because above 
 
 .. include:: datasheet_linearity.rst
 
-LINEARITY_NOTES
+The simulations ran as ``make iip3`` at commit ede5123, with rb6n at 2 kohm and 40 pF on VBN3. Its table step stopped at the last deck of the 0.915 GHz sweep, a -4 dBm tone at ss_cold whose gain had not settled (Design failures, Linearity), and the table above was then written from the same decks by ``benches/model/linearity.py --reuse`` at commit acd607b, which ends that sweep at -8 dBm. The 1 and 5 MHz windows start at 500 ns and the others at 250 ns. The two-tone cases were run at tt and ss_hot, and the single-tone sweeps at ss_cold as well.
+
+With tones 1 and 5 MHz apart the transistors meet the architecture's -8 dBm budget at both corners, and with tones 20 and 50 MHz apart they miss it by 1.7 to 2.5 dB. At 0.915 GHz they miss the -11 dBm budget by 1.8 and 2.3 dB. The model reads 2.2 to 8.1 dB below the transistors at 2.4 GHz and within 0.9 dB of them at 0.915 GHz, and its second harmonic is 6 to 7 dB above theirs, against budgets of 1 and 2 dB (listed as iip3_model). The model's tones at 200 MHz see M6N's gate lag W by 11 degrees behind its 2 kohm bias resistor (Design failures, Model).
 
 Blockers and supply
 -------------------

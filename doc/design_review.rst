@@ -349,13 +349,13 @@ The amplifier with both drawn cells extracted was read again at large signal, wi
      - major
      - A circuit change chosen after the option table of the design notes (Q1), with the drain-tied PMOS resistors kept (Q2). Budgets of -8 dBm at 2.4 GHz for every spacing from 1 to 50 MHz at tt and ss_hot, and -11 dBm at 0.915 GHz at tt.
      - linearity bench at tt (rows iip3_2g4_5mhz, iip3_2g4_20mhz, iip3_2g4_50mhz, iip3_0g915_20mhz), ``make iip3`` for 1 MHz and ss_hot
-     - Partly met. No option of the design notes' table met -8 dBm at every spacing within the other rows, and no gate network was changed for IIP3. The change of rb6n to 2 kohm with 40 pF on VBN3, made for L4, raised IIP3 at tt to -7.06, -10.22 and -10.51 dBm with tones 5, 20 and 50 MHz apart and to -12.79 dBm at 0.915 GHz (linearity bench at commit 4a260ff). iip3_2g4_5mhz is met, and the three other rows are out of reach after three recorded attempts each (listed). ``make iip3`` gives 1 MHz and ss_hot (datasheet, Linearity).
+     - Partly met. No option of the design notes' table met -8 dBm at every spacing within the other rows, and no gate network was changed for IIP3. The change of rb6n to 2 kohm with 40 pF on VBN3, made for L4, raised IIP3 at tt to -7.06, -10.22 and -10.51 dBm with tones 5, 20 and 50 MHz apart and to -12.79 dBm at 0.915 GHz (linearity bench at commit 4a260ff). iip3_2g4_5mhz is met, and the three other rows are out of reach after three recorded attempts each (listed). ``make iip3`` gives -4.28 and -5.95 dBm with tones 1 MHz apart at tt and ss_hot, and at ss_hot -7.53, -9.82 and -9.67 dBm with tones 5, 20 and 50 MHz apart and -13.34 dBm at 0.915 GHz (datasheet, Linearity).
    * - L2
      - The model's IIP3 is the same at every spacing, 2.4 dB above the transistors at 1 MHz and 8 dB above at 20 MHz.
      - major
      - Each node's impedance at the difference frequency and each stage's second-order terms in the model, from the block benches. Budgets of 1 dB on IIP3 and 2 dB on the second harmonic.
      - tests/test_model.py, model bench, ``make iip3``
-     - Open. The model has second-order terms with each node's measured admittance and the gates' measured voltages at the difference frequency, and each stage's gate corner, so its IIP3 follows the spacing (tests/test_model.py). On the core with the VBN3 change it reads 2.6 to 4.1 dB below the transistors at tt, because the tone runs at 200 MHz see M6N's gate lag W by 11 degrees (listed as iip3_model, datasheet Linearity).
+     - Open. The model has second-order terms with each node's measured admittance and the gates' measured voltages at the difference frequency, and each stage's gate corner, so its IIP3 follows the spacing (tests/test_model.py). On the core with the VBN3 change it reads 2.2 to 8.1 dB below the transistors at 2.4 GHz and within 0.9 dB at 0.915 GHz, and its second harmonic 6 to 7 dB above theirs, because the tone runs at 200 MHz see M6N's gate lag W by 11 degrees (``make iip3``, listed as iip3_model, datasheet Linearity).
    * - L3
      - After a 1 us, 0 dBm blocker the stage currents take 388 ns at ss_cold to come back within 2%, and stage 3 draws nearly three times its current during the blocker.
      - major

@@ -115,7 +115,7 @@ Linearity
 
 - **IIP3 that falls with the tone spacing (open).** The linearity bench at tt, both drawn cells extracted, reads -7.94, -11.61 and -11.16 dBm at 2.4 GHz with tones 5, 20 and 50 MHz apart, and -14.58 dBm at 0.915 GHz with tones 20 MHz apart (``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` at commit 656e3bc). The two-tone runs of earlier releases used tones 1 MHz apart, where IIP3 is -5.3 dBm, so the drop was not seen. The cause is the gate-bias networks. Above their corners at 2 to 4 MHz each PMOS drain is a current-source node, and the second-order products at the tone difference build up there (0.92 mV at OUT for -45 dBm a tone) and mix back into third order (Design notes, Gate networks at large signal). Shorter gate time constants, a larger output capacitor, a lower current density in M6N and an OTA follower on each PMOS gate were tried, and none met the budget at every spacing without costing NF, S21 or power beyond their rows (doc/attempts, linearity). The circuit is unchanged and the three rows that miss are listed.
 - **A settling check that a 50 MHz ring passed.** Windows started 40 ns apart in a 600 ns run with tones 50 MHz apart (tt, -45 dBm, both cells extracted) agreed within 0.02 dB from 100 ns, so the first linearity bench (commit 158ed67) started that window at 200 ns. Its own check, which reads the window started 25 to 100 ns earlier, failed at tt because IM3 moved by 0.105 dB from 125 to 200 ns. Windows started every 2 ns showed IM3 ringing at the 20 ns beat, by up to 0.17 dB either side at 100 ns and 0.02 dB at 150 ns, which every start 40 ns apart had sampled at one phase. The 50 MHz window now starts at 250 ns, and the check reads starts 25 ns apart so that no ring shares their spacing. With tones 5 MHz apart IM3 rings near 10 MHz and moved by up to 0.25 dB before 260 ns, so that window starts at 300 ns.
-- **A harmonic check that stopped make iip3 deep in compression.** The first ``make iip3`` with the single-tone sweeps (commit 7159a01) stopped after 45 minutes at the 2.4 GHz tone of -4 dBm, because the second harmonic moved by 0.118 dB between the windows at 200 and 300 ns while the gain had settled. At that level the rectified current shifts the gate bias for longer, and the first failure cancelled every run that had not started. Only the -30 dBm tone at 0.915 GHz gives a harmonic to the table, so the sweep now holds only that run's harmonic to the settling check, and the gain of every run to its own tighter check.
+- **A harmonic check that stopped make iip3 deep in compression.** The first ``make iip3`` with the single-tone sweeps (commit 7159a01) stopped after 45 minutes at the 2.4 GHz tone of -4 dBm, because the second harmonic moved by 0.118 dB between the windows at 200 and 300 ns while the gain had settled. At that level the rectified current shifts the gate bias for longer, and the first failure cancelled every run that had not started. Only the -30 dBm tone at 0.915 GHz gives a harmonic to the table, so the sweep now holds only that run's harmonic to the settling check, and the gain of every run to its own tighter check. The third run (commit ede5123) then stopped at its last deck, the 0.915 GHz tone of -4 dBm at ss_cold, whose gain moved by 0.034 dB between the windows at 200 and 300 ns, 9 dB beyond the input P1dB of -16.6 dBm there. The 0.915 GHz sweep now ends at -8 dBm, and the table step can read again the decks that a stopped run left behind (``--reuse``, which runs a deck whose text has changed), so the table came from the decks of that run.
 - **Two-tone windows that start too early at ss_hot.** The second ``make iip3`` run (commit af4aa9b) stopped after 50 minutes, because at ss_hot IM3 with tones 5 MHz apart at -45 dBm moved by 0.12 dB between the windows at 225 and 300 ns. Reading every stored run again with the same code showed a steady drift rather than a ring, 0.08 and 0.10 dB over the last 100 ns with tones 5 and 1 MHz apart at ss_hot against 0.04 and 0.07 dB at tt, while the 20 and 50 MHz cases and the 0.915 GHz case moved by 0.05 dB or less. ``make iip3`` now starts the 1 and 5 MHz windows at 500 ns. The linearity bench in CI runs at tt only and keeps 300 ns for its 5 MHz case.
 - **A numerical floor under IM3 at -45 dBm.** With tones 5 MHz apart at tt and -45 dBm a tone, IM3 is about 1 uV at RFOUT, and the intercept read from 300 ns depended on the solver settings: -7.927 dBm at a reltol of 1e-6 and a 10 ps step, -7.829 dBm at 1e-5 and 10 ps (the settings of ``make iip3`` until then, whose step control took 8.6 ps on average), -7.937 dBm at 1e-4 and 10 ps, and -7.882 dBm at 1e-4 and 20 ps. At -35 dBm, 1e-5 at 10 ps and 1e-4 at 20 ps agreed within 0.02 dB, so the spread is a floor and not the circuit. The decks now run at 1e-4 with KLU on a fixed 10 ps step at 2.4 GHz, which is also 1.4 times faster than 1e-5. These were scratch runs of benches/linearity/two_tone.sp on the netlists of ``signoff sim signoff/hayloft.toml model --corner tt`` at commit 38a0fe3, both cells extracted.
 

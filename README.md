@@ -81,7 +81,7 @@ The bias cell holds the stage currents against the supply. A replica of the matc
 
 - rows recorded as out of reach, each with three attempts in doc/attempts: the stage 1 and 3 spreads, the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.62 dB at ff_hot), the cancellation residual at tt (0.29, 0.67 and 1.00 against 0.25, 0.25 and 0.45), the blocker recovery, the stage 3 ripple and three of the four IIP3 rows;
 - the sigma of S21 over the mismatch samples, 0.603 dB against 0.6 dB since the VBN3 change (0.556 dB before), which is not yet explained;
-- two crossings outside CI, where S22 misses the -10 dB budget that is set at tt (-9.37 and -9.53 dB), the model's IIP3, which reads 3 to 6 dB below the transistors since the VBN3 change against the 1 dB budget, and the whole macro, which is not drawn yet.
+- two crossings outside CI, where S22 misses the -10 dB budget that is set at tt (-9.37 and -9.53 dB), the model's IIP3, which reads 2.2 to 8.1 dB below the transistors at 2.4 GHz since the VBN3 change against the 1 dB budget, and the whole macro, which is not drawn yet.
 
 The transistors' IIP3 falls as the tones move apart, because above the 2 to 4 MHz corners of the gate-bias networks each drain is a current-source node at the tone difference. The datasheet's Linearity section gives IIP3 at every spacing at 2.4 and 0.915 GHz, IIP2, P1dB and the second harmonic at tt and ss_hot (``make iip3``), and its section on blockers and supply gives the recovery at every corner, the supply ripple that each stage allows and the time from EN low to the power-down current. The design notes give the noise by device, where the power goes, the pole at W and the options tried for large signals, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
 
