@@ -60,7 +60,7 @@ Every figure below comes from one run, ``signoff run signoff/hayloft.toml``, nam
 
 .. include:: datasheet_characteristics.rst
 
-The IIP3 in the table is the model's, and the transistors' figures are given under Linearity. The noise figure at tt is 3.89 dB against the 3.5 dB goal of the specification. The stage currents spread by 8.1 to 8.3% (sigma over mean) over the 50 mismatch samples at ss_cold, against 8%, and S21 at 2.4 GHz by a sigma of 0.56 dB. Each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (supply bench).
+The first IIP3 row is the model's least over tone spacings of 1 to 50 MHz, and the next four are the transistors' at tt, which are given at every spacing and at ss_hot under Linearity. The noise figure at tt is 3.83 dB against the 3.5 dB goal of the specification. The stage currents spread by 8.45, 7.76 and 8.14% (sigma over mean) over the 50 mismatch samples at ss_cold, against 8%, and S21 at 2.4 GHz by a sigma of 0.603 dB, against 0.6 dB. Each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (supply bench). The blocker and ripple rows are explained under Blockers and supply.
 
 The wake-up sequencer is judged by its own testbench and by the stock OpenROAD flow.
 
@@ -183,7 +183,7 @@ Curves
 
 .. figure:: figures/sparam_corners.png
 
-   S21, S11, S22 and noise figure from 0.1 to 10 GHz at the five corners, both drawn cells extracted, from ``make datasheet-runs`` and ``make datasheet-figures`` (sparam bench). The band is shaded.
+   S21, S11, S22 and noise figure from 0.1 to 10 GHz at the five corners, both drawn cells extracted, from the sparam runs of ``signoff run signoff/hayloft.toml`` at commit 3015af2, drawn by scripts/plot_datasheet.py as ``make datasheet-figures`` does. The band is shaded.
 
 Touchstone files of the same runs, one for each corner, are written by ``make touchstone`` into build/touchstone.
 
