@@ -307,11 +307,14 @@ def intercept_amplitude(a1, a3):
 NODES = ("x", "y", "w", "out")
 
 
+def gate_share(p, stage, frequency):
+    """Share of a stage's input that reaches its gate, through the gate corner's high pass."""
+    return 1j * frequency / (1j * frequency + p[stage].get("gate_corner", 0.0))
+
+
 def forward_admittance(p, stage, frequency):
     """gm behind the gate's high pass, less the transcapacitance."""
-    corner = p[stage].get("gate_corner", 0.0)
-    gate = 1j * frequency / (1j * frequency + corner)
-    return p[stage]["gm"] * gate - 2j * math.pi * frequency * p[stage]["transcapacitance"]
+    return p[stage]["gm"] * gate_share(p, stage, frequency) - 2j * math.pi * frequency * p[stage]["transcapacitance"]
 
 
 def _shunt(p, name, omega):
@@ -430,8 +433,7 @@ def gate_transfer(parameters, frequency):
     for stage, node in STAGE_INPUTS.items():
         if stage in GATES:
             row = GATES[stage]
-            highest = table["frequency"][-1]
-            band = top[row, index[node]] * (1j * highest + parameters[stage].get("gate_corner", 0.0)) / (1j * highest)
+            band = top[row, index[node]] / gate_share(parameters, stage, table["frequency"][-1])
             transfer[stage] = {name: gates[row, k] / band for k, name in enumerate(NODES)}
         else:
             output = STAGE_OUTPUTS[stage]
@@ -550,7 +552,7 @@ def fit_shunt(omega, admittance):
 def fit_stage(omega, forward):
     """gm, transcapacitance and gate corner (Hz) of gm j f / (j f + fc) - j omega Ct, by least squares."""
     omega, forward = _sweep(omega, forward)
-    gm, capacitance = _fit_real_and_reactive(omega, forward, "stage", tolerance=math.inf)
+    gm, capacitance = _real_and_reactive(omega, forward)
     scale = np.array([abs(gm) or 1e-3, abs(capacitance) or 1e-15, 1e6])
 
     def model(x):
@@ -597,12 +599,17 @@ def fit_series(omega, impedance):
     return _fit_real_and_reactive(omega, impedance, "series")
 
 
-def _fit_real_and_reactive(omega, values, what, tolerance=0.03):
-    """a and b of a + j omega b, by least squares."""
+def _fit_real_and_reactive(omega, values, what):
+    """a and b of a + j omega b, by least squares, checked against the sweep."""
     omega, values = _sweep(omega, values)
+    real, reactive = _real_and_reactive(omega, values)
+    _check_fit(values, real + 1j * omega * reactive, what)
+    return real, reactive
+
+
+def _real_and_reactive(omega, values):
     real = float(np.mean(values.real))
     reactive = float(np.sum(omega * values.imag) / np.sum(omega ** 2))
-    _check_fit(values, real + 1j * omega * reactive, what, tolerance)
     return real, reactive
 
 
