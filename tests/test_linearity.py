@@ -93,16 +93,21 @@ def test_two_tone_run_with_a_garbled_output_fails(monkeypatch, tmp_path):
         linearity.two_tone(tmp_path, "header.spice", "cells.spice", CASE, -45.0)
 
 
-def test_one_tone_run_reads_gain_and_second_harmonic(monkeypatch, tmp_path):
-    def tone(values):
+def single_tone(drift=0.0):
+    """A deck's output with 12 dB of gain and a second harmonic at -24 dBc that grows by drift every second."""
+    def write(values):
         frequency = float(values["FREQUENCY"])
         level = tones.dbm(float(values["AMPLITUDE"]) / 2)
         time = np.arange(0, float(values["STOP"]), 10e-12)
         signal = amplitude(level + 12.0) * np.cos(2 * math.pi * frequency * time)
-        signal += amplitude(level + 12.0 - 24.0) * np.cos(4 * math.pi * frequency * time + 1.0)
+        signal += amplitude(level + 12.0 - 24.0) * (1 + drift * time) * np.cos(4 * math.pi * frequency * time + 1.0)
         return time, signal
 
-    fake_deck(monkeypatch, tone)
+    return write
+
+
+def test_one_tone_run_reads_gain_and_second_harmonic(monkeypatch, tmp_path):
+    fake_deck(monkeypatch, single_tone())
     length = tones.whole_cycles(0.915e9, 20e-9)
     gain, harmonic = linearity.one_tone(tmp_path, "header.spice", "cells.spice", 0.915e9, -30.0, 300e-9, length, 20e-12)
     assert gain == pytest.approx(12.0, abs=1e-3)
@@ -110,15 +115,7 @@ def test_one_tone_run_reads_gain_and_second_harmonic(monkeypatch, tmp_path):
 
 
 def test_one_tone_holds_only_a_harmonic_that_it_gives_to_the_settling_check(monkeypatch, tmp_path):
-    def drifting(values):
-        frequency = float(values["FREQUENCY"])
-        level = tones.dbm(float(values["AMPLITUDE"]) / 2)
-        time = np.arange(0, float(values["STOP"]), 10e-12)
-        signal = amplitude(level + 12.0) * np.cos(2 * math.pi * frequency * time)
-        signal += amplitude(level + 12.0 - 24.0) * (1 + time / 300e-9) * np.cos(4 * math.pi * frequency * time + 1.0)
-        return time, signal
-
-    fake_deck(monkeypatch, drifting)
+    fake_deck(monkeypatch, single_tone(drift=1 / 300e-9))
     length = tones.whole_cycles(2.4e9, 20e-9)
     gain, harmonic = linearity.one_tone(tmp_path, "header.spice", "cells.spice", 2.4e9, -4.0, 300e-9, length, 10e-12, harmonic=False)
     assert gain == pytest.approx(12.0, abs=1e-3)
