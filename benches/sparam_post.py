@@ -13,7 +13,7 @@ from hayloft.noise import device_totals, flicker_shares  # noqa: E402
 BAND = (0.8e9, 2.5e9)
 STABILITY_BAND = (0.1e9, 10e9)
 SPOTS = (0.8e9, 1.6e9, 2.5e9)
-BLOCKS = ("l1", "output", "bias", "ctrl")
+BLOCKS = ("l1", "input", "output", "bias", "ctrl")
 
 
 def main():

@@ -55,8 +55,8 @@ xmup1 MUP MUTE_REQ VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.5
 xmup2 MUB PD MUP VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; NOR2 series PMOS, off in power-down
 xmun1 MUB MUTE_REQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; NOR2
 xmun2 MUB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; NOR2
-xmop MUTE MUB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 40 um shunt gate, about 80 fF
-xmon MUTE MUB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; 40 um shunt gate, about 80 fF
+xmop MUTE MUB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58 ; 60 um output shunt gate and the input shunt's buffer, about 0.12 pF
+xmon MUTE MUB VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.65 as=0.65 pd=5.08 ps=5.08 ; as xmop, and holds the shunt gate against RFOUT
 
 * ESTIMATED WIRE LOADS
 cwire_rc RC VSS 5f

@@ -1,4 +1,4 @@
-hayloft-lna input inductor and output network two-ports
+hayloft-lna input network and output network two-ports
 
 * SUPPLIES
 vdda VDDA 0 {vdd}
@@ -12,6 +12,7 @@ rmute_req MUTE_REQ 0 10k
 xctrl VDDA VDDD 0 EN MUTE_REQ ENA PD PDB MUTE lna_ctrl
 
 xl1 RFIN X lna_l1
+xinput X MUTE VDDA 0 lna_input
 xoutput OUT RFOUT 0 MUTE lna_output
 
 * PORTS

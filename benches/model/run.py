@@ -92,7 +92,7 @@ def gate_voltages(folder):
 
 
 def passives(folder):
-    """L1 and the output network from their two-port runs."""
+    """L1, the input shunt and the output network from their two-port runs."""
     scales, runs = [], []
     for side in ("a", "b"):
         scale, currents = wrdata.read_wrdata(folder / f"passive_{side}", PASSIVE_CURRENTS)
@@ -102,6 +102,7 @@ def passives(folder):
         raise DataError("the passive runs have different sweeps")
     omega = 2 * math.pi * scales[0]
     resistance, inductance = model.fit_series(omega, -1 / runs[1]["i(vl1_a)"])
+    in_side = model.fit_shunt(omega, runs[1]["i(vl1_b)"] + runs[1]["i(vl1_a)"])
     coupling = -runs[1]["i(vout_a)"]
     _, coupling_capacitance = model.fit_shunt(omega, coupling)
     out_side = model.fit_shunt(omega, runs[0]["i(vout_a)"] - coupling)
@@ -113,7 +114,7 @@ def passives(folder):
             "termination_conductance": termination[0],
             "termination_capacitance": termination[1],
         },
-    }, out_side
+    }, in_side, out_side
 
 
 def stage_noise(folder, cells, temperature_c):
@@ -174,8 +175,10 @@ def parameters(folder, header, cells, temperature_c):
 
     frequency, matrix = four_port(folder)
     elements = model.core_elements(frequency, matrix)
-    outer, out_side = passives(folder)
+    outer, in_side, out_side = passives(folder)
     elements.update(outer)
+    elements["x"]["conductance"] += in_side[0]
+    elements["x"]["capacitance"] += in_side[1]
     elements["out"]["conductance"] += out_side[0]
     elements["out"]["capacitance"] += out_side[1]
     elements["output"]["shunt_conductance"], elements["output"]["shunt_capacitance"] = out_side
