@@ -10,7 +10,7 @@ Block diagram
 
     RFIN --L1--+-- X --[matching pair M1P/M2N]-- Y --------> M5P --+
                |    \___RF1, CF1 (Y to X)___/                       |
-               |                                                    +-- OUT --CO--+-- RFOUT
+   mute shunt -+                                                    +-- OUT --CO--+-- RFOUT
                +-- X --[cancelling pair M3P/M4N]-- W ---------> M6N --+            |
                                                    \___RF2, CF2 (OUT to W)___/  mute shunt
     EN --> lna_ctrl (power-on reset, EN filter) --> ENA, PD, PDB, MUTE
@@ -22,18 +22,18 @@ L1 (3.3 nH with a Q of 10 at 2.4 GHz) sits outside the drawn core. lna_core hold
 Ports
 -----
 
-====== ========= ====== ================== ==================================================================
-Pin    Direction Domain Level              Function
-====== ========= ====== ================== ==================================================================
-RFIN   input     VDDA   AC coupled, 0 V DC RF input, 50 ohm, 0.8 to 2.5 GHz, through the input inductor
-RFOUT  output    VDDA   AC coupled, 0 V DC RF output into 50 ohm, shunted to VSS while muted
-EN     input     VDDD   CMOS               high enables, low powers down, mutes RFOUT and resets the sequencer
-CLK    input     VDDD   CMOS, 32 MHz       sequencer clock, gated off in power-down
-READY  output    VDDD   CMOS               high 40 clock cycles after the bias cell reports a started reference
-VDDA   supply           1.62 to 1.98 V     amplifier, bias cell and control
-VDDD   supply           1.62 to 1.98 V     sequencer and EN levels, independent of VDDA
-VSS    ground           0 V                common ground and substrate
-====== ========= ====== ================== ==================================================================
+===== ========= ====== ================== ===============================================================================================
+Pin   Direction Domain Level              Function
+===== ========= ====== ================== ===============================================================================================
+RFIN  input     VDDA   AC coupled, 0 V DC RF input, 50 ohm, 0.8 to 2.5 GHz, through the input inductor, shunted to VSS while muted
+RFOUT output    VDDA   AC coupled, 0 V DC RF output into 50 ohm, shunted to VSS while muted, which holds S21 at -5.06 dB or less (ss_hot)
+EN    input     VDDD   CMOS               high enables, low powers down, mutes RFOUT and resets the sequencer
+CLK   input     VDDD   CMOS, 32 MHz       sequencer clock, gated off in power-down
+READY output    VDDD   CMOS               high 40 clock cycles after the bias cell reports a started reference
+VDDA  supply           1.62 to 1.98 V     amplifier, bias cell and control
+VDDD  supply           1.62 to 1.98 V     sequencer and EN levels, independent of VDDA
+VSS   ground           0 V                common ground and substrate
+===== ========= ====== ================== ===============================================================================================
 
 EN pulses shorter than about 20 ns are filtered, so a glitch on EN neither powers the amplifier down nor drops READY.
 
@@ -139,7 +139,7 @@ Supply ripple on VDDA reaches the stage currents, because above their gate corne
      - 10.2, 1.6 and 3.1
      - +63.0 and +57.6
 
-When EN falls the stage currents are gone within 0.1 us, and the remaining tail of under 70 uA decays with a time constant of 0.2 to 0.4 us. A radio that duty-cycles the amplifier can count on the power-down current after the times below, from the shutdown bench with both drawn cells extracted and the sequencer clocked (``make shutdown``, ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit 80b2117). The 40 pF on VBN3 adds 0.03 to 0.09 us to these times.
+When EN falls the stage currents drop within 0.1 us to a tail that decays with a time constant of 0.2 to 0.4 us. A radio that duty-cycles the amplifier can count on the power-down current after the times below, from the shutdown bench with both drawn cells extracted and the sequencer clocked (``make shutdown``, ``signoff sim signoff/hayloft.toml shutdown --samples 0`` at commit 80b2117). The 40 pF on VBN3 adds 0.03 to 0.09 us to these times.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,9 @@ When EN falls the stage currents are gone within 0.1 us, and the remaining tail 
 Power-down and wake-up
 ----------------------
 
-With EN low every gate bias is pulled to its rail, the reference is off and RFOUT is shunted to VSS. The clock may keep running, since the sequencer's clock gate then costs only its own input. When EN rises the bias cell starts, BIAS_OK is synchronised, and the sequencer counts 32 clock cycles before it releases the mute and 40 before it raises READY. A loss of BIAS_OK while enabled clears the count, so the mute returns until the bias has settled again.
+With EN low every gate bias is pulled to its rail, the reference is off and RFIN and RFOUT are shunted to VSS. The clock may keep running, since the sequencer's clock gate then costs only its own input. When EN rises the bias cell starts, BIAS_OK is synchronised, and the sequencer counts 32 clock cycles before it releases the mute and 40 before it raises READY. A loss of BIAS_OK while enabled clears the count, so the mute returns until the bias has settled again.
+
+While muted the amplifier is biased and RFIN and RFOUT are each shunted to VSS, so the output does not amplify. The worst point of S21 from 0.8 to 2.5 GHz with EN and MUTE_REQ high is -10.23 dB at tt and -5.06 dB at ss_hot, 21.8 dB or more below the unmuted S21 at every corner, and RFIN then reflects (S11 of -1.6 to -2.5 dB). The figures are from the mute bench with both drawn cells extracted (``signoff sim signoff/hayloft.toml mute --samples 0`` at commit fafff74).
 
 .. figure:: figures/wakeup_tt.png
 

@@ -183,7 +183,7 @@ The bench also sums the flicker component of every device apart (figures ``noise
 Noise by device
 ~~~~~~~~~~~~~~~
 
-The table below splits the output noise of the sparam bench's ``.noise`` run by device at 0.9 and 2.4 GHz, as a share of the output noise and as its term of the noise factor. Each finger of the extracted core is given back to its schematic device, the stage transistors by stage and type and the resistors by their nets. The bias cell and the control are each summed whole. The rest holds the power-down switches, the dummies, the mute switch and the testbench's own EN and MUTE_REQ resistors. ``make noise-table`` runs the sparam bench at tt and writes the table with scripts/noise_table.py.
+The table below splits the output noise of the sparam bench's ``.noise`` run by device at 0.9 and 2.4 GHz, as a share of the output noise and as its term of the noise factor. Each finger of the extracted core is given back to its schematic device, the stage transistors by stage and type and the resistors by their nets. The bias cell and the control are each summed whole. The rest holds the power-down switches, the dummies, the mute switches and the testbench's own EN and MUTE_REQ resistors. ``make noise-table`` runs the sparam bench at tt and writes the table with scripts/noise_table.py.
 
 .. include:: noise_by_device.rst
 
@@ -298,6 +298,57 @@ VB, which feeds VBN1 to VBN3 through 2 kohm each, comes from a loop around a rep
 The change is from ``signoff sim signoff/hayloft.toml supply`` and the margin from ``signoff sim signoff/hayloft.toml loop``, both cells extracted. The 40 pF on VBN3 lowers the unity-gain frequency and raises the margin, to 92.5 degrees at 12.4 MHz at tt and 90.2 degrees at 9.5 MHz at ss_cold (the loop bench's script on a scratch copy of the netlists of ``signoff sim signoff/hayloft.toml loop`` at commit 7159a01, both cells extracted). The other three corners were not run with it. The loop bench breaks the drawn cell's netlist at the gates of the replica NMOS, which the extraction names by their labels, feeds them through a 1 MH choke and measures the return at VB with the three stages as load. Before the loop, a droop from 1.8 to 1.62 V at tt cut every stage current by 12%.
 
 lna_ctrl filters EN with an RC of about 25 ns and a Schmitt trigger, so that pulses of 0.3 ns and 5 ns leave ENA alone while a 100 ns pulse powers the amplifier down. A power-on reset holds ENA low until both VDDA and VDDD are high enough. Its detector diodes and the upper devices of its stack are 40 um wide and run below threshold. The lower supply at release is 1.149 V at tt, 1.379 V at worst over 50 samples at ss_cold and 0.861 V at ff_hot (``signoff sim signoff/hayloft.toml por --corner CORNER``). At ff_hot the sequencer's flip-flops still count the 32 MHz clock at a VDDD of 0.64 V and keep their state down to 0.13 V, measured on the synthesised netlist with the kit's cells, so the row por_release_fast asks for 0.75 V.
+
+Mute
+----
+
+From enable until the sequencer's 32nd count, and again after any loss of BIAS_OK, the amplifier is biased with its mute on. Two NMOS shunts do the muting, 100 um at X in lna_input and 60 um at RFOUT in lna_output, both at L = 0.15 um. X and RFOUT sit at 0 V behind their coupling capacitors, so each shunt takes the whole VDDA as VGS and moves no bias when it opens. Their on-resistances are 7.6 and 13 ohm at tt and 11 and 19 ohm at ss_hot.
+
+A shunt at RFOUT alone cannot mute this output without loading it. The combining stage drives RFOUT like a current source, so the muted gain follows the shunt's resistance against about 36 ohm of load and termination, and the 20 dB of depth that ss_hot needs takes about 300 um. Its 0.2 pF or more when open took S22 at ss_hot to -8.07 dB against the -8 dB row (Design failures, Mute). The shunt at X works against the 50 ohm source and L1 instead, and its cost falls on S21 and NF at the top of the band.
+
+The X shunt has its own two-inverter buffer from MUTE, so that RF which the output shunt's gate-drain capacitance puts on MUTE cannot reach X. Its gate is fed through 100 kohm and floats at RF. An open shunt with its gate at AC ground turned on at the negative peaks of a 0 dBm blocker at ss_hot and pumped X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - S21 muted, worst point (dB)
+     - -10.23
+     - -10.54
+     - -5.06
+     - -7.05
+     - -17.77
+   * - Mute depth, least (dB)
+     - 25.94
+     - 26.41
+     - 21.83
+     - 22.37
+     - 31.64
+   * - S21 unmuted, worst point (dB)
+     - 12.89
+     - 12.28
+     - 12.87
+     - 13.24
+     - 11.95
+   * - S22 unmuted, worst point (dB)
+     - -11.39
+     - -9.47
+     - -8.39
+     - -13.77
+     - -15.86
+   * - NF at 2.5 GHz (dB)
+     - 3.53
+     - 2.92
+     - 4.03
+     - 4.28
+     - 3.19
+
+The figures are over 0.8 to 2.5 GHz with both drawn cells extracted, from ``signoff sim signoff/hayloft.toml mute sparam --samples 0`` at commit fafff74. Against the single 20 um shunt, S21 fell by 0.10 to 0.17 dB, S22 at ss_hot moved from -8.41 to -8.39 dB, NF at 2.5 GHz rose by 0.06 to 0.14 dB and the worst NF in the band did not move (4.62 dB at ff_hot). With the mute off, the blocker bench reads 107 ns at ss_hot, against 55 ns before, and the linearity bench reads IIP3 of -6.78, -10.03, -10.31 and -12.78 dBm at tt (``signoff sim signoff/hayloft.toml blocker --corner ss_hot`` and, with HAYLOFT_LINEARITY_JOBS=4, ``linearity --corner tt``, same commit). The model takes the open X shunt from its passives bench into the capacitance at X.
 
 Drawn bias cell
 ---------------
@@ -534,7 +585,7 @@ The ripple and step figures are from ``signoff sim signoff/hayloft.toml ripple -
 
 Stages 1 and 2 no longer peak. Stage 3 still peaks at 10 MHz, so the row ripple_stage3 is missed. Its 10 MHz figure is less than half the 12.9% that the architecture (Revision 4) gives, and its 1 and 100 MHz figures are under the 3.3% given there. After a supply step stage 3 now moves by 63 and 58% and settles with VBN3's 40 pF in about 440 ns. Before rb6n was lowered and VBN3 decoupled, the same bench read stage 3 at 3.04, 30.9 and 3.64% (ratio 8.47), with excursions of 208.9 and -98.5% that settled in 167 and 271 ns, and stage 2 at a ratio of 1.07 (commit 7faa365, Design failures, Large signals). The amplitude read here is steady over the last four of six periods at exactly 10 MHz. The supply bench at tt gave changes of 1.69, 1.77 and 2.23% for the three stages at commit 7faa365, and 1.69, 1.77 and 2.25% on a scratch copy of its netlists with the VBN3 change.
 
-The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` with both drawn cells extracted at commit 80b2117 (``make shutdown``, about 80 s a corner on a quiet machine). Before the VBN3 change (commit af4aa9b) the times were 0.03 to 0.09 us shorter, 0.508 to 0.797 us. The stage currents are gone within 0.1 us of the EN edge, and the tail of under 70 uA that remains decays with a time constant of 0.2 to 0.4 us, which sets the time.
+The shutdown figures are from ``signoff sim signoff/hayloft.toml shutdown --samples 0`` with both drawn cells extracted at commit 80b2117 (``make shutdown``, about 80 s a corner on a quiet machine). Before the VBN3 change (commit af4aa9b) the times were 0.03 to 0.09 us shorter, 0.508 to 0.797 us. The stage currents drop within 0.1 us of the EN edge to a tail that decays with a time constant of 0.2 to 0.4 us, which sets the time.
 
 .. list-table::
    :header-rows: 1

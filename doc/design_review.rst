@@ -404,3 +404,9 @@ The amplifier with both drawn cells extracted was read again at large signal, wi
      - The tables Q1 to Q5 and L1 to L10 in this document.
      - this document
      - Met.
+   * - L11
+     - With EN and MUTE_REQ high, S21 reached 13.2 dB at ss_hot.
+     - major
+     - Mute shunts of 100 um at X and 60 um at RFOUT.
+     - mute bench, row mute_s21
+     - Met, -5.06 dB at ss_hot.

@@ -95,6 +95,12 @@ Testbenches
 - **A supply bench that never used the corner's supply.** The transient supply bench (commit b23df48) fed VDDA from its own ramp of 1.62 to 1.98 V and never used the corner's supply, so the first whole ``signoff run signoff/hayloft.toml`` after it (commit 80b2117, CI on a clean clone) gave no value for supply_stage1 to supply_stage3. The bench now wakes the amplifier at the corner's supply and moves VDDA to 1.62 V at 1 us before the ramp. At tt it reads 1.689, 1.768 and 2.237% against 1.690, 1.770 and 2.250% before (``signoff sim signoff/hayloft.toml supply --corner tt --samples 0``).
 - **Linearity bench over its time-out.** At commit fafff74 the two-tone decks ran about twice as slowly as when the bench was written (Design notes, Linearity): the 5 MHz pair took 6.7 minutes against 3 and the whole bench about 19 minutes on its two threads, so ``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` stopped at its 15-minute limit twice with the last pair unfinished. The 0.915 GHz deck at -45 dBm, run by hand from that folder, took 194 s both with the netlists of commit 4b90280 and with those of commit fafff74, so the new mute did not slow it. The bench's limit is now 30 minutes. With HAYLOFT_LINEARITY_JOBS=4 the bench took 12.0 minutes.
 
+Mute
+----
+
+- **A mute that still amplified.** With EN and MUTE_REQ high, the state that the sequencer holds from enable to its 32nd count, S21 read up to 10.86, 10.84, 13.16, 10.72 and 7.67 dB at tt, ss_cold, ss_hot, ff_hot and ff_cold, a depth of only 3.6 to 6.2 dB (``signoff sim signoff/hayloft.toml mute --samples 0`` at commit 4b90280, both cells extracted). The only mute was a 20 um shunt at RFOUT, about 38 ohm at tt and 56 ohm at ss_hot, behind a stage that drives RFOUT like a current source. No bench drove the amplifier enabled with the mute on, since the sparam, system and linearity benches hold MUTE_REQ low and the powerdown bench reads only the supply current. The mute bench and its row mute_s21 now do. In scratch copies of the cells, with the mute and sparam benches at the five corners, the RFOUT shunt alone at 200, 300 and 400 um gave -0.13, -3.23 and -5.51 dB at ss_hot, but S22 at ss_hot of -8.22, -8.07 and -7.91 dB against the -8 dB row and S21 at ss_cold of 12.32, 12.24 and 12.13 dB against its 12 dB budget. A switch from M6N's gate to VBN3 stayed open at ss_hot (schematic core), because VBN3 sits at 0.84 V there, which leaves the switch 0.78 V of VGS against a threshold that its body effect raises. A 100 um shunt at X with the RFOUT shunt at 60 um gives -10.23 dB at tt and -5.06 dB at ss_hot, with S22 at ss_hot of -8.39 dB and S21 at ss_cold of 12.28 dB (commit fafff74, Design notes, Mute).
+- **Input shunt pumped by a blocker.** With its gate held at AC ground by 1 pF, the open X shunt conducted at the negative peaks of the 0 dBm blocker and stage 2 took 333 ns to recover at ss_hot, against 55 ns before (``signoff sim signoff/hayloft.toml blocker --corner ss_hot --samples 0``). The gate is now fed through 100 kohm, so it follows X by about half when the shunt is open, and the same run gives 107 ns.
+
 Model
 -----
 

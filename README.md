@@ -5,7 +5,7 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
 ```
  RFIN --L1--+-- X --[matching pair M1P/M2N]-- Y --------> M5P --+
             |    \___RF1, CF1 (Y to X)___/                       |
-            |                                                    +-- OUT --CO--+-- RFOUT
+mute shunt -+                                                    +-- OUT --CO--+-- RFOUT
             +-- X --[cancelling pair M3P/M4N]-- W ---------> M6N --+            |
                                                 \___RF2, CF2 (OUT to W)___/  mute shunt
  EN --> lna_ctrl (power-on reset, EN filter) --> ENA, PD, PDB, MUTE
@@ -17,14 +17,16 @@ hayloft-lna is a wideband noise-cancelling low-noise amplifier hard macro on SKY
 
 | Pin | Direction | Domain | Level | Function |
 |---|---|---|---|---|
-| RFIN | input | VDDA | AC coupled, 0 V DC | RF input, 50 ohm, 0.8 to 2.5 GHz, through the off-core input inductor |
-| RFOUT | output | VDDA | AC coupled, 0 V DC | RF output into 50 ohm, shunted to VSS while muted |
+| RFIN | input | VDDA | AC coupled, 0 V DC | RF input, 50 ohm, 0.8 to 2.5 GHz, through the off-core input inductor, shunted to VSS while muted |
+| RFOUT | output | VDDA | AC coupled, 0 V DC | RF output into 50 ohm, shunted to VSS while muted, which holds S21 at -5.06 dB or less (ss_hot) |
 | EN | input | VDDD | CMOS, VDDD levels | high enables the amplifier, low powers it down, mutes RFOUT and resets the sequencer; pulses shorter than about 20 ns are filtered |
 | CLK | input | VDDD | CMOS, 32 MHz | sequencer clock, gated off in power-down |
 | READY | output | VDDD | CMOS | high once the bias has settled and the mute is released, 40 clock cycles after the bias cell has started |
 | VDDA | supply | | 1.62 to 1.98 V | amplifier, bias cell and control |
 | VDDD | supply | | 1.62 to 1.98 V | sequencer and EN levels, independent of VDDA |
 | VSS | ground | | 0 V | common ground and substrate |
+
+The mute holds from enable until the sequencer's 32nd count and after any loss of BIAS_OK. Its figure is the worst point of S21 from 0.8 to 2.5 GHz with EN and MUTE_REQ high and both drawn cells extracted, at the worst of the five corners (`signoff sim signoff/hayloft.toml mute --samples 0` at commit fafff74; -10.23 dB at tt).
 
 ## Key parameters
 
@@ -83,14 +85,14 @@ The bias cell holds the stage currents against the supply. A replica of the matc
 - the sigma of S21 over the mismatch samples, 0.603 dB against 0.6 dB since the VBN3 change (0.556 dB before), which is not yet explained;
 - two crossings outside CI, where S22 misses the -10 dB budget that is set at tt (-9.37 and -9.53 dB), the model's IIP3, which reads 2.2 to 8.1 dB below the transistors at 2.4 GHz since the VBN3 change against the 1 dB budget, and the whole macro, which is not drawn yet.
 
-The transistors' IIP3 falls as the tones move apart, because above the 2 to 4 MHz corners of the gate-bias networks each drain is a current-source node at the tone difference. The datasheet's Linearity section gives IIP3 at every spacing at 2.4 and 0.915 GHz, IIP2, P1dB and the second harmonic at tt and ss_hot (``make iip3``), and its section on blockers and supply gives the recovery at every corner, the supply ripple that each stage allows and the time from EN low to the power-down current. The design notes give the noise by device, where the power goes, the pole at W and the options tried for large signals, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
+The transistors' IIP3 falls as the tones move apart, because above the 2 to 4 MHz corners of the gate-bias networks each drain is a current-source node at the tone difference. The datasheet's Linearity section gives IIP3 at every spacing at 2.4 and 0.915 GHz, IIP2, P1dB and the second harmonic at tt and ss_hot (``make iip3``), and its section on blockers and supply gives the recovery at every corner, the supply ripple that each stage allows and the time from EN low to the power-down current. The design notes give the noise by device, where the power goes, the pole at W, the mute and the options tried for large signals, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the sequencer and both layouts, runs the sparam, system and power benches at tt on the extracted cells and prints their figures, then plots doc/figures/sparam_tt.png |
-| `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ (hayloft.toml for the whole amplifier with its small-signal, wake-up, linearity, blocker and ripple benches, core.toml and bias.toml for the drawn cells) |
+| `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/ (hayloft.toml for the whole amplifier with its small-signal, mute, wake-up, linearity, blocker and ripple benches, core.toml and bias.toml for the drawn cells) |
 | `make layout` | draws the noise-cancelling core and the bias cell into build/layout/lna_core.gds and lna_bias.gds; `make layout-plot` redraws their plots in doc/figures |
 | `make crossings` | outside CI: the shortest bench of each block at the crossings of the supply, temperature and process ranges, collected in build/crossings/table.md |
 | `make flow` | the sequencer through the stock OpenROAD flow (sky130hd) into build/flow, printing its slack and violations |
