@@ -79,10 +79,9 @@ The large-signal rows are the project's own, from the budgets of the architectur
 
 `signoff run signoff/core.toml` and `signoff run signoff/bias.toml` each end SIGNOFF PASS: DRC, LVS, extraction and the cell's own row (the core's stability, the bias cell's start-up) at every corner. The core measures 136 by 337 um (45838 um2) and the bias cell 88.2 by 315.3 um (27809 um2).
 
-The bias cell holds the stage currents against the supply. A replica of the matching stage, in a loop with 90 to 96 degrees of phase margin, sets VB, so each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (budget 5%). M6N's gate is held to VBN3, which carries 40 pF, through 2 kohm up to about 40 MHz, so that the ripple of the cancelling pair at W no longer drives stage 3 near 10 MHz. S21 at ss_cold is 12.41 dB (budget 12 dB). The project's own rows on S22, the power-on reset, short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. `signoff run signoff/hayloft.toml` ends SIGNOFF OPEN, and every open item is in signoff/pending:
+The bias cell holds the stage currents against the supply. A replica of the matching stage, in a loop with 90 to 96 degrees of phase margin, sets VB, so each stage current moves by 1.4 to 3.2% for VDDA from 1.98 to 1.62 V at every corner (budget 5%). M6N's gate is held to VBN3, which carries 40 pF, through 2 kohm up to about 40 MHz, so that the ripple of the cancelling pair at W no longer drives stage 3 near 10 MHz. S21 at ss_cold is 12.27 dB (budget 12 dB) since the mute shunts were added (`signoff run signoff/hayloft.toml` at commit 8c8ff8a). The project's own rows on S22, the mute, the power-on reset, short EN pulses after ready, a VDDA ramp over 2 us and a 1 ms power-on ramp with EN tied to VDDD are met at every corner. `signoff run signoff/hayloft.toml` ends SIGNOFF OPEN, and every open item is in signoff/pending:
 
 - rows recorded as out of reach, each with three attempts in doc/attempts: the stage 1 and 3 spreads, the power budget of 11.4 mW at tt (11.63 mW), the NF budget of 4.1 dB at every corner (4.62 dB at ff_hot), the cancellation residual at tt (0.29, 0.67 and 1.00 against 0.25, 0.25 and 0.45), the blocker recovery, the stage 3 ripple and three of the four IIP3 rows;
-- the sigma of S21 over the mismatch samples, 0.603 dB against 0.6 dB since the VBN3 change (0.556 dB before), which is not yet explained;
 - two crossings outside CI, where S22 misses the -10 dB budget that is set at tt (-9.37 and -9.53 dB), the model's IIP3, which reads 2.2 to 8.1 dB below the transistors at 2.4 GHz since the VBN3 change against the 1 dB budget, and the whole macro, which is not drawn yet.
 
 The transistors' IIP3 falls as the tones move apart, because above the 2 to 4 MHz corners of the gate-bias networks each drain is a current-source node at the tone difference. The datasheet's Linearity section gives IIP3 at every spacing at 2.4 and 0.915 GHz, IIP2, P1dB and the second harmonic at tt and ss_hot (``make iip3``), and its section on blockers and supply gives the recovery at every corner, the supply ripple that each stage allows and the time from EN low to the power-down current. The design notes give the noise by device, where the power goes, the pole at W, the mute and the options tried for large signals, and the design failures the attempts. The plots are in doc/figures: the S-parameters at tt (`make sim`), at the five corners and the wake-up (`make datasheet-runs datasheet-figures`), and both layouts (`make layout-plot`).
