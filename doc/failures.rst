@@ -93,7 +93,7 @@ Testbenches
 - **One-period tone window refused.** The ripple bench checks that the amplitude of each burst is steady by reading both halves of its window, and at 1 MHz each half is one period. The first run failed there, because the half held 0.9999999999999997 periods and the tone measure asked for at least one before rounding. It now rounds first.
 - **Supply ripple read low at 100 MHz.** At a 1 ns largest step the ripple bench read the 10 mV on VDDA at 100 MHz as 9.68 mV (schematic, tt), because the output points were 1 ns apart and the tone was interpolated between them. The bench steps at 0.2 ns at most and fails unless VDDA's ripple reads within 1% of 10 mV at each frequency. The same interpolation reads the blocker's 2.45 GHz EMF 1.2% low, so the blocker bench allows 5% in the check of its drive.
 - **A supply bench that never used the corner's supply.** The transient supply bench (commit b23df48) fed VDDA from its own ramp of 1.62 to 1.98 V and never used the corner's supply, so the first whole ``signoff run signoff/hayloft.toml`` after it (commit 80b2117, CI on a clean clone) gave no value for supply_stage1 to supply_stage3. The bench now wakes the amplifier at the corner's supply and moves VDDA to 1.62 V at 1 us before the ramp. At tt it reads 1.689, 1.768 and 2.237% against 1.690, 1.770 and 2.250% before (``signoff sim signoff/hayloft.toml supply --corner tt --samples 0``).
-- **Linearity and model benches over their time-outs.** At commit fafff74 the two-tone decks ran about twice as slowly as when the bench was written (Design notes, Linearity): the 5 MHz pair took 6.7 minutes against 3 and the whole bench about 19 minutes on its two threads, so ``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` stopped at its 15-minute limit twice with the last pair unfinished. The 0.915 GHz deck at -45 dBm, run by hand from that folder, took 194 s both with the netlists of commit 4b90280 and with those of commit fafff74, so the new mute did not slow it. The bench's limit is now 30 minutes. With HAYLOFT_LINEARITY_JOBS=4 the bench took 12.0 minutes. In the first clean-clone CI at commit 8c8ff8a the model bench, which took 4.5 minutes at tt alone, stopped at its 5-minute limit at four of the five corners while the blocker and linearity benches ran beside it, so its limit is now 15 minutes. That CI took 61 minutes. The blocker bench at tt took 840 s with the circuit of commit 4b90280 and 828 s with that of commit fafff74, both started together.
+- **Linearity, model and blocker benches over their time-outs.** At commit fafff74 the two-tone decks ran about twice as slowly as when the bench was written (Design notes, Linearity): the 5 MHz pair took 6.7 minutes against 3 and the whole bench about 19 minutes on its two threads, so ``signoff sim signoff/hayloft.toml linearity --corner tt --samples 0`` stopped at its 15-minute limit twice with the last pair unfinished. The 0.915 GHz deck at -45 dBm, run by hand from that folder, took 194 s both with the netlists of commit 4b90280 and with those of commit fafff74, so the new mute did not slow it. The bench's limit is now 30 minutes. With HAYLOFT_LINEARITY_JOBS=4 the bench took 12.0 minutes. In the first clean-clone CI at commit 8c8ff8a the model bench, which took 4.5 minutes at tt alone, stopped at its 5-minute limit at four of the five corners while the blocker and linearity benches ran beside it, so its limit is now 15 minutes. That CI took 61 minutes. The blocker bench at tt took 840 s with the circuit of commit 4b90280 and 828 s with that of commit fafff74, both started together. In the next CI, at commit a08dc67 (63 minutes), the five blocker runs ran beside the linearity bench and the one at ff_cold stopped at the bench's 20-minute limit, so blocker_recovery gave no value there. The blocker bench's limit is now 30 minutes.
 
 Mute
 ----
