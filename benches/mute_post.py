@@ -41,11 +41,8 @@ def check_state(path, muted):
 
 
 def read_state_network(run, state):
-    frequency, drive1 = wrdata.read_wrdata(run / f"{state}_port1.txt", list(rf.PORTS))
-    frequency2, drive2 = wrdata.read_wrdata(run / f"{state}_port2.txt", list(rf.PORTS))
-    if not np.array_equal(frequency, frequency2):
-        raise wrdata.DataError(f"the two {state} port runs have different sweeps")
-    return rf.sparameters(frequency, [drive1[p] for p in rf.PORTS], [drive2[p] for p in rf.PORTS])
+    network, _ = rf.read_two_port(run, probes=(), prefix=f"{state}_")
+    return network
 
 
 def mute_figures(muted, unmuted):

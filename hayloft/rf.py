@@ -33,11 +33,15 @@ def sparameters(frequency, drive1, drive2, z0=Z0, source=1.0):
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=matrix, z0=z0)
 
 
-def read_two_port(run, probes=PROBES):
-    """Network from the port runs of a sparam bench's folder, and the probes of its port 1 run."""
+def read_two_port(run, probes=PROBES, prefix=""):
+    """Network from the port runs of a bench's folder, and the probes of its port 1 run.
+
+    prefix names a pair of runs (prefix + "port1.txt" and prefix + "port2.txt") where a
+    bench writes more than one.
+    """
     run = Path(run)
-    frequency, drive1 = wrdata.read_wrdata(run / "port1.txt", [*PORTS, *probes])
-    frequency2, drive2 = wrdata.read_wrdata(run / "port2.txt", list(PORTS))
+    frequency, drive1 = wrdata.read_wrdata(run / f"{prefix}port1.txt", [*PORTS, *probes])
+    frequency2, drive2 = wrdata.read_wrdata(run / f"{prefix}port2.txt", list(PORTS))
     if not np.array_equal(frequency, frequency2):
         raise DataError("the two port runs have different sweeps")
     network = sparameters(frequency, [drive1[p] for p in PORTS], [drive2[p] for p in PORTS])

@@ -252,6 +252,19 @@ def test_read_two_port(tmp_path):
         rf.read_two_port(tmp_path, ["v(x)"])
 
 
+def test_read_two_port_with_a_prefix(tmp_path):
+    # A 6 dB pad under the prefix beside a 0 dB through without one.
+    write(tmp_path / "muted_port1.txt", HEADER + " 1e9 0.5 0 0.25 0\n 2e9 0.5 0 0.25 0\n")
+    write(tmp_path / "muted_port2.txt", HEADER + " 1e9 0.25 0 0.5 0\n 2e9 0.25 0 0.5 0\n")
+    write(tmp_path / "port1.txt", HEADER + " 1e9 0.5 0 0.5 0\n 2e9 0.5 0 0.5 0\n")
+    write(tmp_path / "port2.txt", HEADER + " 1e9 0.5 0 0.5 0\n 2e9 0.5 0 0.5 0\n")
+    network, probes = rf.read_two_port(tmp_path, (), prefix="muted_")
+    assert np.allclose(network.s[:, 1, 0], 0.5)
+    assert probes == {}
+    with pytest.raises(rf.DataError, match="missing"):
+        rf.read_two_port(tmp_path, (), prefix="open_")
+
+
 # FIGURE PRINTING
 
 def test_print_figures_writes_every_figure(capsys):
