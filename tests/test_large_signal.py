@@ -14,14 +14,6 @@ post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(post)
 
 
-def printed(capsys):
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
 def write_wave(path, time, columns):
     header = " time " + " ".join(columns)
     rows = np.column_stack([time, *columns.values()])
@@ -158,10 +150,10 @@ def blocker_wave(path, slow_stage, bias_dip=False):
 
 
 @pytest.mark.parametrize("slow_stage", [1, 3])
-def test_blocker_recovery_of_the_slowest_stage(tmp_path, capsys, slow_stage):
+def test_blocker_recovery_of_the_slowest_stage(tmp_path, printed, slow_stage):
     blocker_wave(tmp_path, slow_stage)
     post.blocker(tmp_path, 1.8)
-    figures = printed(capsys)
+    figures = printed()
     slow = 40 * math.log(3.0 / 0.02)
     assert figures["recovery_ns"] == pytest.approx(slow, abs=1.5)
     assert figures[f"stage{slow_stage}_recovery_ns"] == pytest.approx(slow, abs=1.5)
@@ -174,10 +166,10 @@ def test_blocker_recovery_of_the_slowest_stage(tmp_path, capsys, slow_stage):
     assert figures["bias_ok_falls"] == 0
 
 
-def test_blocker_counts_a_fall_of_bias_ok(tmp_path, capsys):
+def test_blocker_counts_a_fall_of_bias_ok(tmp_path, printed):
     blocker_wave(tmp_path, 3, bias_dip=True)
     post.blocker(tmp_path, 1.8)
-    assert printed(capsys)["bias_ok_falls"] == 1
+    assert printed()["bias_ok_falls"] == 1
 
 
 def test_blocker_missing_or_garbled_wave_fails(tmp_path):
@@ -228,10 +220,10 @@ def ripple_wave(path, supply_ripple=10e-3):
     write_wave(path / "ripple_wave.txt", time, {"v(vdda)": supply, **columns})
 
 
-def test_ripple_figures_and_peak_ratios(tmp_path, capsys):
+def test_ripple_figures_and_peak_ratios(tmp_path, printed):
     ripple_wave(tmp_path)
     post.ripple(tmp_path, 1.8)
-    figures = printed(capsys)
+    figures = printed()
     for stage, (low, middle, high) in RIPPLE_PCT.items():
         assert figures[f"stage{stage}_ripple_1mhz_pct"] == pytest.approx(low, rel=2e-3)
         assert figures[f"stage{stage}_ripple_10mhz_pct"] == pytest.approx(middle, rel=2e-3)
@@ -271,10 +263,10 @@ def shutdown_wave(path, tau=100e-9):
 
 
 @pytest.mark.parametrize("tau", [100e-9, 200e-9])
-def test_time_from_en_low_to_power_down_current(tmp_path, capsys, tau):
+def test_time_from_en_low_to_power_down_current(tmp_path, printed, tau):
     shutdown_wave(tmp_path, tau)
     post.shutdown(tmp_path, 1.8)
-    figures = printed(capsys)
+    figures = printed()
     assert figures["below_5ua_us"] == pytest.approx(tau * 1e6 * math.log(6e-3 / 4.7e-6), abs=0.01)
     assert figures["idd_enabled_ma"] == pytest.approx(6.0 + 0.3e-3, rel=1e-3)
 

@@ -33,21 +33,13 @@ def write_states(run, muted_v=1.8, open_v=0.0, vdda=1.8):
     (run / "open_state.txt").write_text(f"mute_v {open_v} vdda_v {vdda}\n")
 
 
-def printed(capsys):
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
-
-
 def db(values):
     return 10 ** (np.asarray(values) / 20)
 
 
 # KNOWN ANSWERS
 
-def test_worst_muted_gain_and_least_depth(tmp_path, monkeypatch, capsys):
+def test_worst_muted_gain_and_least_depth(tmp_path, monkeypatch, printed):
     muted = np.full(len(FREQUENCY), -12.0)
     muted[5] = -3.0
     unmuted = np.full(len(FREQUENCY), 20.0)
@@ -57,7 +49,7 @@ def test_worst_muted_gain_and_least_depth(tmp_path, monkeypatch, capsys):
     write_states(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main() == 0
-    figures = printed(capsys)
+    figures = printed()
     assert figures["s21_max_db"] == pytest.approx(-3.0, abs=1e-6)
     assert figures["depth_min_db"] == pytest.approx(20.0, abs=1e-6)
     assert figures["s21_open_min_db"] == pytest.approx(8.0, abs=1e-6)
